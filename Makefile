@@ -1,0 +1,45 @@
+PYTHON ?= python3
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIG := signoff/rodwakesar.toml
+CORNER ?= tt_1p20V_27C
+
+RTL := rtl/sar_ctrl.sv
+
+.PHONY: all deps rtl netlists signoff convert test clean
+
+all: rtl netlists
+
+rtl: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_gates.spice
+
+build/rtl/sar_ctrl.vvp: $(RTL) rtl/sar_ctrl_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/sar_ctrl_synth.json: $(RTL) scripts/synth.ys
+	mkdir -p $(@D)
+	sed 's#{LIB}#$(LIBERTY)#' scripts/synth.ys > build/rtl/synth.ys
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log build/rtl/synth.ys
+
+build/rtl/sar_ctrl_gates.spice: build/rtl/sar_ctrl_synth.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+netlists: scripts/gen_dac.py scripts/gen_ctrl_boundary.py
+	$(PYTHON) scripts/gen_dac.py
+	$(PYTHON) scripts/gen_ctrl_boundary.py
+	git diff --exit-code -- circuits/dac.spice benches/lib/
+
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+
+convert: deps rtl
+	signoff sim $(CONFIG) adc --corner $(CORNER) --out build/convert
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

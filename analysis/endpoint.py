@@ -1,0 +1,66 @@
+"""Endpoint-fitted code error, offset, output codes and reference error of the DC-level conversions."""
+
+import numpy as np
+
+from . import waves
+
+BITS = 10
+FULL_SCALE = 2**BITS
+
+
+def level_codes(count=8, first=32, step=137):
+    """Code centres of the DC levels: 32 + 137 k."""
+    return first + step * np.arange(count)
+
+
+def level_volts(codes, vref):
+    """Input at the centre of each code: code c spans c to c + 1 LSB."""
+    return (np.asarray(codes, float) + 0.5) * vref / FULL_SCALE
+
+
+def endpoint_fit(volts, codes, vref):
+    """Code error in LSB of each level against the line through the first and last levels, and the offset in LSB,
+    the line's code at 0 V against the ideal -0.5 LSB (a code's transition lies half an LSB below its centre)."""
+    volts, codes = np.asarray(volts, float), np.asarray(codes, float)
+    if volts.size < 3 or volts.size != codes.size:
+        raise ValueError(f"an endpoint fit needs three or more levels with a code each, got {volts.size} and {codes.size}")
+    if not np.all(np.diff(volts) > 0):
+        raise ValueError("the levels must rise")
+    slope = (codes[-1] - codes[0]) / (volts[-1] - volts[0])
+    line = codes[0] + slope * (volts - volts[0])
+    offset = codes[0] - slope * volts[0] + 0.5
+    return codes - line, offset
+
+
+def decode(bits):
+    """Unsigned integer from a sequence of bits, least significant first."""
+    return int(sum(int(bit) << i for i, bit in enumerate(bits)))
+
+
+def sampled_codes(record, threshold, delay):
+    """Output codes read `delay` seconds after each rising edge of done, from code0..code9."""
+    time, done = record["done"]
+    edges = waves.crossings(time, done, threshold)
+    codes = []
+    for edge in edges:
+        bits = [waves.at(*record[f"code{i}"], edge + delay)[0] > threshold for i in range(BITS)]
+        codes.append(decode(bits))
+    return np.array(codes, int), edges
+
+
+def reference_error(record, threshold, settle_times):
+    """Largest |ref - settled ref| at the comparator's decisions (rising edges of cmp_clk), in volts.
+    settle_times holds, for each conversion, a time at which ref has settled; a decision belongs to the last
+    settle time after it, and every conversion must hold ten decisions."""
+    time, strobe = record["cmp_clk"]
+    decisions = waves.crossings(time, strobe, threshold)
+    settle_times = np.asarray(settle_times, float)
+    worst = 0.0
+    for index, settled_at in enumerate(settle_times):
+        begin = settle_times[index - 1] if index else -np.inf
+        inside = decisions[(decisions > begin) & (decisions < settled_at)]
+        if inside.size != BITS:
+            raise ValueError(f"conversion {index} holds {inside.size} decisions, not {BITS}")
+        settled = waves.at(*record["ref"], settled_at)[0]
+        worst = max(worst, float(np.max(np.abs(waves.at(*record["ref"], inside) - settled))))
+    return worst

@@ -1,0 +1,93 @@
+"""Subcircuits of a SPICE netlist, and the nets and devices under an instance, named as ngspice names them."""
+
+import dataclasses
+import re
+
+KIT_DEVICES = re.compile(r"sg13_(lv|hv)_[np]mos|cap_cmim|cap_rfcmim|rppd|rsil|rhigh|cparasitic|sg13g2_\w+", re.I)
+NODES_OF = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4, "q": 3}
+
+
+@dataclasses.dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+
+@dataclasses.dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    elements: list = dataclasses.field(default_factory=list)
+
+
+def lines(text):
+    """Logical lines: continuations joined, comments and control blocks dropped, lower case."""
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
+    joined = re.sub(r"\n\s*\+", " ", text)
+    for line in joined.split("\n"):
+        line = re.sub(r"\s\$\s.*|;.*", "", line).strip().lower()
+        if line and line[0] != "*":
+            yield line
+
+
+def parse(text):
+    subcircuits, inside = {}, None
+    for line in lines(text):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            inside = Subcircuit(words[1], ports)
+        elif words[0] == ".ends":
+            if inside is None:
+                raise ValueError(f"'{line}' closes no subcircuit")
+            subcircuits[inside.name] = inside
+            inside = None
+        elif inside is not None and words[0][0] != ".":
+            plain = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            letter = words[0][0]
+            if letter == "x":
+                if not plain:
+                    raise ValueError(f"'{line}' names no subcircuit")
+                inside.elements.append(Element(words[0], plain[:-1], plain[-1], params))
+            elif letter in NODES_OF:
+                count = NODES_OF[letter]
+                inside.elements.append(Element(words[0], plain[:count], " ".join(plain[count:]), params))
+    if inside is not None:
+        raise ValueError(f".subckt {inside.name} has no .ends")
+    return subcircuits
+
+
+def walk(subcircuits, top, path, outside):
+    """Yield (net, instance path, element) for every kit device under the instance `path` of `top`, whose ports
+    are tied to the nets `outside`. Nets inside are named path.net; a port takes the name of what it is tied to."""
+    if top not in subcircuits:
+        raise ValueError(f"no subcircuit {top}")
+    part = subcircuits[top]
+    if len(part.ports) != len(outside):
+        raise ValueError(f"{path} ties {len(outside)} nets to {top}, which has {len(part.ports)} ports")
+    names = dict(zip(part.ports, outside))
+    for element in part.elements:
+        nets = [names.get(node, node if node in ("0", "gnd") else f"{path}.{node}") for node in element.nodes]
+        if element.name[0] == "x" and not KIT_DEVICES.fullmatch(element.model):
+            yield from walk(subcircuits, element.model, f"{path}.{element.name}", nets)
+        else:
+            yield nets, f"{path}.{element.name}", element
+
+
+def inner_nets(subcircuits, top, instance, ports):
+    """Every net under one instance of top that is not one of the nets tied to its ports, in a stable order."""
+    found = {}
+    for nets, _, _ in walk(subcircuits, top, instance, ports):
+        for net in nets:
+            if net not in ports and net not in ("0", "gnd"):
+                found[net] = True
+    return list(found)
+
+
+def mos_devices(subcircuits, top, instance, ports):
+    """Instance paths of the kit's MOS devices under one instance, with their model names."""
+    return [(path, element.model) for _, path, element in walk(subcircuits, top, instance, ports)
+            if re.fullmatch(r"sg13_(lv|hv)_[np]mos", element.model)]

@@ -1,0 +1,53 @@
+"""Wake-up and sequencing figures from one record: pd falling, ready, two back-to-back conversions of one level."""
+
+import numpy as np
+
+from . import endpoint, waves
+
+BAND = 0.44e-3
+
+
+def edges_between(clock_edges, begin, end):
+    """Rising clock edges after begin, up to and including end."""
+    return int(np.count_nonzero((clock_edges > begin) & (clock_edges <= end)))
+
+
+def last_outside(time, value, final, band, begin, end):
+    """The last time in [begin, end] at which value lies outside final +/- band; begin if it never does.
+    A value still outside the band at end is an error: it never settled."""
+    window = (time >= begin) & (time <= end)
+    outside = np.abs(value[window] - final) > band
+    if not window.any():
+        raise ValueError("the settling window holds no sample")
+    if outside[-1]:
+        raise ValueError("the value is still outside its band at the end of the window")
+    return time[window][np.nonzero(outside)[0][-1]] if outside.any() else begin
+
+
+def figures(record, threshold):
+    clock_edges = waves.crossings(*record["clk"], threshold)
+    pd_fall = waves.crossings(*record["pd"], threshold, rising=False)
+    ready_rise = waves.crossings(*record["ready"], threshold)
+    trk_fall = waves.crossings(*record["trk"], threshold, rising=False)
+    trk_rise = waves.crossings(*record["trk"], threshold)
+    if pd_fall.size != 1 or ready_rise.size != 1 or trk_fall.size < 2:
+        raise ValueError(f"pd fell {pd_fall.size} times, ready rose {ready_rise.size} times, trk fell {trk_fall.size} times")
+    pd_fall, ready_rise = pd_fall[0], ready_rise[0]
+    between = trk_rise[(trk_rise > trk_fall[0]) & (trk_rise < trk_fall[1])]
+    if between.size != 1:
+        raise ValueError(f"trk rose {between.size} times between the two sampling instants")
+    codes, _ = endpoint.sampled_codes(record, threshold, 125e-9)
+    if codes.size < 2:
+        raise ValueError(f"{codes.size} conversions finished, expected two")
+    ref_time, ref = record["ref"]
+    final = waves.at(ref_time, ref, trk_fall[1])[0]
+    settled = last_outside(ref_time, ref, final, BAND, pd_fall, trk_fall[0])
+    return {
+        "ready_clocks": edges_between(clock_edges, pd_fall, ready_rise),
+        "ref_error_mv": abs(waves.at(ref_time, ref, ready_rise)[0] - final) * 1e3,
+        "first_code_delta_lsb": abs(int(codes[0]) - int(codes[1])),
+        "conversion_clocks": edges_between(clock_edges, trk_fall[0], trk_fall[1]),
+        "track_clocks": edges_between(clock_edges, between[0], trk_fall[1]),
+        "ref_settle_us": (settled - pd_fall) * 1e6,
+        "first_code": int(codes[0]),
+    }

@@ -1,0 +1,30 @@
+* power bench: two back-to-back conversions with the synthesised controller on the kit's cells
+.include $ROOT/circuits/sar_analog.spice
+.include $ROOT/benches/lib/ctrl_gates.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vvref vref_source 0 {vref}
+rvref vref_source vref 10k
+* code 682, a busy pattern of bits
+vvin vin_source 0 {682.5 * vref / 1024}
+rvin vin_source vin 5k
+vclk clk_source 0 pulse(0 {vddd} 0 0.5n 0.5n 124.5n 250n)
+rclk clk_source clk 100
+vpd pd_source 0 pwl(0 {vddd} 499n {vddd} 499.5n 0)
+rpd pd_source pd 100
+vstart start_source 0 {vddd}
+rstart start_source start 100
+
+xctrl vddd 0 clk pd start dec trk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp_clk ref_en
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done ready ctrl_gates
+xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog
+
+.tran 1n 10.5u
+* two conversions, edge 9 to edge 41 after pd falls
+.meas tran analog_a avg i(vdda) from=2.5u to=10.5u
+.meas tran logic_a avg i(vddd) from=2.5u to=10.5u
+.meas tran analog_uw param='-1e6 * analog_a * vdd'
+.meas tran logic_uw param='-1e6 * logic_a * vddd'
+.meas tran total_uw param='analog_uw + logic_uw'
+.end

@@ -1,0 +1,30 @@
+* wake bench: pd falls 1 ns before a rising edge, ready, two conversions of one level
+.include $ROOT/circuits/sar_analog.spice
+.include $ROOT/benches/lib/ctrl_rtl.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vvref vref_source 0 {vref}
+rvref vref_source vref 10k
+* mid-scale input, code 511
+vvin vin_source 0 {511.5 * vref / 1024}
+rvin vin_source vin 5k
+vclk clk_source 0 pulse(0 {vddd} 0 0.5n 0.5n 124.5n 250n)
+rclk clk_source clk 100
+vpd pd_source 0 pwl(0 {vddd} 499n {vddd} 499.5n 0)
+rpd pd_source pd 100
+vstart start_source 0 {vddd}
+rstart start_source start 100
+
+xctrl vddd 0 clk pd start dec trk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp_clk ref_en
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done ready ctrl_rtl
+xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+tran 1n 10.4u
+wrdata wake_waves.txt v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+.endc
+.end

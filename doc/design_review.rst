@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was designed, and again after a second reading
+of the plan. Each finding below was worked as a concrete case. The table keeps the failing case, its severity, the
+fix taken into the plan or the circuit, and the test or run that covers it. A run named here is a ``signoff`` bench
+of ``signoff/rodwakesar.toml`` unless it says otherwise.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss the load on REF is about 13 pF, and the bit-8 trial after a rejected MSB pulls REF down by about
+       190 mV. With g_m5 - g_m1 of 1.5 mS the error left after 120 ns is 1.1 mV at Q = 0.5. The gate capacitance
+       C1 of M5, missing from the closed form, slows the decay further, by 1 + C1/Cc + C1/CL.
+     - blocks resettling
+     - g_m5 - g_m1 of at least 1.8 mS at ss with C1 counted, Q between 0.58 and 0.66, a short M5, Cc of 4.5 to
+       5 pF. The Cc script prints Q with C1 beside the closed form.
+     - resettle (adc), pole_q and q_c1 (cc)
+   * - 2
+     - With VX, a filtered copy of REF, as the comparator's reference, VX is still 1 to 2 mV off after a large
+       droop, which moves the thresholds near codes 256, 512 and 768 by more than 1 LSB.
+     - degrades linearity unseen by the DC levels
+     - The comparator compares X with Y, a node on its own capacitor reset to VX by a matched switch at the
+       sampling instant, so later motion of VX never reaches a decision.
+     - dc_error rows; a sweep of 2 LSB around codes 256, 512 and 768 (make target, not run yet)
+   * - 3
+     - Tracking through the VX divider in series with the 5 kOhm source had a slow mode of 106 to 134 ns, leaving
+       0.8 to 3.4 LSB after a full-scale step in 750 ns.
+     - degrades dc_error at ss
+     - VX Thevenin resistance of 3 kOhm or less, its current carried inside M5's bias, slow mode under 75 ns at
+       ss.
+     - full-scale step case of the track bench; dc_error at ss
+   * - 4
+     - The phase-margin target came from the relation for a second-order low-pass, which the right-half-plane zero
+       breaks. With the zero near 4.5 w0, Q = 0.707 gives only 63.5 degrees, and C1 takes 2 more.
+     - risk to phase_margin
+     - Q of 0.66 or less at every corner; phase margin taken from the measured loop gain.
+     - phase_margin (loop) at every corner
+   * - 5
+     - The controller as RTL in d_cosim draws no current, so active power and logic leakage could not see it.
+     - wrong quantity measured
+     - The power and pd benches run the synthesised controller on the kit's transistor-level cells.
+     - active_power (power), logic_leakage (pd)
+   * - 6
+     - The power-down budget missed the real leakers: a long M5 leaks up to 1 uA at ff and 70 C, the input pair
+       stayed on with the tail alone holding VDDA, and the bias's wide NMOS held VDDA too.
+     - blocks pd_current
+     - Leakage budgeted device by device, a short M5, and a short-channel switch in series with the tail and in
+       every bias branch.
+     - pd_current (pd), which also prints the largest leakers
+   * - 7
+     - The comparator had no power-down input, so its tail and latch nodes kept whatever level they had.
+     - blocks pd_floating
+     - A pd input on the comparator forces the latch and pulls every internal node to a rail.
+     - pd_floating (pd)
+   * - 8
+     - With the supplies ramping while PD is low the controller starts in an unknown state.
+     - blocks a defined wake-up in that sequence
+     - PD must be high while the supplies ramp (pin table). The bias must still start on a ramp with PD low.
+     - bias_startup (startup, supply-ramp case)
+   * - 9
+     - PD falling inside a flop's recovery window gives READY on edge 8 or 9, and PD falling just before an edge
+       brings READY 7 periods and 1 ns after PD.
+     - risk to ready_clocks and ref_at_ready
+     - READY counts from the first edge at least 0.5 ns after PD falls, the REF deadline is 1.75 us, and the wake
+       bench drops PD 1 ns before an edge.
+     - ready_clocks, ref_at_ready (wake)
+   * - 10
+     - The VX divider reconnecting to an undriven REF at wake-up pulls REF down by hundreds of millivolts.
+     - risk to ref_at_ready
+     - ref_en rises at the second edge after PD falls. Until then REF stays on vrefin and the divider is cut.
+     - ref_at_ready, ref_settle_stretch (wake)
+   * - 11
+     - Quantisation and 120 uV of thermal noise give 60.1 dB, and 0.2 LSB rms of settling and mismatch errors
+       bring SNDR to 58.6 dB.
+     - thin margin on sndr
+     - Settling, tracking memory and mismatch errors held under 0.1 LSB rms.
+     - sndr, sndr_stretch (model, not built yet)
+   * - 12
+     - The 10 kOhm reference source adds noise equal to the buffer's own over the loop bandwidth.
+     - degrades noise margin
+     - A 5 pF filter capacitor on vrefin. The noise bench includes the source resistance.
+     - noise
+   * - 13
+     - The CPU time of the adc bench was unknown and estimated at 20 to 60 minutes a run.
+     - risk to the CI time
+     - The bench is timed at reltol 1e-4 and held under 15 core-minutes a run.
+     - the CPU-time table of the README
+   * - 14
+     - A long, low-threshold input pair leaves M2 no drain-source margin at ss, 1.08 V, 0 C.
+     - blocks the buffer at ss
+     - M1, M2 and M5 short, in moderate inversion.
+     - loop and cc at ss
+   * - 15
+     - A model that took Q and w0 from the closed form would inherit a Q that is too low, since C1 is left out.
+     - degrades model agreement
+     - The model takes Q and w0 fitted to a REF step, reported beside the closed-form Q.
+     - buffer_q, model_agreement (model, not built yet)
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The buffer's real load was not tied to a DAC state. While tracking the drivers float and REF sees about
+       11 pF, while in the MSB trial the series halves of the array add about 2.2 pF, so Q rises and phase margin
+       falls during the bit cycles.
+     - risk to pole_q and phase_margin
+     - The loop and cc benches load REF with the whole analog top level, in the MSB trial (trk low, d = 512) and
+       while tracking, and report the worse of the two.
+     - phase_margin (loop), pole_q (cc)
+   * - 17
+     - Two power-down runs started from two active codes leave bias and amplifier nodes at the same voltage, so a
+       missing pull-down on a bias gate goes unseen.
+     - risk to pd_floating
+     - The pd bench starts every inner analog node near VSSA in one run and near VDDA in the other, by initial
+       conditions that are then released, and compares every node after settling.
+     - pd_floating (pd)
+   * - 18
+     - VDDA and VDDD from two regulators at 1.32 V and 1.08 V leave 0.24 V of gate drive on PMOS devices of the
+       analog blocks that see logic-level inputs, which can exceed the power-down limit.
+     - risk to pd_current in use
+     - The pin table requires VDDA and VDDD from the same supply voltage, kept apart only to measure the analog
+       current, and gives the largest difference allowed.
+     - pin table of the README
