@@ -33,7 +33,7 @@ deps:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
 convert: deps rtl
-	signoff sim $(CONFIG) adc --corner $(CORNER) --out build/convert
+	signoff sim $(CONFIG) adc --corner $(CORNER) --samples 0 --out build/convert
 
 signoff: rtl
 	signoff run $(CONFIG)

@@ -15,6 +15,9 @@ xrs nr nrb vssa rppd w=0.5u l=50u
 xmswr nrb pdb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens the resistor branch in power-down
 
 * off rails in power-down
+* sp and the resistor's ends lie between open switches and off devices, so they are held on rails too
+xmoffs sp pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sp to vdda, where neither its switch nor the pair leaks, minimum
+xmoffr nrb pdb vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ nrb, and nr through the resistor, to vdda, so only the short switch below sees the supply
 xmoffn nbias pd vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ nbias to vssa in power-down
 xmoffp pbias pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pbias to vdda in power-down
 

@@ -4,11 +4,11 @@
 * Both reset switches share these two gates, so x and y open at the same
 * instant and their charge injection per farad matches.
 XMT1 trk_b trk vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the 18 um reset driver
-XMT2 trk_b trk vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for mobility
+XMT2 trk_b trk vdda vdda sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off in power-down, 0.2 um leaks a third as much
 XMRN1 reset_gate_n trk_b vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 0.4 pF of switch gates in under 100 ps
 XMRP1 reset_gate_n trk_b vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; twice the nmos for mobility
 XMRN2 reset_gate_p reset_gate_n vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 0.5 pF of switch gates in under 100 ps
-XMRP2 reset_gate_p reset_gate_n vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; twice the nmos for mobility
+XMRP2 reset_gate_p reset_gate_n vdda vdda sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; off in power-down, 0.2 um leaks a third as much
 
 * x and y reset switches
 * Widths follow the capacitance of x (about 8.5 pF with the comparator and
@@ -24,16 +24,12 @@ XCY y vssa cap_cmim w=44u l=44u
 * track gates, opened a few gate delays after the reset switches
 XMDN1 delay1 reset_gate_p vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; delay stage, small load
 XMDP1 delay1 reset_gate_p vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for mobility
-XMDN2 delay2 delay1 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; delay stage, small load
-XMDP2 delay2 delay1 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for mobility
-XMDN3 delay3 delay2 vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; delay stage, small load
-XMDP3 delay3 delay2 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos for mobility
-XMDN4 delay4 delay3 vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; taper into the 36 um driver
-XMDP4 delay4 delay3 vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; twice the nmos for mobility
-XMGN1 track_gate_n delay4 vssa vssa sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 1 pF of nmos track gates
-XMGP1 track_gate_n delay4 vdda vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; twice the nmos for mobility
+XMDN2 delay2 delay1 vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; taper into the 36 um driver
+XMDP2 delay2 delay1 vdda vdda sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; off in power-down, 0.2 um leaks a third as much
+XMGN1 track_gate_n delay2 vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 1 pF of nmos track gates, narrow because it leaks in power-down
+XMGP1 track_gate_n delay2 vdda vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; twice the nmos for mobility
 XMGN2 track_gate_p track_gate_n vssa vssa sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 1 pF of pmos track gates
-XMGP2 track_gate_p track_gate_n vdda vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; twice the nmos for mobility
+XMGP2 track_gate_p track_gate_n vdda vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; off in power-down, 0.3 um leaks a fifth as much
 
 * track switches
 * 0.4 um of nmos and 0.35 um of pmos per unit, so every plate tracks with the
@@ -64,7 +60,7 @@ XMSP10 b10 track_gate_p vin vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 
 * divider enable, divider_off = nand(ref_en, pd_b)
 XMPB1 pd_b pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum
-XMPB2 pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the nmos for mobility
+XMPB2 pd_b pd vdda vdda sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, long to cut its power-down leakage
 XMON1 divider_off ref_en off_mid vssa sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; two in series, static
 XMON2 off_mid pd_b vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; two in series, static
 XMOP1 divider_off ref_en vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, small
@@ -73,10 +69,13 @@ XMOK off_mid pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 
 * vx divider
 * The Thevenin resistance is 1.9 kOhm (about 105 uA from ref) because c_y
-* charges through it too, in the slow mode of tracking.
-XMVS divider_top divider_off ref vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; about 90 Ohm, counted in the upper leg
-XRT divider_top vx vssa rppd w=1u l=10.4u b=0
-XRB vx vssa vssa rppd w=1u l=21.9u b=0
-XMVD vx divider_off vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pull-down only, x and y follow through the reset switches
+* charges through it too, in the slow mode of tracking. The enable switch sits
+* at the bottom, so in power-down vx, x and y rest at ref. With vx on vssa the
+* reset switches' nmos gates tunnelled about 50 nA at ff, 70 C.
+XMVI divider_on divider_off vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum
+XMVJ divider_on divider_off vdda vdda sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, long to cut its power-down leakage
+XRT ref vx vssa rppd w=1u l=10.75u b=0
+XRB vx divider_bottom vssa rppd w=1u l=21.5u b=0
+XMVS divider_bottom divider_on vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; about 100 Ohm, counted in the lower leg
 
 .ends sampler
