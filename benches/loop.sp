@@ -16,6 +16,10 @@ vd9_m d9_src_m 0 {vddd}
 rd9_m d9_src_m d9_m 1k
 xadc_m vdda 0 vin_m vref_m ref_m fb_m vx_m x_m y_m low_m high_m low_m low_m
 + low_m low_m low_m low_m low_m low_m low_m low_m low_m d9_m dec_m sar_analog
+* X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level. 1 GOhm to VX
+* gives them the level that they hold after sampling mid-scale; the pole it makes is near 20 Hz, far below the loop.
+rhold_x_m x_m vx_m 1G
+rhold_y_m y_m vx_m 1G
 
 * tracking: trk high, drivers floating
 vvref_t vref_src_t 0 {vref}

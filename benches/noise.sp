@@ -16,6 +16,10 @@ vvin vin_source 0 {0.5 * vref}
 rvin vin_source vin 5k
 xadc vdda 0 vin vref ref ref vx x y low high low low
 + low low low low low low low low low high dec sar_analog
+* X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level. 1 GOhm to VX
+* gives them the level that they hold after sampling mid-scale; the pole it makes is near 20 Hz.
+rhold_x x vx 1G
+rhold_y y vx 1G
 
 * array capacitance at X, bottom plates driven to vssa
 vrefc refc 0 {vref}
@@ -29,6 +33,19 @@ vinc vinc 0 {0.5 * vref}
 xsamplerc vdda 0 low low high vinc refc vxc xsc yc
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 sampler
 xcompc vdda 0 low low xsc yc decc comparator
+* the open switches leave X and the bottom plates of this copy without a DC path: 1 GOhm to where they were held
+rhold_xsc xsc vxc 1G
+rhold_s0 s0 vinc 1G
+rhold_s1 s1 vinc 1G
+rhold_s2 s2 vinc 1G
+rhold_s3 s3 vinc 1G
+rhold_s4 s4 vinc 1G
+rhold_s5 s5 vinc 1G
+rhold_s6 s6 vinc 1G
+rhold_s7 s7 vinc 1G
+rhold_s8 s8 vinc 1G
+rhold_s9 s9 vinc 1G
+rhold_s10 s10 vinc 1G
 
 * comparator at the start of evaluation: clock high, inputs equal, outputs held at vdda,
 * the differential output current read through the holding sources

@@ -1,4 +1,4 @@
-* power bench: two back-to-back conversions with the synthesised controller on the kit's cells
+* power bench: one conversion of the 250 kS/s stream, with the synthesised controller on the kit's cells
 .include $ROOT/circuits/sar_analog.spice
 .include $ROOT/benches/lib/ctrl_gates.spice
 
@@ -20,10 +20,11 @@ xctrl vddd 0 clk pd start dec trk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp_clk ref_en
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done ready ctrl_gates
 xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog
 
-.tran 1n 10.5u
-* two conversions, edge 9 to edge 41 after pd falls
-.meas tran analog_a avg i(vdda) from=2.5u to=10.5u
-.meas tran logic_a avg i(vddd) from=2.5u to=10.5u
+* One conversion, edge 9 to edge 25 after pd falls: START is held high, so this is one period of the
+* back-to-back stream. A second conversion of the same code moved the total by under 0.1% and doubled the run.
+.tran 2n 6.5u
+.meas tran analog_a avg i(vdda) from=2.5u to=6.5u
+.meas tran logic_a avg i(vddd) from=2.5u to=6.5u
 .meas tran analog_uw param='-1e6 * analog_a * vdd'
 .meas tran logic_uw param='-1e6 * logic_a * vddd'
 .meas tran total_uw param='analog_uw + logic_uw'

@@ -20,6 +20,10 @@ xctrl vddd 0 clk pd start dec trk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp_clk ref_en
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done ready ctrl_rtl
 xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog
 
+* The operating point is solved before the controller's first evaluation, when its outputs read 0: trk low
+* leaves X and Y held only by off switches. They start at their power-down rest value, REF, instead.
+.ic v(x)={vref} v(y)={vref}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -139,5 +139,7 @@ Second reading of the plan
        analog blocks that see logic-level inputs, which can exceed the power-down limit.
      - risk to pd_current in use
      - The pin table requires VDDA and VDDD from the same supply voltage, kept apart only to measure the analog
-       current, and gives the largest difference allowed.
-     - pin table of the README
+       current, and gives the largest difference allowed, 20 mV. At ff_1p32V_70C with VDDD 20 mV low the analog
+       power-down current on the schematic is 218.8 nA against 213.2 nA with equal supplies (pd bench, ``signoff
+       sim signoff/rodwakesar.toml pd --corner ff_1p32V_70C --at vddd=1.30``).
+     - pin table of the README; the pd run at VDDD = 1.30 V

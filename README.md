@@ -26,7 +26,37 @@ of decoupling and resettles within the first half of each bit cycle.
 Every figure below comes from the schematic (transistor-level SPICE of every analog block with estimated wire
 loads); no block is drawn yet. Each comes from the run named in its row, at the corners the row lists.
 
-RESULTS_TABLE
+Runs: **whole run** is `signoff run signoff/rodwakesar.toml` of 25 December 2026; **sim B** is
+`signoff sim signoff/rodwakesar.toml B --corner C` at each corner C, run the same day after the fixes in the
+failure notes on the AC benches' operating points and on the power bench. Rows marked (project) are the
+project's own block budgets; the others are the specification's.
+
+| Row | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C | Limit | Run |
+|---|---|---|---|---|---|
+| dc_error_tt, dc_error: endpoint-fitted code error at 8 DC levels | 0.86 LSB | 0.57 LSB | 1.29 LSB | at most 1.5 LSB | whole run |
+| dc_error_mismatch: the same, mismatch samples 1 to 5 at tt | 0.71, 0.43, 1.00, stopped, 0.86 LSB | | | at most 1.5 LSB | whole run; sample 4 stopped in ngspice and is open |
+| offset, untrimmed (not bound) | -0.10 LSB | -0.31 LSB | -0.86 LSB | none | whole run |
+| resettle: REF error at each decision | 0.0012 mV | 0.064 mV | 0.0033 mV | at most 0.44 mV | whole run |
+| active_power at 250 kS/s, analog and controller | 280.3 uW | | | at most 320 uW | sim power |
+| phase_margin of the buffer, worse of MSB trial and tracking | 74.2 deg | 75.9 deg | 71.9 deg | at least 60 deg | sim loop |
+| pole_q, closed form with the right-half-plane zero | 0.583 | 0.546 | 0.662 | 0.5 to 0.707 | sim cc |
+| bias_startup from PD falling (on the supply ramp the bias is up before the ramp ends: 0 ns) | 74.9 ns | 73.5 ns | 82.8 ns | at most 500 ns | whole run |
+| noise, input-referred estimate | 123.7 uV | 114.2 uV | 136.6 uV | at most 160 uV | sim noise |
+| comparator_noise (not bound) | 63.8 uV | 53.7 uV | 77.0 uV | none | sim noise |
+| ready_clocks | 8 | 8 | 8 | 8 | whole run |
+| ref_at_ready | 0.0002 mV | 0.0008 mV | 0.0021 mV | at most 0.44 mV | whole run |
+| first_code against a later code | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | whole run |
+| conversion_clocks, track_clocks | 16, 3 | 16, 3 | 16, 3 | 16, 3 | whole run |
+| ref_settle_stretch (stretch) | 0.53 us | 0.58 us | 0.44 us | at most 1 us | whole run |
+| pd_current, analog supply in power-down | | | 213.2 nA, missed | at most 200 nA | whole run |
+| pd_floating | 0 | 0 | 0 | 0 | whole run |
+| logic_leakage (not bound) | | | 895 nA | none | whole run |
+| comparator_decision at 90 uV, worse sign (project) | 10.9 ns | 16.8 ns | 7.9 ns | at most 20 ns | whole run |
+| comparator_sign: wrong decisions (project) | 0 | 0 | 0 | 0 | whole run |
+| tracking_rise, tracking_fall after a full-scale step (project) | 0.006, 0.006 LSB | 0.026, 0.027 LSB | 0.0015, 0.0015 LSB | at most 0.1 LSB | whole run |
+
+Not built yet, and on the list of open items: the behavioural model (model_agreement, sndr), the logic bench
+(logic_bench, logic_reset) and the controller's OpenROAD flow (setup_slack, hold_slack, route_violations).
 
 ## Pins
 
@@ -94,4 +124,22 @@ the sign-off, prints `signoff/pending` and runs `make test`.
 
 ## CPU time
 
-CPU_TABLE
+Core-minutes of one run of each bench at reltol 1e-4, on this machine's 8-core AMD EPYC (one ngspice thread a run,
+`time signoff sim ... --corner C` for adc and power, the other figures from the same kind of run or from the run
+folders of the whole run). A whole sign-off makes 33 runs of benches and 6 more for the two planted faults.
+
+| Bench | Runs in a whole sign-off | Core-minutes a run | Where the time goes |
+|---|---|---|---|
+| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 10.4 at tt | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim. About 58,000 time points, most of them at the edges of the clock, the DAC drivers and the comparator. Each of the 1024 unit capacitors is the kit's cap_cmim with its 55 mOhm series resistor, so the array adds 1025 nodes. Under the 15-minute bound. |
+| power | 1, at tt | 9.5 | The synthesised controller as 167 kit cells of transistors: a 6.5 us run with it took 552 s, against 96 s for the same run with the RTL controller. One conversion after the wake-up is simulated. |
+| pd | 3 | 5 | Two transients of power-down from opposite starting states, with the synthesised controller on its cells. |
+| wake | 3, and 3 more for the planted controller fault | 3.5 | 10.4 us with the controller's RTL: wake-up and two conversions. |
+| noise | 3 | 1.0 to 2.0 | .noise of the buffer and the comparator, and one short transient for the comparator's integration time. |
+| startup | 3, and 3 more for the planted circuit fault | 1.3 | 14 us of two copies of the analog top level. |
+| track | 3 | 0.5 | |
+| loop, cc | 3 each | 0.2 to 0.6 | AC analyses of the analog top level in two load states. |
+| comparator | 3 | 0.2 | |
+
+That is about 145 core-minutes in all, so the sign-off is bounded by its longest chain of runs rather than by the
+sum: the eight adc runs start first, and the power run starts when the first of them ends. `.ci/run` prints its own
+time in minutes as its last line.

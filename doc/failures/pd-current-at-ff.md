@@ -2,7 +2,7 @@
 
 ## Seen
 The pd bench at ff_1p32V_70C drew 359 nA from VDDA in power-down on the first cut, and 379 nA after the bias
-switch nodes were tied to rails (see cgm_bias-floating-switch-nodes.md), against the specification's 200 nA. At tt
+switch nodes were tied to rails (see the failure note "Bias nodes set by leakage in power-down"), against the specification's 200 nA. At tt
 the same bench draws 16 nA and at ss 1.3 nA, so the figure is set by leakage at the hot, fast corner.
 
 ## Attempts
