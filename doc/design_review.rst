@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the specification before any circuit was designed, and again after a second reading
 of the plan. Each finding below was worked as a concrete case. The table keeps the failing case, its severity, the
 fix taken into the plan or the circuit, and the test or run that covers it. A run named here is a ``signoff`` bench
-of ``signoff/rodwakesar.toml`` unless it says otherwise.
+of ``signoff/rodwakesar.toml`` unless it says otherwise. The figures in the failing cases are hand estimates from the
+plan's and the specification's numbers, made before the circuit existed, and come from no simulation; where a row
+gives a simulated figure it names its run, and every simulated figure here is of the schematic.
 
 Review of the plan
 ------------------

@@ -17,3 +17,8 @@ the same way, while each block alone, and the bias, buffer and sampler without t
 The adc and wake benches start X and Y at their power-down rest value, REF, by `.ic v(x)={vref} v(y)={vref}`,
 which ngspice holds while it solves the operating point and then releases. With it the operating point at ss is
 solved in seconds. The circuit is unchanged: in use, X and Y are never released with trk low before a sample.
+
+## Runs
+`signoff sim signoff/rodwakesar.toml adc --corner ss_1p08V_0C --samples 0` on the schematic, before and after the
+fix, and reduced decks of the blocks at ss for the cause, which are not in the tree. After the fix the adc bench at
+ss gives 0.57 LSB in the whole run of 25 December 2026 (schematic).

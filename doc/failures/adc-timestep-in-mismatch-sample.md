@@ -14,3 +14,7 @@ because it would hide a stop that can come back elsewhere rather than remove it.
 ## Status
 Open, and on the list of open items: the dc_error_mismatch row is judged on four samples of five. The cause in the
 simulator is not found yet.
+
+## Runs
+The whole run of 25 December 2026 (`signoff run signoff/rodwakesar.toml`) and CI on a clean clone of the same tree,
+both on the schematic. The itl4 and maximum-step trials ran that sample's deck again from its run folder.

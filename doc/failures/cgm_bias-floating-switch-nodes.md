@@ -16,3 +16,6 @@ In power-down minimum PMOS devices hold sp and nrb (and nr through the resistor)
 PMOS switch nor the PMOS pair has a voltage across it, and only the short NMOS switch under the resistor sees the
 supply. Pulling them to VSSA instead put the whole supply across the long NMOS of the core and across the pair, and
 raised the power-down current at ff_1p32V_70C from 359 to 383 nA.
+
+## Runs
+The pd bench at ss_1p08V_0C and ff_1p32V_70C on the schematic (`signoff sim signoff/rodwakesar.toml pd --corner C`).

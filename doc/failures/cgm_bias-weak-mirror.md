@@ -13,3 +13,7 @@ diode and its copies change the current by tens of percent. The narrow PMOS pair
 The NMOS diode is 1 um by 2 um and runs near 0.47 V at tt, the PMOS pair is 4 um by 1 um, and every NMOS copy of the
 diode (xmnb in the bias, the tail xm7 and the sink xm6 in the buffer) is built from 1 um fingers of the same length,
 so that the narrow-width effect is the same in all of them. The branch current is then 4.8 uA at tt.
+
+## Runs
+Operating points of the bias on the schematic at tt during the first cut, from decks that are not in the tree. The
+4.8 uA is the startup bench's bias_ua at tt in the whole run of 25 December 2026 (4.82 uA, schematic).

@@ -15,3 +15,8 @@ Two compensation devices (NMOS with source and drain on the evaluation clock and
 A 5 pF cap_cmim from inn to vssa inside the comparator brings inn to the 8 pF of inp, so the kick moves both inputs alike and tracks over every corner because both sides use the same capacitor. The input offset found by a bisection on the overdrive is within 2 uV at tt, ss and ff, and the differential step as the latch outputs start to part is 15 to 70 uV in the block testbench. Note that in the ADC the wire load of X exceeds that of Y by about 120 fF, which leaves roughly 40 uV.
 
 The series resistance in the path of the bottom plate of X adds i R to X while the kick current flows. The testbench first drove that plate through 1 kOhm and read about 1 mV of false offset, so the plate is now driven through about 20 Ohm.
+
+## Runs
+The comparator's block testbench of the first cut, on the schematic at tt, ss and ff; that deck is not in the tree.
+The comparator bench keeps the decisions at +/-90 uV: comparator_sign is 0 at every corner in the whole run of 25
+December 2026 (schematic).

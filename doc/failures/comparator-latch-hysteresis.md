@@ -11,3 +11,6 @@ The input capacitance of a NAND gate depends on the level of its own output and 
 ## Fix
 
 A minimum inverter on each output now feeds a NOR latch. Both inverters are in the same state at the start of every evaluation, so the StrongARM outputs see equal loads whatever the latch holds. The same two-decision run now shows less than 25 uV between the two histories at tt and ss.
+
+## Runs
+The comparator's block testbench of the first cut, on the schematic at tt and ss; that deck is not in the tree.

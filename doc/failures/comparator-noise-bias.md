@@ -11,3 +11,7 @@ The first attempt solved the operating point with the clock high and the inputs 
 ## Fix
 
 The latch outputs are held at vdda and the differential current in the holding sources is the output, so the cross-coupled NMOS work as cascodes as they do in the first phase of evaluation. The output noise is referred to the inputs by the gain at 1 MHz and weighted by the integrator of the measured integration time. The result now moves by less than 1 uV between upper limits of 1, 10 and 100 GHz.
+
+## Runs
+Versions of the noise bench during the first cut, on the schematic. The figure today is comparator_noise 63.8, 53.7
+and 77.0 uV at tt, ss and ff (`signoff sim signoff/rodwakesar.toml noise --corner C`, schematic).

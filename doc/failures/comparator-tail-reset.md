@@ -11,3 +11,6 @@ A floating tail charges through the input pair toward the higher input and keeps
 ## Fix
 
 A minimum PMOS parks the tail at vdda whenever the evaluation clock is low, which covers reset and power-down. The pair then starts every evaluation from the same state, with its source and drains at vdda, and it carries no current in power-down whatever the inputs do. The cost is a larger common-mode kick, which the capacitor on inn cancels.
+
+## Runs
+The comparator's block testbench of the first cut, on the schematic at tt; that deck is not in the tree.

@@ -12,3 +12,7 @@ rising edge. Every flop clocked twice on every edge.
 ## Fix
 The bridge now has a single threshold at half of VDDD (in_low equal to in_high), so each edge reaches Icarus as one
 0 to 1 step. The wake bench's ready_clocks row, which counts CLK edges on the analog side, covers it.
+
+## Runs
+The wake bench through signoff during the first cut, on the schematic. ready_clocks is 8 at every corner in the
+whole run of 25 December 2026.

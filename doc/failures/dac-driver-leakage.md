@@ -14,3 +14,7 @@ driver scale together.
 The drivers are three times wider (12 um and 3 um for b9, scaled down to the minimum). The plate offset at ff is
 now 63 uV and the DAC error 0.035 LSB. The plate time constant at ss fell from about 5 ns to 2 ns, which draws the
 same charge from REF in a sharper pulse.
+
+## Runs
+The track bench at ff_1p32V_70C on the schematic during the first cut, as the bench then stood (`signoff sim
+signoff/rodwakesar.toml track --corner ff_1p32V_70C`).

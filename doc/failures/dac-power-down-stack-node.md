@@ -15,3 +15,7 @@ power-down that node sits on VDDA through the clamp and the node below en sits o
 The NOR3 stack was reordered the same way (d next to VDDA, en_b next to the output), so with d low both of its nodes
 sit on VDDA through PMOS devices. All 2000 nodes of the sampler and the DAC now agree within 10 pV between the two
 starts at ss and ff.
+
+## Runs
+The pd bench at ss_1p08V_0C and ff_1p32V_70C on the schematic during the first cut (`signoff sim
+signoff/rodwakesar.toml pd --corner C`).

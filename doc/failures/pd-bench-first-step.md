@@ -13,3 +13,6 @@ nodes, failed the same way, and no single group of nodes failed alone.
 ## Fix
 The transient now asks for a 1 ps step with a 20 ns maximum step, so the first step is short enough, and the run then
 lengthens its steps as the nodes settle.
+
+## Runs
+The pd bench through `signoff sim signoff/rodwakesar.toml pd`, on the schematic, while the bench was being written.

@@ -28,3 +28,7 @@ the sampler's switches held on in power-down, and the off currents of the DAC dr
 at the cause is a hold state for power-down: the sampler's switches open, with X and Y then tied to a rail by a
 switch of their own so that they do not float, which moves the power-down state of the sampler and the DAC and
 needs the floating-node and wake benches run again.
+
+## Runs
+Every figure here is from the pd bench at ff_1p32V_70C on the schematic (`signoff sim signoff/rodwakesar.toml pd
+--corner ff_1p32V_70C`), which prints the largest leakers beside the currents.

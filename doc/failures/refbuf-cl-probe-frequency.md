@@ -12,3 +12,7 @@ most of them, and there they act as a resistive load.
 ## Fix
 The cc script measures CL, C1 and Cc at 10 MHz, near the loop's unity-gain frequency (5 to 9 MHz) and the closed-loop
 pole frequency. CL then reads about 11.3 pF while tracking and 12.9 pF in the MSB trial at tt.
+
+## Runs
+The cc bench at tt on the schematic during the first cut (`signoff sim signoff/rodwakesar.toml cc --corner
+tt_1p20V_27C`).

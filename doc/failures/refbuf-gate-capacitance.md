@@ -10,3 +10,7 @@ The PSP operating-point capacitances leave out the overlap and fringe capacitanc
 ## Fix
 The cc script takes C1 from an AC measurement of copies of every element on M5's gate except Cc, each held at its
 operating point, instead of from cgg. C1 is about 0.095 pF, so 1 + C1/Cc + C1/CL is about 1.03.
+
+## Runs
+An operating point and an AC run of M5 alone at tt on the schematic during the first cut, from decks that are not in
+the tree; C1 comes from the cc bench.

@@ -13,3 +13,8 @@ Q falls as g_m5 grows (Q goes as sqrt(g_m5 g_m1) / (g_m5 - g_m1)), and Cc had be
 Cc was sized again with the cc bench, which gives 3.6 to 3.8 pF for Q = 0.62 in the MSB trial over the three
 corners. Cc is now 3.7 pF (49.6 um square), and Q is 0.548 (ss), 0.585 (tt) and 0.664 (ff), in the worse load state
 of each corner. Phase margin stayed between 72 and 76 degrees.
+
+## Runs
+The cc and loop benches at every corner on the schematic (`signoff sim signoff/rodwakesar.toml cc|loop --corner C`)
+when Cc was sized again. After the sampler's power-down rework, the whole run of 25 December 2026 gives Q 0.583,
+0.546 and 0.662 and phase margin 74.2, 75.9 and 71.9 degrees at tt, ss and ff (schematic).

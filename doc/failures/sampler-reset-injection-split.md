@@ -18,3 +18,8 @@ The difference is an offset. Over 0 to 0.9 V it changes by 40 uV at tt and ss an
 capacitance of the track switches seen from X, and about 0.05 mV comes from leakage during the conversion. It is left
 as part of the untrimmed offset. Its value depends on the capacitance of the input node, so the top level's pad and
 source set it.
+
+## Runs
+The track bench at tt, ss and ff on the schematic during the first cut. After the sampler's power-down rework the
+track bench reads X 2.5 mV (tt) and 1.2 mV (ss) above Y (`signoff sim signoff/rodwakesar.toml track --corner C`,
+schematic).

@@ -15,3 +15,7 @@ Not fixed. After an endpoint fit the error is about 0.3 LSB near mid-scale at ff
 Narrower NMOS halves would reduce it, but the bank is already at the width that holds its worst resistance near
 135 Ohm at ss, 1.08 V, 0 C. A PMOS-heavy bank (0.25 um NMOS and 0.5 um PMOS per unit) would cut the leakage by a
 third for about 15% more resistance at that point.
+
+## Runs
+The track bench at tt and ff on the schematic during the first cut. These figures were not measured again after the
+sampler's power-down rework.

@@ -17,3 +17,7 @@ and about 105 uA from REF. The slow mode is 73.4 ns (rising) and 73.9 ns (fallin
 0.026 and 0.028 LSB. The extra current comes out of the buffer's output stage, which carries the divider in place of
 part of the sink's bias. The margin to 75 ns is small, so the top level's wire load on the plates and on VX must stay
 near the estimates in the track bench.
+
+## Runs
+The track bench at ss_1p08V_0C on the schematic during the first cut. After the sampler's power-down rework the
+whole run of 25 December 2026 gives a step error of 0.026 (rising) and 0.027 LSB (falling) at ss (schematic).
