@@ -16,10 +16,12 @@ vd9_m d9_src_m 0 {vddd}
 rd9_m d9_src_m d9_m 1k
 xadc_m vdda 0 vin_m vref_m ref_m fb_m vx_m x_m y_m low_m high_m low_m low_m
 + low_m low_m low_m low_m low_m low_m low_m low_m low_m d9_m dec_m sar_analog
-* X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level. 1 GOhm to VX
-* gives them the level that they hold after sampling mid-scale; the pole it makes is near 20 Hz, far below the loop.
-rhold_x_m x_m vx_m 1G
-rhold_y_m y_m vx_m 1G
+* X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level. 10 MOhm to VX
+* gives them the level that they hold after sampling mid-scale, with a pole near 2 kHz, far below the loop.
+* With 1 GOhm the leakage at ff, 70 C moved them by hundreds of mV, the operating point failed, and ngspice's
+* transient fallback left the MSB driver in the wrong state.
+rhold_x_m x_m vx_m 10Meg
+rhold_y_m y_m vx_m 10Meg
 
 * tracking: trk high, drivers floating
 vvref_t vref_src_t 0 {vref}
@@ -40,7 +42,16 @@ vprobe_t fb_t ref_t dc 0 ac 1
 iprobe_t 0 fb_t dc 0 ac 0
 
 .control
-save v(ref_m) v(fb_m) i(vprobe_m) v(ref_t) v(fb_t) i(vprobe_t)
+save v(ref_m) v(fb_m) i(vprobe_m) v(ref_t) v(fb_t) i(vprobe_t) v(x_m) v(y_m) v(vx_m) v(xadc_m.b0) v(xadc_m.b1) v(xadc_m.b2) v(xadc_m.b3) v(xadc_m.b4) v(xadc_m.b5) v(xadc_m.b6) v(xadc_m.b7) v(xadc_m.b8) v(xadc_m.b9) v(xadc_m.b10)
+
+* held state of the MSB trial: x and y on vx, b9 on ref, the other plates on vssa
+op
+let held = vecmax(abs(v(x_m) - v(vx_m)) + abs(v(y_m) - v(vx_m)) + abs(v(xadc_m.b9) - v(ref_m)))
+let plates_low = abs(v(xadc_m.b0)) + abs(v(xadc_m.b1)) + abs(v(xadc_m.b2)) + abs(v(xadc_m.b3)) + abs(v(xadc_m.b4))
+let plates_low = plates_low + abs(v(xadc_m.b5)) + abs(v(xadc_m.b6)) + abs(v(xadc_m.b7)) + abs(v(xadc_m.b8)) + abs(v(xadc_m.b10))
+let held_mv = 1000 * (held + plates_low)
+echo "held_offset_mv = $&held_mv"
+
 ac dec 50 10k 2g
 let vref_m = v(ref_m)
 let vfb_m = v(fb_m)

@@ -16,10 +16,11 @@ vvin vin_source 0 {0.5 * vref}
 rvin vin_source vin 5k
 xadc vdda 0 vin vref ref ref vx x y low high low low
 + low low low low low low low low low high dec sar_analog
-* X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level. 1 GOhm to VX
-* gives them the level that they hold after sampling mid-scale; the pole it makes is near 20 Hz.
-rhold_x x vx 1G
-rhold_y y vx 1G
+* X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level. 10 MOhm to VX
+* gives them the level that they hold after sampling mid-scale, with a pole near 2 kHz; 1 GOhm let the leakage
+* at ff, 70 C move them far enough that the operating point failed.
+rhold_x x vx 10Meg
+rhold_y y vx 10Meg
 
 * array capacitance at X, bottom plates driven to vssa
 vrefc refc 0 {vref}
@@ -33,19 +34,19 @@ vinc vinc 0 {0.5 * vref}
 xsamplerc vdda 0 low low high vinc refc vxc xsc yc
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 sampler
 xcompc vdda 0 low low xsc yc decc comparator
-* the open switches leave X and the bottom plates of this copy without a DC path: 1 GOhm to where they were held
-rhold_xsc xsc vxc 1G
-rhold_s0 s0 vinc 1G
-rhold_s1 s1 vinc 1G
-rhold_s2 s2 vinc 1G
-rhold_s3 s3 vinc 1G
-rhold_s4 s4 vinc 1G
-rhold_s5 s5 vinc 1G
-rhold_s6 s6 vinc 1G
-rhold_s7 s7 vinc 1G
-rhold_s8 s8 vinc 1G
-rhold_s9 s9 vinc 1G
-rhold_s10 s10 vinc 1G
+* the open switches leave X and the bottom plates of this copy without a DC path: 10 MOhm to where they were held
+rhold_xsc xsc vxc 10Meg
+rhold_s0 s0 vinc 10Meg
+rhold_s1 s1 vinc 10Meg
+rhold_s2 s2 vinc 10Meg
+rhold_s3 s3 vinc 10Meg
+rhold_s4 s4 vinc 10Meg
+rhold_s5 s5 vinc 10Meg
+rhold_s6 s6 vinc 10Meg
+rhold_s7 s7 vinc 10Meg
+rhold_s8 s8 vinc 10Meg
+rhold_s9 s9 vinc 10Meg
+rhold_s10 s10 vinc 10Meg
 
 * comparator at the start of evaluation: clock high, inputs equal, outputs held at vdda,
 * the differential output current read through the holding sources
@@ -68,6 +69,11 @@ btemperature kelvin 0 v = temper + 273.15
 
 .control
 op
+let held = abs(v(x) - v(vx)) + abs(v(y) - v(vx)) + abs(v(xadc.b9) - v(ref))
+let plates_low = abs(v(xadc.b0)) + abs(v(xadc.b1)) + abs(v(xadc.b2)) + abs(v(xadc.b3)) + abs(v(xadc.b4))
+let plates_low = plates_low + abs(v(xadc.b5)) + abs(v(xadc.b6)) + abs(v(xadc.b7)) + abs(v(xadc.b8)) + abs(v(xadc.b10))
+let held_mv = 1000 * (held + plates_low)
+set held_value = "$&held_mv"
 let kelvin = v(kelvin)
 let cmp_branch = -i(vcmp_hold_p)
 let supply = v(vdda)
@@ -124,6 +130,7 @@ if $cmp_branch_value gt 1e-7
   echo "c_held_pf = $&c_held_pf"
   echo "comparator_tint_ns = $&cmp_tint_ns"
   echo "input_uv = $&input_uv"
+  echo "held_offset_mv = $held_value"
 else
   echo "error: the comparator's noise bias failed, branch current $cmp_branch_value A"
 end

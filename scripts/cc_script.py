@@ -242,9 +242,10 @@ def stimulus(name, state, top_cell):
         else:
             nets.append(f"{port}_{name}")
     if not setting["trk"] and {"x", "y", "vx"} <= set(top_cell.ports):
-        # X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level; 1 GOhm
-        # to VX gives them the level that they hold after sampling mid-scale, a pole near 20 Hz
-        lines += [f"rhold_x_{name} x_{name} vx_{name} 1G", f"rhold_y_{name} y_{name} vx_{name} 1G"]
+        # X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level; 10 MOhm
+        # to VX gives them the level that they hold after sampling mid-scale, a pole near 2 kHz. 1 GOhm let the
+        # leakage at ff, 70 C move them until the operating point failed.
+        lines += [f"rhold_x_{name} x_{name} vx_{name} 10Meg", f"rhold_y_{name} y_{name} vx_{name} 10Meg"]
     return lines, nets
 
 

@@ -1,0 +1,22 @@
+# Operating points of the AC benches lost at ff
+
+## Seen
+At ff_1p32V_70C the loop, noise and cc benches reached their operating point only through ngspice's transient
+fallback: dynamic gmin, true gmin and source stepping all failed (`signoff sim signoff/rodwakesar.toml loop
+--corner ff_1p32V_70C`, schematic). The state that the fallback left was not the MSB trial that the benches
+describe. A reduced deck with the MSB copy alone printed b9 at 35 uV with d9 high, so the MSB driver's
+break-before-make gates sat in the state of a rejected bit, X sat 26 mV above VX and Y 40 mV below it.
+
+## Cause
+The 1 GOhm resistors that tie X and Y to VX in the MSB trial are weaker than the leakage onto those nodes at
+70 C on the fast corner, about 0.4 nA, so the DC level of X and Y was set by leakage and lay hundreds of mV away.
+The same reduced deck converged directly with 100 MOhm, 10 MOhm or 1 MOhm in place of 1 GOhm.
+
+## Fix
+The loop, noise and cc benches tie X and Y to VX through 10 MOhm, which puts the pole with X's 8.5 pF near 2 kHz,
+still far below the 10 kHz at which the loop data start. The operating points now converge directly at tt, ss and
+ff. The loop and noise benches print held_offset_mv, the summed offset of X and Y from VX, b9 from REF and the
+other plates from VSSA at the operating point, which the project rows loop_operating_point and
+noise_operating_point hold under 10 mV: 0.49 mV at tt, 0.05 mV at ss and 6.2 mV at ff. Phase margin, Q and
+noise were unchanged at ff to the printed digits (71.887 degrees, 0.662, 136.6 uV; runs `signoff sim` of loop,
+cc and noise at each corner, schematic).
