@@ -4,6 +4,7 @@ import dataclasses
 import re
 
 KIT_DEVICES = re.compile(r"sg13_(lv|hv)_[np]mos|cap_cmim|cap_rfcmim|rppd|rsil|rhigh|cparasitic|sg13g2_\w+", re.I)
+MOS_MODEL = re.compile(r"sg13_(?:lv|hv)_([np])mos")
 NODES_OF = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4, "q": 3}
 
 
@@ -13,6 +14,13 @@ class Element:
     nodes: list
     model: str
     params: dict
+    line: str = ""
+
+    @property
+    def kind(self):
+        """'n' or 'p' for the kit's MOS devices, '' for anything else."""
+        match = MOS_MODEL.fullmatch(self.model)
+        return match[1] if match else ""
 
 
 @dataclasses.dataclass
@@ -37,6 +45,8 @@ def parse(text):
     for line in lines(text):
         words = re.sub(r"\s*=\s*", "=", line).split()
         if words[0] == ".subckt":
+            if len(words) < 2:
+                raise ValueError(f"'{line}' names no subcircuit")
             ports = [word for word in words[2:] if "=" not in word and word != "params:"]
             inside = Subcircuit(words[1], ports)
         elif words[0] == ".ends":
@@ -51,10 +61,12 @@ def parse(text):
             if letter == "x":
                 if not plain:
                     raise ValueError(f"'{line}' names no subcircuit")
-                inside.elements.append(Element(words[0], plain[:-1], plain[-1], params))
+                inside.elements.append(Element(words[0], plain[:-1], plain[-1], params, " ".join(words)))
             elif letter in NODES_OF:
                 count = NODES_OF[letter]
-                inside.elements.append(Element(words[0], plain[:count], " ".join(plain[count:]), params))
+                if len(plain) < count:
+                    raise ValueError(f"'{line}' has fewer than {count} nodes")
+                inside.elements.append(Element(words[0], plain[:count], " ".join(plain[count:]), params, " ".join(words)))
     if inside is not None:
         raise ValueError(f".subckt {inside.name} has no .ends")
     return subcircuits

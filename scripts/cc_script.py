@@ -15,16 +15,19 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analysis import netlist  # noqa: E402
+
 TARGET_Q = 0.62
 Q_LIMITS = (0.5, 0.707)
 # near the loop's bandwidth, where the 4.5 kOhm upper leg of the VX divider already hides
 # the VX decap and, while tracking, the DAC behind it
 PROBE_HZ = 10e6
-MOS_MODEL = re.compile(r"sg13_(?:lv|hv)_([np])mos$", re.I)
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                            r"unable to open|no such vector|undefined parameter|"
                            r"too (few|many) parameters for subcircuit", re.I | re.M)
@@ -40,73 +43,27 @@ class CcError(Exception):
     pass
 
 
-@dataclass
-class Element:
-    name: str
-    nodes: list
-    model: str
-    line: str
-
-    @property
-    def kind(self):
-        match = MOS_MODEL.search(self.model)
-        return match[1].lower() if match else ""
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    elements: list = field(default_factory=list)
-
-
-# netlist reading
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.sub(r"\s[;$].*", "", raw).rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def read_subckts(text):
-    """Every .subckt of a netlist by lower-case name, with its element lines."""
-    found, inside = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        first = words[0].lower()
-        if first == ".subckt":
-            if len(words) < 2:
-                raise CcError(f"garbled line: {line}")
-            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            inside = Subckt(words[1].lower(), ports)
-        elif first == ".ends":
-            if inside is None:
-                raise CcError(".ends without .subckt")
-            found[inside.name] = inside
-            inside = None
-        elif inside is not None and first[0] in "xmcr":
-            plain = [word for word in re.sub(r"\s*=\s*", "=", line).split()[1:] if "=" not in word]
-            if len(plain) < 2:
-                raise CcError(f"garbled element: {line}")
-            inside.elements.append(Element(words[0].lower(), [node.lower() for node in plain[:-1]], plain[-1].lower(), line))
-    if inside is not None:
-        raise CcError(f".subckt {inside.name} has no .ends")
-    return found
+    """Every .subckt of a netlist by lower-case name."""
+    try:
+        return netlist.parse(text)
+    except ValueError as error:
+        raise CcError(f"garbled netlist: {error}") from error
 
 
-def mos(cell, kind, **terminals):
-    """MOS devices of one kind whose terminals (d, g, s) sit on the given nets."""
-    order = {"d": 0, "g": 1, "s": 2}
+def mos(cell, kind, gate=None, channel=()):
+    """MOS devices of one kind with the given gate net and with every net of `channel` on a channel terminal.
+    Drain and source are taken either way round, since an extractor may write them in either order."""
     return [element for element in cell.elements
             if element.kind == kind and len(element.nodes) >= 4
-            and all(element.nodes[order[name]] == net for name, net in terminals.items())]
+            and (gate is None or element.nodes[1] == gate)
+            and all(net in (element.nodes[0], element.nodes[2]) for net in channel)]
+
+
+def other_end(element, net):
+    """The channel terminal of a MOS that is not `net`."""
+    drain, source = element.nodes[0], element.nodes[2]
+    return source if drain == net else drain
 
 
 @dataclass
@@ -125,27 +82,31 @@ def find_devices(cell):
     need = ["vdda", "vssa", "vrefin", "ref", "fb"]
     if missing := [port for port in need if port not in cell.ports]:
         raise CcError(f"subckt {cell.name} lacks the ports {' '.join(missing)}")
-    m1 = mos(cell, "n", g="vrefin")
+    m1 = mos(cell, "n", gate="vrefin")
     if not m1:
         raise CcError("no NMOS has its gate on vrefin (M1)")
-    if len({element.nodes[0] for element in m1}) != 1:
-        raise CcError("the NMOS devices on vrefin have different drains")
-    first_out = m1[0].nodes[0]
-    m2 = mos(cell, "n", g="fb")
+    m2 = mos(cell, "n", gate="fb")
     if not m2:
         raise CcError("no NMOS has its gate on fb (M2)")
-    mirror = m2[0].nodes[0]
-    m5 = mos(cell, "p", d="ref", s="vdda")
+    tails = {m1[0].nodes[0], m1[0].nodes[2]} & {m2[0].nodes[0], m2[0].nodes[2]}
+    if len(tails) != 1:
+        raise CcError("M1 and M2 share no tail node")
+    tail = tails.pop()
+    if len({other_end(element, tail) for element in m1 + m2}) != 2:
+        raise CcError("the input devices do not end on two drains")
+    first_out, mirror = other_end(m1[0], tail), other_end(m2[0], tail)
+    m5 = mos(cell, "p", channel=("ref", "vdda"))
     if not m5:
-        raise CcError("no PMOS has its drain on ref and its source on vdda (M5)")
+        raise CcError("no PMOS joins ref and vdda (M5)")
     if {element.nodes[1] for element in m5} != {first_out}:
         raise CcError(f"M5's gate is not M1's drain {first_out}")
-    m4 = mos(cell, "p", d=first_out, g=mirror, s="vdda")
+    m4 = mos(cell, "p", gate=mirror, channel=(first_out, "vdda"))
     if not m4:
         raise CcError(f"no PMOS mirrors {mirror} onto {first_out} (M4)")
-    m6 = mos(cell, "n", d="ref", s="vssa")
+    # M6 may sit above a series switch, so only its drain on ref is asked for
+    m6 = [element for element in mos(cell, "n", channel=("ref",)) if element not in m1 + m2]
     if not m6:
-        raise CcError("no NMOS has its drain on ref and its source on vssa (M6)")
+        raise CcError("no NMOS has a channel terminal on ref (M6)")
     cc = [element for element in cell.elements if element.name[0] in "cx" and not element.kind
           and len(element.nodes) >= 2 and set(element.nodes[:2]) == {first_out, "ref"}]
     if not cc:

@@ -84,6 +84,16 @@ def test_finds_devices_with_scrambled_names():
     assert (found.first_out, found.mirror) == ("a_12", "a_40")
 
 
+def test_finds_devices_with_drain_and_source_swapped():
+    found = cc_script.find_devices(buffer("cc_refbuf_swapped.spice"))
+    assert [element.name for element in found.m1] == ["x2"]
+    assert [element.name for element in found.m4] == ["x0"]
+    assert [element.name for element in found.m5] == ["x3"]
+    assert [element.name for element in found.m6] == ["x5"]
+    assert [element.name for element in found.cc] == ["c9"]
+    assert (found.first_out, found.mirror) == ("a_12", "a_40")
+
+
 def test_power_down_pull_up_is_not_m4():
     found = cc_script.find_devices(buffer("cc_refbuf_scrambled.spice"))
     assert "x7" not in [element.name for element in found.m4]
