@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_27C
 
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all deps rtl netlists signoff convert test clean
+.PHONY: all deps rtl netlists signoff convert crossings test clean
 
 all: rtl netlists
 
@@ -37,6 +37,9 @@ convert: deps rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+crossings:
+	signoff run sweeps/crossings.toml
 
 test: deps
 	$(PYTHON) -m pytest -q tests
