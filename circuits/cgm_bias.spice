@@ -27,10 +27,5 @@ xmst0 st pd sw vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 xmst2 st nbias vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns start-up off once nbias conducts
 xmst3 pbias st vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls pbias down until the core conducts
 xmst4 st pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds st low in power-down
-
-* wire loads
-xcw1 nbias vssa cparasitic c=10f
-xcw2 pbias vssa cparasitic c=5f
-xcw3 st vssa cparasitic c=2f
 .ends cgm_bias
 

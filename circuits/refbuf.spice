@@ -33,10 +33,5 @@ xmpd vrefin ref_en ref vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=
 * off rails in power-down
 xmoff1 n1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n1 to vdda in power-down, so xm5 is off
 xmoff2 n2 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n2 to vdda in power-down
-
-* wire loads
-xcw1 n1 vssa cparasitic c=20f
-xcw2 n2 vssa cparasitic c=10f
-xcw3 tail vssa cparasitic c=5f
 .ends refbuf
 
