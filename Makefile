@@ -6,9 +6,9 @@ CORNER ?= tt_1p20V_27C
 
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all deps rtl netlists signoff convert test clean
+.PHONY: all deps rtl netlists layout layout_picture signoff convert test clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 rtl: build/rtl/sar_ctrl.vvp build/rtl/sar_ctrl_gates.spice
 
@@ -28,6 +28,12 @@ netlists: scripts/gen_dac.py scripts/gen_ctrl_boundary.py
 	$(PYTHON) scripts/gen_dac.py
 	$(PYTHON) scripts/gen_ctrl_boundary.py
 	git diff --exit-code -- circuits/dac.spice benches/lib/
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/refbuf.py build/layout/refbuf.gds
+
+layout_picture: layout
+	GDS=build/layout/refbuf.gds PNG=doc/refbuf_layout.png klayout -zz -r layout/picture.py
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
