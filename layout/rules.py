@@ -107,12 +107,25 @@ def measure(path):
     return figures
 
 
-def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: rules.py LAYOUT.gds")
+def check_netlist(path, cell):
+    """The extracted netlist must hold the cell that the layout draws, so the figures belong to that circuit."""
     try:
+        text = open(path).read().lower()
+    except OSError as error:
+        raise LayoutError(f"{path}: unreadable ({error})") from error
+    if f".subckt {cell.lower()} " not in text:
+        raise LayoutError(f"{path}: no .subckt {cell}")
+
+
+def main(argv):
+    if len(argv) not in (2, 4) or (len(argv) == 4 and argv[2] != "--netlist"):
+        sys.exit("usage: rules.py LAYOUT.gds [--netlist NETLIST]")
+    try:
+        if len(argv) == 4:
+            layout, top = read(argv[1])
+            check_netlist(argv[3], top.name)
         figures = measure(argv[1])
-    except (LayoutError, FileNotFoundError) as error:
+    except LayoutError as error:
         sys.exit(f"rules: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

@@ -121,3 +121,14 @@ def test_command_exits_non_zero_on_a_missing_layout(tmp_path):
     result = subprocess.run([sys.executable, "layout/rules.py", str(tmp_path / "none.gds")], capture_output=True)
     assert result.returncode != 0
     assert result.stdout == b""
+
+
+def test_command_checks_the_netlist_names_the_drawn_cell(tmp_path):
+    gds = draw(tmp_path / "case.gds", [("activ", 0, 0, 1, 1)] + tie(3, 0))
+    good, wrong = tmp_path / "good.spice", tmp_path / "wrong.spice"
+    good.write_text(".subckt case a b\n.ends case\n")
+    wrong.write_text(".subckt other a b\n.ends other\n")
+    command = [sys.executable, "layout/rules.py", str(gds), "--netlist"]
+    assert subprocess.run(command + [str(good)], capture_output=True).returncode == 0
+    assert subprocess.run(command + [str(wrong)], capture_output=True).returncode != 0
+    assert subprocess.run(command + [str(tmp_path / "none.spice")], capture_output=True).returncode != 0
