@@ -66,6 +66,12 @@ PMOS_ROW = [
 ]
 PORTS = ["vdda", "vssa", "pd", "ref_en", "vrefin", "ref", "fb"]
 
+# channel tracks, bottom to top; the capacitor plates' nets are kept apart
+TRACKS = [
+    "vssa", "ref", "nbias", "tail", "ns7", "ns6", "pdb", "bias.pdb", "pd", "ref_en", "n2",
+    "vrefin", "fb", "nr", "nrb", "st", "sw", "pbias", "sp", "nhold", "n1", "vdda",
+]
+
 # wiring grid: every wire and pad is 0.3 um wide on a 0.6 um pitch; the two rows tap the channel on
 # alternate 1.2 um columns, so their M3 risers never meet
 PITCH = 0.6
@@ -88,12 +94,6 @@ def load_kit():
     db.Technology.register_technology(technology)
     sys.path += [str(klayout_path / "python"), str(klayout_path / "python/pycell4klayout-api/source/python")]
     import sg13g2_pycell_lib  # noqa: F401
-
-
-TRACKS = [
-    "vssa", "ref", "nbias", "tail", "ns7", "ns6", "pdb", "bias.pdb", "pd", "ref_en", "n2",
-    "vrefin", "fb", "nr", "nrb", "st", "sw", "pbias", "sp", "nhold", "n1", "vdda",
-]
 
 
 def um(value):
@@ -153,7 +153,7 @@ def block_instances(entry, devices):
     return [("res",) + next(r[1:] for r in RESISTORS if r[0] == entry)]
 
 
-def draw_block(drawing, instances, x, y, offset, low_depth):
+def draw_block(drawing, instances, x, y, offset, depth):
     strips, gates = [], []
     cursor, top = x, y
     for instance in instances:
@@ -183,7 +183,7 @@ def draw_block(drawing, instances, x, y, offset, low_depth):
     # rails: diffusion nets below the block, gate nets above it
     low_nets = list(dict.fromkeys(net for _, net in strips))
     high_nets = list(dict.fromkeys(net for _, _, net in gates))
-    assert len(low_nets) <= low_depth
+    assert len(low_nets) <= depth
     base_high = max([c for _, c, _ in gates] + [top - 0.45]) + 0.6
     rails = [(net, y - 0.75 - PITCH * i) for i, net in enumerate(low_nets)]
     rails += [(net, base_high + PITCH * i) for i, net in enumerate(high_nets)]
