@@ -12,9 +12,11 @@ schematic's order, so it counted only half of M5. M6 no longer reaches vssa dire
 puts xm6sw between its source and vssa.
 
 ## Fix
-The device search must accept source and drain in either order, and must follow M6's source through an NMOS switch
-to vssa. With both changes made to a working copy of the script, the extracted buffer gave gm5 of 2.675 mS, C1 of
-0.120 pF and Q of 0.625 (0.638 with C1 counted) at tt. The script in the tree still has neither change.
+The device search takes drain and source in either order, finds the input pair's drains as the ends of M1 and M2
+away from their shared tail, and takes as M6 the NMOS with a channel terminal on ref other than the input pair, so
+a series switch below it does not matter. The test case cc_refbuf_swapped holds both. A working copy with the same
+two changes gave gm5 of 2.675 mS, C1 of 0.120 pF and Q of 0.625 (0.638 with C1 counted) at tt on the extracted
+buffer.
 
 ## Runs
 `signoff sim signoff/rodwakesar.toml cc --corner tt_1p20V_27C` with the extracted buffer, before and after the change
