@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_27C
 
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all deps rtl netlists layout layout_picture signoff convert crossings test clean
+.PHONY: all deps rtl netlists layout layout_picture signoff convert crossings carries test clean
 
 all: rtl netlists layout
 
@@ -44,8 +44,11 @@ convert: deps rtl
 signoff: rtl
 	signoff run $(CONFIG)
 
-crossings:
+crossings: layout
 	signoff run sweeps/crossings.toml
+
+carries: rtl layout
+	signoff run sweeps/carries.toml
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -35,6 +35,10 @@ rhigh_t high_src_t high_t 1k
 xadc_t vdda 0 vin_t vref_t ref_t fb_t vx_t x_t y_t low_t high_t high_t low_t
 + low_t low_t low_t low_t low_t low_t low_t low_t low_t low_t dec_t sar_analog
 
+* held state as a conversion leaves it: Newton from zero failed at ss, 0 C with bcs passives without it
+.nodeset v(ref_m)={vref} v(xadc_m.b9)={vref} v(vx_m)={2 * vref / 3} v(x_m)={2 * vref / 3} v(y_m)={2 * vref / 3}
+.nodeset v(ref_t)={vref} v(vx_t)={2 * vref / 3} v(x_t)={2 * vref / 3} v(y_t)={2 * vref / 3}
+
 * Middlebrook probes at the break point: a series source from ref to fb and a current into fb
 vprobe_m fb_m ref_m dc 0 ac 1
 iprobe_m 0 fb_m dc 0 ac 0

@@ -21,6 +21,8 @@ xadc vdda 0 vin vref ref ref vx x y low high low low
 * at ff, 70 C move them far enough that the operating point failed.
 rhold_x x vx 10Meg
 rhold_y y vx 10Meg
+* held state as a conversion leaves it: Newton from zero failed at ss, 0 C with bcs passives without it
+.nodeset v(ref)={vref} v(xadc.b9)={vref} v(vx)={2 * vref / 3} v(x)={2 * vref / 3} v(y)={2 * vref / 3}
 
 * array capacitance at X, bottom plates driven to vssa
 vrefc refc 0 {vref}

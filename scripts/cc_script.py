@@ -207,6 +207,11 @@ def stimulus(name, state, top_cell):
         # to VX gives them the level that they hold after sampling mid-scale, a pole near 2 kHz. 1 GOhm let the
         # leakage at ff, 70 C move them until the operating point failed.
         lines += [f"rhold_x_{name} x_{name} vx_{name} 10Meg", f"rhold_y_{name} y_{name} vx_{name} 10Meg"]
+    # held state as a conversion leaves it: Newton from zero failed at ss, 0 C with bcs passives without it
+    guesses = {"ref": "{vref}", "vx": "{2 * vref / 3}", "x": "{2 * vref / 3}", "y": "{2 * vref / 3}"}
+    lines += [f".nodeset v({port}_{name})={guess}" for port, guess in guesses.items() if port in top_cell.ports]
+    if not setting["trk"] and setting["code"] >> 9 & 1:
+        lines.append(f".nodeset v(x{name}.b9)={{vref}}")
     return lines, nets
 
 
