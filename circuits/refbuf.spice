@@ -19,7 +19,8 @@ xm7sw ns7 pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36
 
 * output stage
 xm5 ref n1 vdda vdda sg13_lv_pmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u $ short for low C1 and low off current, gm5 of 2.1 mS at ss
-xm6 ref nbias vssa vssa sg13_lv_nmos w=17u l=2u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u $ 17 units of the bias device, sinks 88 uA beside the vx divider
+xm6 ref nbias ns6 vssa sg13_lv_nmos w=17u l=2u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u $ 17 units of the bias device, sinks 88 uA beside the vx divider
+xm6sw ns6 ref_en vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ cuts xm6 until ref_en, so it cannot pull ref down before xm5 drives
 
 * Miller capacitor, bottom plate on ref to keep it off n1
 xcc n1 ref cap_cmim w=49.6u l=49.6u $ 3.7 pF, from the cc bench: Q of 0.55 to 0.67 over the corners and load states
@@ -28,10 +29,13 @@ xcc n1 ref cap_cmim w=49.6u l=49.6u $ 3.7 pF, from the cc bench: Q of 0.55 to 0.
 xcf vrefin vssa cap_cmim w=57.7u l=57.7u
 
 * ref held on vrefin until ref_en rises
-xmpd vrefin ref_en ref vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ holds ref on vrefin until ref_en rises, pmos since both sit at 0.9 V
+* The path is high-ohmic so that the charge that ref gives or takes at power-down entry and at ref_en reaches the
+* vref pin only slowly.
+xmpd vrefin ref_en nhold vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ pmos since both ends sit at 0.9 V
+xrhold nhold ref vssa rhigh w=0.5u l=55u b=0 $ about 150 kOhm
 
-* off rails in power-down
-xmoff1 n1 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n1 to vdda in power-down, so xm5 is off
+* off rails in power-down, xm5 off until ref_en
+xmoff1 n1 ref_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n1 to vdda until ref_en, so xm5 is off
 xmoff2 n2 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n2 to vdda in power-down
 
 * wire loads
