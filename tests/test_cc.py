@@ -74,6 +74,11 @@ def test_finds_devices_by_nets():
     assert found.first_out == "n1"
 
 
+def test_finds_sink_behind_its_series_switch():
+    found = cc_script.find_devices(buffer("cc_refbuf_switched_sink.spice"))
+    assert [element.name for element in found.m6] == ["xm6"]
+
+
 def test_finds_devices_with_scrambled_names():
     found = cc_script.find_devices(buffer("cc_refbuf_scrambled.spice"))
     assert [element.name for element in found.m1] == ["x2"]
