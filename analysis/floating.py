@@ -1,4 +1,9 @@
-"""Nodes whose power-down voltage depends on where they started."""
+"""Power-down figures: nodes whose voltage depends on where they started, supply currents and leakers."""
+
+import math
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def differing(low_start, high_start, tolerance):
@@ -13,3 +18,39 @@ def differing(low_start, high_start, tolerance):
 def largest(currents, count=5):
     """The count largest currents by magnitude, largest first, as (name, current) pairs."""
     return sorted(currents.items(), key=lambda item: -abs(item[1]))[:count]
+
+
+def measured(text, name):
+    """The value of one .meas result in an ngspice log. A batch run prints its measures twice, so repeats must
+    agree. A measure that is missing, repeated with another value, failed or not a finite number is an error."""
+    found = set(re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text))
+    if len(found) != 1:
+        raise ValueError(f"measure {name} is printed with {len(found)} values in the log")
+    found = list(found)
+    if not re.fullmatch(NUMBER, found[0]) or not math.isfinite(float(found[0])):
+        raise ValueError(f"measure {name} reads '{found[0]}'")
+    return float(found[0])
+
+
+def finals(text, nets):
+    """{net: final voltage} from the measures final0, final1 ... in the order of nets."""
+    return {net: measured(text, f"final{index}") for index, net in enumerate(nets)}
+
+
+def device_currents(text, paths):
+    """{path: drain current} from the printed last samples of @n.PATH.nMODEL[ids], in the order of paths."""
+    values = re.findall(r"(?m)^@n\.\S+\[ids\]\[length\(.*\)\s*-\s*1\]\s*=\s*(\S+)", text)
+    if len(values) != len(paths):
+        raise ValueError(f"{len(values)} device currents printed for {len(paths)} devices")
+    return {path: float(value) for path, value in zip(paths, values)}
+
+
+def worst(currents):
+    """(run, current) of the run whose supply current is largest in magnitude. Supply currents of ngspice are
+    negative when the supply delivers, so the sign is kept and the magnitude compared."""
+    if not currents:
+        raise ValueError("no run reported a current")
+    for run, current in currents.items():
+        if not math.isfinite(current):
+            raise ValueError(f"run {run} reported {current}")
+    return max(currents.items(), key=lambda item: abs(item[1]))

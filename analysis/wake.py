@@ -51,3 +51,30 @@ def figures(record, threshold):
         "ref_settle_us": (settled - pd_fall) * 1e6,
         "first_code": int(codes[0]),
     }
+
+
+def excursion(time, value, event, end, rest_span=100e-9):
+    """Largest |value - rest| in (event, end], where rest is the mean of value over the rest_span before event.
+    Both spans must hold samples."""
+    before = (time >= event - rest_span) & (time <= event)
+    after = (time > event) & (time <= end)
+    if not before.any() or not after.any():
+        raise ValueError(f"no samples around the event at {event:.4g} s")
+    rest = float(np.mean(value[before]))
+    return float(np.max(np.abs(value[after] - rest)))
+
+
+def pin_figures(record, threshold):
+    """Excursion of the VREF pin (mV) from its resting value at wake-up, from pd falling to ready rising, and at
+    power-down entry, from pd rising to the end of the record."""
+    pd_fall = waves.crossings(*record["pd"], threshold, rising=False)
+    pd_rise = waves.crossings(*record["pd"], threshold)
+    ready_rise = waves.crossings(*record["ready"], threshold)
+    if pd_fall.size != 1 or pd_rise.size != 1 or ready_rise.size != 1 or not pd_fall[0] < ready_rise[0] < pd_rise[0]:
+        raise ValueError(f"pd fell {pd_fall.size} and rose {pd_rise.size} times, ready rose {ready_rise.size} times, "
+                         "expected one wake-up followed by one power-down entry")
+    time, pin = record["vref"]
+    return {
+        "vref_wake_mv": excursion(time, pin, pd_fall[0], ready_rise[0]) * 1e3,
+        "vref_entry_mv": excursion(time, pin, pd_rise[0], time[-1]) * 1e3,
+    }

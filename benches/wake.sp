@@ -1,4 +1,4 @@
-* wake bench: pd falls 1 ns before a rising edge, ready, two conversions of one level
+* wake bench: pd falls 1 ns before a rising edge, ready, two conversions of one level, power-down in the third
 .include $ROOT/circuits/sar_analog.spice
 .include $ROOT/benches/lib/ctrl_rtl.spice
 
@@ -11,7 +11,7 @@ vvin vin_source 0 {511.5 * vref / 1024}
 rvin vin_source vin 5k
 vclk clk_source 0 pulse(0 {vddd} 0 0.5n 0.5n 124.5n 250n)
 rclk clk_source clk 100
-vpd pd_source 0 pwl(0 {vddd} 499n {vddd} 499.5n 0)
+vpd pd_source 0 pwl(0 {vddd} 499n {vddd} 499.5n 0 11.6u 0 11.6005u {vddd})
 rpd pd_source pd 100
 vstart start_source 0 {vddd}
 rstart start_source start 100
@@ -21,14 +21,18 @@ xctrl vddd 0 clk pd start dec trk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp_clk ref_en
 xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog
 
 * The operating point is solved before the controller's first evaluation, when its outputs read 0: trk low
-* leaves X and Y held only by off switches. They start at their power-down rest value, REF, instead.
+* lets the DAC drivers hold the plates on VSSA, and their step to VIN a moment later kicks REF through X and VX,
+* which the high-ohmic hold of REF takes microseconds to undo. Every node starts at its power-down rest value.
 .ic v(x)={vref} v(y)={vref}
+.ic v(xadc.b0)={511.5 * vref / 1024} v(xadc.b1)={511.5 * vref / 1024} v(xadc.b2)={511.5 * vref / 1024} v(xadc.b3)={511.5 * vref / 1024} v(xadc.b4)={511.5 * vref / 1024} v(xadc.b5)={511.5 * vref / 1024} v(xadc.b6)={511.5 * vref / 1024} v(xadc.b7)={511.5 * vref / 1024} v(xadc.b8)={511.5 * vref / 1024} v(xadc.b9)={511.5 * vref / 1024} v(xadc.b10)={511.5 * vref / 1024}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 1n 10.4u
-wrdata wake_waves.txt v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+save v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vref)
+* a 0.5 ns maximum step: at 1 ns the comparator's regeneration in the first conversion at tt stops ngspice with
+* "Timestep too small"
+tran 1n 13.6u 0 0.5n
+wrdata wake_waves.txt v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vref)
 .endc
 .end

@@ -85,3 +85,46 @@ def test_reference_still_moving_at_ready_counts_its_sign_away():
         ref[time > 10 * PERIOD] += shift
         data["ref"] = (time, ref)
         assert wake.figures(data, 0.6)["ref_error_mv"] == pytest.approx(1.0, rel=1e-6)
+
+
+def pin_record(wake_dip=0.0, entry_dip=0.0, entry_rise=0.0):
+    """pd falls at 0.5 us, ready rises at 2.5 us, pd rises at 8 us; the pin rests at 0.9 V and dips by
+    wake_dip between 0.6 and 0.8 us and by entry_dip (or rises by entry_rise) between 8.2 and 8.4 us."""
+    time = np.arange(0, 10e-6, 1e-9)
+    pd = np.where((time < 0.5e-6) | (time > 8e-6), HIGH, 0.0)
+    ready = np.where((time > 2.5e-6) & (time < 8e-6), HIGH, 0.0)
+    pin = np.full_like(time, 0.9)
+    pin[(time > 0.6e-6) & (time < 0.8e-6)] -= wake_dip
+    pin[(time > 8.2e-6) & (time < 8.4e-6)] += entry_rise - entry_dip
+    return {"pd": (time, pd), "ready": (time, ready), "vref": (time, pin)}
+
+
+def test_pin_excursions_are_kept_apart():
+    figures = wake.pin_figures(pin_record(wake_dip=0.0165, entry_dip=0.004), 0.6)
+    assert figures["vref_wake_mv"] == pytest.approx(16.5, rel=1e-6)
+    assert figures["vref_entry_mv"] == pytest.approx(4.0, rel=1e-6)
+    figures = wake.pin_figures(pin_record(wake_dip=0.004, entry_dip=0.0165), 0.6)
+    assert figures["vref_wake_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert figures["vref_entry_mv"] == pytest.approx(16.5, rel=1e-6)
+
+
+def test_pin_excursion_counts_either_sign_from_rest():
+    assert wake.pin_figures(pin_record(entry_rise=0.007), 0.6)["vref_entry_mv"] == pytest.approx(7.0, rel=1e-6)
+    data = pin_record(wake_dip=0.002)
+    time, pin = data["vref"]
+    data["vref"] = (time, pin - 0.05)
+    assert wake.pin_figures(data, 0.6)["vref_wake_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_pin_without_power_down_entry_fails():
+    data = pin_record()
+    time, _ = data["pd"]
+    data["pd"] = (time, np.where(time < 0.5e-6, HIGH, 0.0))
+    with pytest.raises(ValueError):
+        wake.pin_figures(data, 0.6)
+
+
+def test_pin_excursion_without_samples_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        wake.excursion(time, np.zeros_like(time), 2e-6, 3e-6)

@@ -1,0 +1,22 @@
+# The wake bench stops with "Timestep too small" at tt
+
+## Seen
+With the sampler's power-down hold state in place, the wake bench at tt_1p20V_27C stopped at 5.385 us with
+ngspice's "Timestep too small" (step 1.25e-21 s, cause unrecorded). The stop repeats exactly when the deck is run
+again from its run folder.
+
+## Cause
+At that instant the comparator is regenerating in the ninth decision of the first conversion, 9 ns after its clock
+rose, with 1.4 mV between X and Y and its outputs at 0.96 V and 0.84 V. No logic event falls there, and nothing
+in the sampler moves during the bit cycles. It is the same stop as in the mismatch sample of the adc bench (see the
+failure note "A mismatch sample of the adc bench stops with Timestep too small"). The hold state changed the
+charge that the reset switches inject, so the residue at that decision moved, and the comparator's regeneration
+now crosses the point where the simulator gives up. The cause in the simulator is not found.
+
+## Fix
+The wake bench runs with a maximum step of 0.5 ns instead of 1 ns, which carried the same deck past the stop. The
+step hides the stop rather than removing it, so the note stays open beside the adc bench's.
+
+## Runs
+`signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the schematic, and its deck run again to 5.6 us
+from the run folder with a maximum step of 1 ns (stopped) and 0.5 ns (passed).
