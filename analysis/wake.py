@@ -33,6 +33,10 @@ def figures(record, threshold):
     if pd_fall.size != 1 or ready_rise.size != 1 or trk_fall.size < 2:
         raise ValueError(f"pd fell {pd_fall.size} times, ready rose {ready_rise.size} times, trk fell {trk_fall.size} times")
     pd_fall, ready_rise = pd_fall[0], ready_rise[0]
+    # trk edges in power-down, such as the bench's start, belong to no conversion
+    trk_fall, trk_rise = trk_fall[trk_fall > pd_fall], trk_rise[trk_rise > pd_fall]
+    if trk_fall.size < 2:
+        raise ValueError(f"trk fell {trk_fall.size} times after pd fell, expected two conversions")
     between = trk_rise[(trk_rise > trk_fall[0]) & (trk_rise < trk_fall[1])]
     if between.size != 1:
         raise ValueError(f"trk rose {between.size} times between the two sampling instants")

@@ -20,10 +20,11 @@ xctrl vddd 0 clk pd start dec trk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp_clk ref_en
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done ready ctrl_rtl
 xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog
 
-* The operating point is solved before the controller's first evaluation, when its outputs read 0: trk low
-* lets the DAC drivers hold the plates on VSSA, and their step to VIN a moment later kicks REF through X and VX,
-* which the high-ohmic hold of REF takes microseconds to undo. Every node starts at its power-down rest value.
-.ic v(x)={vref} v(y)={vref}
+* The operating point is solved before the controller's first evaluation, when its outputs read 0. With trk low
+* the DAC drivers would hold the plates on VSSA, and their step to VIN a moment later kicks REF through X and VX,
+* which the high-ohmic hold of REF takes microseconds to undo. trk, the plates, X and Y start at their power-down
+* rest values instead; the 1 ns that trk then spends low before the first evaluation moves nothing.
+.ic v(x)={vref} v(y)={vref} v(trk)={vddd}
 .ic v(xadc.b0)={511.5 * vref / 1024} v(xadc.b1)={511.5 * vref / 1024} v(xadc.b2)={511.5 * vref / 1024} v(xadc.b3)={511.5 * vref / 1024} v(xadc.b4)={511.5 * vref / 1024} v(xadc.b5)={511.5 * vref / 1024} v(xadc.b6)={511.5 * vref / 1024} v(xadc.b7)={511.5 * vref / 1024} v(xadc.b8)={511.5 * vref / 1024} v(xadc.b9)={511.5 * vref / 1024} v(xadc.b10)={511.5 * vref / 1024}
 
 .control

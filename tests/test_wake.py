@@ -128,3 +128,15 @@ def test_pin_excursion_without_samples_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(ValueError):
         wake.excursion(time, np.zeros_like(time), 2e-6, 3e-6)
+
+
+def test_trk_glitch_in_power_down_is_ignored():
+    data = record()
+    time, trk = data["trk"]
+    trk = trk.copy()
+    trk[(time > 10e-12) & (time < 1e-9)] = 0
+    data["trk"] = (time, trk)
+    figures = wake.figures(data, 0.6)
+    assert figures["conversion_clocks"] == 16
+    assert figures["track_clocks"] == 3
+    assert figures["ref_settle_us"] == pytest.approx(0, abs=1e-3)
