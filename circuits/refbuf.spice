@@ -19,8 +19,10 @@ xm7sw ns7 pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36
 
 * output stage
 xm5 ref n1 vdda vdda sg13_lv_pmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u $ short for low C1 and low off current, gm5 of 2.1 mS at ss
-xm6 ref nbias ns6 vssa sg13_lv_nmos w=17u l=2u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u $ 17 units of the bias device, sinks 88 uA beside the vx divider
-xm6sw ns6 ref_en vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ cuts xm6 until ref_en, so it cannot pull ref down before xm5 drives
+* The switch sits at xm6's drain, not its source: switched at the source, xm6's channel formed at ref_en and
+* drew its charge from nbias, which dipped the bias current to a third for 80 ns.
+xm6 nd6 nbias vssa vssa sg13_lv_nmos w=17u l=2u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u $ 17 units of the bias device, sinks 88 uA beside the vx divider
+xm6sw ref ref_en nd6 vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ cuts xm6 until ref_en, so it cannot pull ref down before xm5 drives
 
 * Miller capacitor, bottom plate on ref to keep it off n1
 xcc n1 ref cap_cmim w=49.6u l=49.6u $ 3.7 pF, from the cc bench: Q of 0.55 to 0.67 over the corners and load states

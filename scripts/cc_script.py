@@ -143,8 +143,8 @@ def find_devices(cell):
     m4 = mos(cell, "p", d=first_out, g=mirror, s="vdda")
     if not m4:
         raise CcError(f"no PMOS mirrors {mirror} onto {first_out} (M4)")
-    switched = {element.nodes[0] for element in mos(cell, "n", s="vssa")}
-    m6 = [element for element in mos(cell, "n", d="ref") if element.nodes[2] == "vssa" or element.nodes[2] in switched]
+    switched = {element.nodes[2] for element in mos(cell, "n", d="ref")}
+    m6 = [element for element in mos(cell, "n", s="vssa") if element.nodes[0] == "ref" or element.nodes[0] in switched]
     if not m6:
         raise CcError("no NMOS has its drain on ref and its source on vssa (M6)")
     cc = [element for element in cell.elements if element.name[0] in "cx" and not element.kind
