@@ -22,7 +22,7 @@ xm5 ref n1 vdda vdda sg13_lv_pmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.6
 * The switch sits at xm6's drain, not its source: switched at the source, xm6's channel formed at ref_en and
 * drew its charge from nbias, which dipped the bias current to a third for 80 ns.
 xm6 nd6 nbias vssa vssa sg13_lv_nmos w=17u l=2u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u $ 17 units of the bias device, sinks 88 uA beside the vx divider
-xm6sw ref ref_en nd6 vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ cuts xm6 until ref_en, so it cannot pull ref down before xm5 drives
+xm6sw ref ref_en nd6 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cuts xm6 until ref_en; narrow, because a faster edge on nd6 kicks nbias harder
 
 * Miller capacitor, bottom plate on ref to keep it off n1
 xcc n1 ref cap_cmim w=49.6u l=49.6u $ 3.7 pF, from the cc bench: Q of 0.55 to 0.67 over the corners and load states
