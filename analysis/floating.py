@@ -54,3 +54,12 @@ def worst(currents):
         if not math.isfinite(current):
             raise ValueError(f"run {run} reported {current}")
     return max(currents.items(), key=lambda item: abs(item[1]))
+
+
+def settled(early, late, tolerance):
+    """Fails unless two successive averages of a supply current agree within a relative tolerance, so that a run
+    whose current is still moving never gives the figure."""
+    if not (math.isfinite(early) and math.isfinite(late)) or late == 0:
+        raise ValueError(f"currents {early} and {late} cannot be compared")
+    if abs(early - late) > tolerance * abs(late):
+        raise ValueError(f"the current moved from {early:.4g} to {late:.4g} A: not settled")

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""pd bench: power-down with the synthesised controller, entered once with every inner analog node started near VSSA
-and once near VDDA. Prints the supply currents of both runs, the nodes whose final voltages differ, and the largest
-leakers. CLK is held low, so the logic supply's current is its leakage."""
+"""pd bench: power-down with the synthesised controller. The floating check enters power-down at mid-scale input
+once with every inner analog node started near VSSA and once near VDDA, and compares the final voltages. The supply
+currents come from three more runs that start at the operating point, with the input at 0 V, mid-scale and 0.9 V,
+because the gate tunnelling of the sampler depends on the channel voltage; the worst is the figure. CLK is held
+low, so the logic supply's current is its leakage."""
 
 import os
 import re
@@ -14,18 +16,26 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import floating, netlist  # noqa: E402
 
-STOP = 20e-6
 TOLERANCE = 0.05
+SETTLED = 0.01
 ANALOG_PORTS = ["vdda", "0", "vin", "vref", "ref", "ref", "vx", "x", "y", "pd", "ref_en", "trk", "cmp_clk",
                 *(f"d{i}" for i in range(10)), "dec"]
 # ports of sar_analog that are inner analog nodes, not driven by the bench or the controller
 INNER_PORTS = ["ref", "vx", "x", "y", "dec"]
 
+# REF, and VX, X and Y with it, settle through the 150 kOhm hold of REF with a time constant of about 3.5 us, so
+# the runs started on the rails need 14 us to bring them within the tolerance. Their currents are not yet
+# settled then, and the currents come from runs that start at the operating point instead.
+FLOATING_STOP = 14e-6
+CURRENT_RUNS = [("zero", 0.0), ("mid", 0.5), ("full", 1.0)]
+CURRENT_STOP = 2e-6
 
-def deck(start_volts, nets, devices, boundary):
+
+def deck(name, start_volts, vin_share, stop, nets, devices):
+    """Every inner net starts at start_volts, or at the operating point where it is None."""
     stdcell = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    initial = [f".ic v({net})={start_volts}" for net in nets]
-    finals = [f".meas tran final{index} find v({net}) at={STOP * 0.999:.6e}" for index, net in enumerate(nets)]
+    initial = [] if start_volts is None else [f".ic v({net})={start_volts}" for net in nets]
+    finals = [f".meas tran final{index} find v({net}) at={stop * 0.999:.6e}" for index, net in enumerate(nets)]
     ids = [f"@n.{path}.n{model}[ids]" for path, model in devices]
     return "\n".join([
         "* pd bench",
@@ -39,7 +49,7 @@ def deck(start_volts, nets, devices, boundary):
         "vddd vddd 0 {vddd}",
         "vvref vref_source 0 {vref}",
         "rvref vref_source vref 10k",
-        "vvin vin_source 0 {0.5 * vref}",
+        f"vvin vin_source 0 {{{vin_share} * vref}}",
         "rvin vin_source vin 5k",
         "vclk clk_source 0 0",
         "rclk clk_source clk 100",
@@ -51,25 +61,22 @@ def deck(start_volts, nets, devices, boundary):
         "+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done ready ctrl_gates",
         "xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog",
         *initial,
-        "* a 1 ps first step: with every inner node released at once, a longer one fails to converge",
-        f".tran 1p {STOP:.4e} 0 20n",
-        f".meas tran analog_a avg i(vdda) from={STOP * 0.9:.4e} to={STOP:.4e}",
-        f".meas tran logic_a avg i(vddd) from={STOP * 0.9:.4e} to={STOP:.4e}",
+        f".meas tran early_a avg i(vdda) from={stop * 0.5:.4e} to={stop * 0.75:.4e}",
+        f".meas tran analog_a avg i(vdda) from={stop * 0.75:.4e} to={stop:.4e}",
+        f".meas tran logic_a avg i(vddd) from={stop * 0.75:.4e} to={stop:.4e}",
+        f".meas tran pin_v find v(vref) at={stop * 0.999:.6e}",
         *finals,
         ".control",
         f"save all {' '.join(ids)}",
-        "run",
+        "* a 1 ps first step: with every inner node released at once, a longer one fails to converge",
+        f"tran 1p {stop:.4e} 0 20n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata pd_{name}_supply.txt i(vdda) v(vref)",
         *(f"print {vector}[length({vector}) - 1]" for vector in ids),
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def measures(text, prefix):
-    found = {}
-    for name, value in re.findall(rf"(?m)^{prefix}(\w*)\s*=\s*(\S+)", text):
-        found[name] = float(value)
-    return found
 
 
 def run(folder, name, text):
@@ -92,26 +99,33 @@ def main():
     nets = INNER_PORTS + netlist.inner_nets(parts, "sar_analog", "xadc", ANALOG_PORTS)
     devices = netlist.mos_devices(parts, "sar_analog", "xadc", ANALOG_PORTS)
 
-    results = {}
-    for label, volts in (("low", 0.0), ("high", vdd)):
-        text = run(folder, f"pd_{label}", deck(volts, nets, devices, boundary))
-        finals = measures(text, "final")
-        if len(finals) != len(nets):
-            raise RuntimeError(f"{label} start: {len(finals)} of {len(nets)} final voltages were measured")
-        currents = {path: float(value) for path, value in zip(
-            (path for path, _ in devices),
-            re.findall(r"(?m)^@n\.\S+\[ids\]\[length\(.*\)\s*-\s*1\]\s*=\s*(\S+)", text))}
-        results[label] = ({nets[int(index)]: value for index, value in finals.items()}, measures(text, "analog_a")[""],
-                          measures(text, "logic_a")[""], currents)
-        print(f"analog_na = {-results[label][1] * 1e9:.4f}")
-        print(f"logic_na = {-results[label][2] * 1e9:.4f}")
+    # floating check
+    finals = {}
+    for name, volts in (("low", 0.0), ("high", vdd)):
+        text = run(folder, f"pd_{name}", deck(name, volts, 0.5, FLOATING_STOP, nets, devices))
+        finals[name] = floating.finals(text, nets)
 
-    different = floating.differing(results["low"][0], results["high"][0], TOLERANCE)
+    # supply currents at three inputs
+    analog, logic, leakers = {}, {}, {}
+    for name, share in CURRENT_RUNS:
+        text = run(folder, f"pd_{name}", deck(name, None, share, CURRENT_STOP, nets, devices))
+        analog[name] = floating.measured(text, "analog_a")
+        floating.settled(floating.measured(text, "early_a"), analog[name], SETTLED)
+        logic[name] = floating.measured(text, "logic_a")
+        leakers[name] = floating.device_currents(text, [path for path, _ in devices])
+        print(f"run {name}: vin {share:.2f} vref, analog {-analog[name] * 1e9:.3f} nA, "
+              f"logic {-logic[name] * 1e9:.3f} nA, vref pin {floating.measured(text, 'pin_v'):.5f} V")
+
+    worst, analog_a = floating.worst(analog)
+    print(f"analog_na = {-analog_a * 1e9:.4f}")
+    print(f"logic_na = {-max(logic.values(), key=abs) * 1e9:.4f}")
+
+    different = floating.differing(finals["low"], finals["high"], TOLERANCE)
     print(f"floating_nodes = {len(different)}")
     for net in different:
-        print(f"differs: {net} {results['low'][0][net]:.4f} V from low, {results['high'][0][net]:.4f} V from high")
-    for path, current in floating.largest(results["high"][3]):
-        print(f"leaker: {path} {current * 1e9:.3f} nA")
+        print(f"differs: {net} {finals['low'][net]:.4f} V from low, {finals['high'][net]:.4f} V from high")
+    for path, current in floating.largest(leakers[worst], 8):
+        print(f"leaker in run {worst}: {path} {current * 1e9:.3f} nA")
     return 0
 
 

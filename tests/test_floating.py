@@ -73,3 +73,18 @@ def test_worst_of_nothing_or_nan_fails():
         floating.worst({})
     with pytest.raises(ValueError):
         floating.worst({"zero": -1e-9, "full": math.nan})
+
+
+def test_settled_current_passes_and_moving_one_fails_both_ways():
+    floating.settled(-176.2e-9, -176.1e-9, 0.01)
+    with pytest.raises(ValueError):
+        floating.settled(-164e-9, -176e-9, 0.01)
+    with pytest.raises(ValueError):
+        floating.settled(-176e-9, -164e-9, 0.01)
+
+
+def test_settled_with_nothing_to_compare_fails():
+    with pytest.raises(ValueError):
+        floating.settled(math.nan, -176e-9, 0.01)
+    with pytest.raises(ValueError):
+        floating.settled(-1e-9, 0.0, 0.01)

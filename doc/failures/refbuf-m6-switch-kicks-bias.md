@@ -11,11 +11,15 @@ the switch closed, the source fell to VSSA and the channel under M6's 34 um2 of 
 charge from nbias, which fell from 0.471 V to 0.384 V.
 
 ## Fix
-The switch moved to M6's drain, between REF and M6, with the same size. M6's drain now rests on VSSA, so its channel
-forms while the bias starts, and at ref_en the drain only rises into saturation. Run again by hand from the startup
-bench's deck at tt, the bias reached 95% 104 ns after PD fell and stayed between 96% and 158% of its final current
-at ref_en.
+The switch moved to M6's drain, between REF and M6. M6's drain now rests on VSSA, so its channel forms while the
+bias starts, and at ref_en the drain only rises into saturation, which pushes nbias up rather than down. At the
+original 4 um the startup bench still read 499.96 ns at ss_1p08V_0C: the drain rose so fast that the displacement
+current of the bench's monitor device took its reading to 93% for a fraction of a nanosecond, although nbias was
+rising. At 1 um the edge is slower and the reading stays above 97% (deck run by hand at ss). The narrower switch
+drops more of REF as a source follower (M6's drain sits near 0.26 V at ss), which leaves M6 in saturation.
+bias_startup is now 104 ns at tt_1p20V_27C, 107 ns at ss_1p08V_0C and 116 ns at ff_1p32V_70C.
 
 ## Runs
-`signoff sim signoff/rodwakesar.toml startup --corner tt_1p20V_27C` on the schematic, and its deck run to 2.5 us
-from the run folder with nbias, M6's switch node and the bias current saved, once for each position of the switch.
+`signoff sim signoff/rodwakesar.toml startup` at each corner on the schematic, and the bench's deck run to 2.5 us
+from its run folder with nbias, M6's switch node and the bias current saved, for each position and width of the
+switch.
