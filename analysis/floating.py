@@ -56,10 +56,11 @@ def worst(currents):
     return max(currents.items(), key=lambda item: abs(item[1]))
 
 
-def settled(early, late, tolerance):
-    """Fails unless two successive averages of a supply current agree within a relative tolerance, so that a run
-    whose current is still moving never gives the figure."""
+def settled(early, late, tolerance, floor=0.0):
+    """Fails unless two successive averages of a supply current agree within a relative tolerance, or within an
+    absolute floor for currents too small for the relative one, so that a run whose current is still moving never
+    gives the figure."""
     if not (math.isfinite(early) and math.isfinite(late)) or late == 0:
         raise ValueError(f"currents {early} and {late} cannot be compared")
-    if abs(early - late) > tolerance * abs(late):
+    if abs(early - late) > max(tolerance * abs(late), floor):
         raise ValueError(f"the current moved from {early:.4g} to {late:.4g} A: not settled")

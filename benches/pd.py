@@ -18,6 +18,7 @@ from analysis import floating, netlist  # noqa: E402
 
 TOLERANCE = 0.05
 SETTLED = 0.01
+SETTLED_FLOOR = 0.1e-9
 ANALOG_PORTS = ["vdda", "0", "vin", "vref", "ref", "ref", "vx", "x", "y", "pd", "ref_en", "trk", "cmp_clk",
                 *(f"d{i}" for i in range(10)), "dec"]
 # ports of sar_analog that are inner analog nodes, not driven by the bench or the controller
@@ -110,7 +111,7 @@ def main():
     for name, share in CURRENT_RUNS:
         text = run(folder, f"pd_{name}", deck(name, None, share, CURRENT_STOP, nets, devices))
         analog[name] = floating.measured(text, "analog_a")
-        floating.settled(floating.measured(text, "early_a"), analog[name], SETTLED)
+        floating.settled(floating.measured(text, "early_a"), analog[name], SETTLED, SETTLED_FLOOR)
         logic[name] = floating.measured(text, "logic_a")
         leakers[name] = floating.device_currents(text, [path for path, _ in devices])
         print(f"run {name}: vin {share:.2f} vref, analog {-analog[name] * 1e9:.3f} nA, "

@@ -88,3 +88,11 @@ def test_settled_with_nothing_to_compare_fails():
         floating.settled(math.nan, -176e-9, 0.01)
     with pytest.raises(ValueError):
         floating.settled(-1e-9, 0.0, 0.01)
+
+
+def test_small_current_is_judged_against_the_floor():
+    floating.settled(-1.05e-9, -1.0e-9, 0.01, 0.1e-9)
+    with pytest.raises(ValueError):
+        floating.settled(-1.05e-9, -1.0e-9, 0.01)
+    with pytest.raises(ValueError):
+        floating.settled(-1.2e-9, -1.0e-9, 0.01, 0.1e-9)
