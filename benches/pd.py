@@ -24,10 +24,10 @@ ANALOG_PORTS = ["vdda", "0", "vin", "vref", "ref", "ref", "vx", "x", "y", "pd", 
 # ports of sar_analog that are inner analog nodes, not driven by the bench or the controller
 INNER_PORTS = ["ref", "vx", "x", "y", "dec"]
 
-# REF, and VX, X and Y with it, settle through the 150 kOhm hold of REF with a time constant of about 3.5 us, so
-# the runs started on the rails need 14 us to bring them within the tolerance. Their currents are not yet
-# settled then, and the currents come from runs that start at the operating point instead.
-FLOATING_STOP = 14e-6
+# REF, and VX, X and Y with it, settle through the 150 kOhm hold of REF with a time constant of about 3.5 us at ff
+# and 6 us at ss, so the runs started on the rails need 30 us to bring them within the tolerance. The currents
+# come from runs that start at the operating point instead.
+FLOATING_STOP = 30e-6
 CURRENT_RUNS = [("zero", 0.0), ("mid", 0.5), ("full", 1.0)]
 CURRENT_STOP = 2e-6
 

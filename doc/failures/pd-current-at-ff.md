@@ -27,11 +27,11 @@ the same bench draws 16 nA and at ss 1.3 nA, so the figure is set by leakage at 
    and reset switches open and the PMOS halves stay on: the plates rest at VIN, and X, Y and VX at REF, while no wide
    NMOS gate sits over a channel. The pull-ups of the NMOS gates, which act only at the start of tracking and are
    off across VDDA in power-down, became two narrow 0.3 um devices in series, and the pull-ups of the PMOS gates
-   got a 0.3 um header that opens in power-down. pd at ff fell to 177 nA at the worst input (mid-scale), with 171 nA
-   at 0 V and 175 nA at 0.9 V.
+   got a 0.3 um header that opens in power-down. pd at ff fell to 183.4 nA at the worst input (0 V), with 183.1 nA
+   at mid-scale and 182.5 nA at 0.9 V, each from a run started at the operating point and checked for settling.
 
 ## Status
-Met at 177 nA against the specification's 200 nA, at ff_1p32V_70C on the schematic, though above the power-down
+Met at 183.4 nA against the specification's 200 nA, at ff_1p32V_70C on the schematic, though above the power-down
 budget of 120 nA. The largest leakers are now the off current of M5 (51 nA), which leaves through the hold path to
 vrefin, and the gate drivers of the sampler (about 40 nA in all). A narrower M5 is the next step toward the budget.
 
