@@ -19,8 +19,10 @@ xm7sw ns7 pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36
 
 * output stage
 xm5 ref n1 vdda vdda sg13_lv_pmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u $ short for low C1 and low off current, gm5 of 2.1 mS at ss
-xm6 ref nbias ns6 vssa sg13_lv_nmos w=17u l=2u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u $ 17 units of the bias device, sinks 88 uA beside the vx divider
-xm6sw ns6 ref_en vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ cuts xm6 until ref_en, so it cannot pull ref down before xm5 drives
+* The switch sits at xm6's drain, not its source: switched at the source, xm6's channel formed at ref_en and
+* drew its charge from nbias, which dipped the bias current to a third for 80 ns.
+xm6 nd6 nbias vssa vssa sg13_lv_nmos w=17u l=2u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u $ 17 units of the bias device, sinks 88 uA beside the vx divider
+xm6sw ref ref_en nd6 vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cuts xm6 until ref_en; narrow, because a faster edge on nd6 kicks nbias harder
 
 * Miller capacitor, bottom plate on ref to keep it off n1
 xcc n1 ref cap_cmim w=49.6u l=49.6u $ 3.7 pF, from the cc bench: Q of 0.55 to 0.67 over the corners and load states
@@ -37,5 +39,10 @@ xrhold nhold ref vssa rhigh w=0.5u l=55u b=0 $ about 150 kOhm
 * off rails in power-down, xm5 off until ref_en
 xmoff1 n1 ref_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n1 to vdda until ref_en, so xm5 is off
 xmoff2 n2 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n2 to vdda in power-down
+
+* wire loads
+xcw1 n1 vssa cparasitic c=20f
+xcw2 n2 vssa cparasitic c=10f
+xcw3 tail vssa cparasitic c=5f
 .ends refbuf
 

@@ -66,6 +66,26 @@ def other_end(element, net):
     return source if drain == net else drain
 
 
+def sink(cell, pair):
+    """M6: the NMOS from ref to vssa, directly or in series with a switch, which is told apart by its gate on one of
+    the cell's ports (ref_en) where M6's gate is on an inner bias net."""
+    found = []
+    for upper in mos(cell, "n", channel=("ref",)):
+        if upper in pair:
+            continue
+        middle = other_end(upper, "ref")
+        if middle == "vssa":
+            found.append(upper)
+            continue
+        for lower in mos(cell, "n", channel=(middle, "vssa")):
+            switch_above, switch_below = upper.nodes[1] in cell.ports, lower.nodes[1] in cell.ports
+            if switch_above != switch_below:
+                found.append(lower if switch_above else upper)
+    if not found:
+        raise CcError("no NMOS joins ref to vssa, directly or through a switch (M6)")
+    return found
+
+
 @dataclass
 class Devices:
     m1: list
@@ -103,10 +123,7 @@ def find_devices(cell):
     m4 = mos(cell, "p", gate=mirror, channel=(first_out, "vdda"))
     if not m4:
         raise CcError(f"no PMOS mirrors {mirror} onto {first_out} (M4)")
-    # M6 may sit above a series switch, so only its drain on ref is asked for
-    m6 = [element for element in mos(cell, "n", channel=("ref",)) if element not in m1 + m2]
-    if not m6:
-        raise CcError("no NMOS has a channel terminal on ref (M6)")
+    m6 = sink(cell, m1 + m2)
     cc = [element for element in cell.elements if element.name[0] in "cx" and not element.kind
           and len(element.nodes) >= 2 and set(element.nodes[:2]) == {first_out, "ref"}]
     if not cc:
