@@ -39,10 +39,5 @@ xrhold nhold ref vssa rhigh w=0.5u l=55u b=0 $ about 150 kOhm
 * off rails in power-down, xm5 off until ref_en
 xmoff1 n1 ref_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n1 to vdda until ref_en, so xm5 is off
 xmoff2 n2 pdb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n2 to vdda in power-down
-
-* wire loads
-xcw1 n1 vssa cparasitic c=20f
-xcw2 n2 vssa cparasitic c=10f
-xcw3 tail vssa cparasitic c=5f
 .ends refbuf
 

@@ -16,8 +16,8 @@ DEVICES = [
     ("xm7", "nmos", "tail", "nbias", "ns7", 5, 2, 5),
     ("xm7sw", "nmos", "ns7", "pdb", "vssa", 4, 0.13, 2),
     ("xm5", "pmos", "ref", "n1", "vdda", 56, 0.13, 8),
-    ("xm6", "nmos", "ref", "nbias", "ns6", 17, 2, 17),
-    ("xm6sw", "nmos", "ns6", "ref_en", "vssa", 4, 0.13, 2),
+    ("xm6", "nmos", "nd6", "nbias", "vssa", 17, 2, 17),
+    ("xm6sw", "nmos", "ref", "ref_en", "nd6", 1, 0.13, 1),
     ("xmpd", "pmos", "vrefin", "ref_en", "nhold", 4, 0.13, 2),
     ("xmoff1", "pmos", "n1", "ref_en", "vdda", 0.5, 0.13, 1),
     ("xmoff2", "pmos", "n2", "pdb", "vdda", 0.5, 0.13, 1),
@@ -68,7 +68,7 @@ PORTS = ["vdda", "vssa", "pd", "ref_en", "vrefin", "ref", "fb"]
 
 # channel tracks, bottom to top; the capacitor plates' nets are kept apart
 TRACKS = [
-    "vssa", "ref", "nbias", "tail", "ns7", "ns6", "pdb", "bias.pdb", "pd", "ref_en", "n2",
+    "vssa", "ref", "nbias", "tail", "ns7", "nd6", "pdb", "bias.pdb", "pd", "ref_en", "n2",
     "vrefin", "fb", "nr", "nrb", "st", "sw", "pbias", "sp", "nhold", "n1", "vdda",
 ]
 
