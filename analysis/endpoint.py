@@ -18,18 +18,33 @@ def level_volts(codes, vref):
     return (np.asarray(codes, float) + 0.5) * vref / FULL_SCALE
 
 
-def endpoint_fit(volts, codes, vref):
-    """Code error in LSB of each level against the line through the first and last levels, and the offset in LSB,
-    the line's code at 0 V against the ideal -0.5 LSB (a code's transition lies half an LSB below its centre)."""
+def _endpoint_slope(volts, codes):
     volts, codes = np.asarray(volts, float), np.asarray(codes, float)
     if volts.size < 3 or volts.size != codes.size:
         raise ValueError(f"an endpoint fit needs three or more levels with a code each, got {volts.size} and {codes.size}")
     if not np.all(np.diff(volts) > 0):
         raise ValueError("the levels must rise")
-    slope = (codes[-1] - codes[0]) / (volts[-1] - volts[0])
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(codes))):
+        raise ValueError("a level or a code is not a number")
+    return volts, codes, (codes[-1] - codes[0]) / (volts[-1] - volts[0])
+
+
+def endpoint_fit(volts, codes, vref):
+    """Code error in LSB of each level against the line through the first and last levels, and the offset in LSB,
+    the line's code at 0 V against the ideal -0.5 LSB (a code's transition lies half an LSB below its centre)."""
+    volts, codes, slope = _endpoint_slope(volts, codes)
     line = codes[0] + slope * (volts - volts[0])
     offset = codes[0] - slope * volts[0] + 0.5
     return codes - line, offset
+
+
+def gain_error_pct(volts, codes, vref):
+    """Gain error of the endpoint line in percent of full scale: its slope against the ideal FULL_SCALE / vref.
+    Positive when the codes grow faster than the input."""
+    if not vref > 0:
+        raise ValueError(f"reference {vref} V is not positive")
+    _, _, slope = _endpoint_slope(volts, codes)
+    return (slope * vref / FULL_SCALE - 1) * 100
 
 
 def decode(bits):

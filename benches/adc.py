@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """adc bench: wake-up, then eight back-to-back conversions of DC levels on transistors, with the controller's RTL
-in Icarus. Prints error_lsb, offset_lsb, resettle_mv and the codes."""
+in Icarus. Prints error_lsb, offset_lsb, gain_error_pct, resettle_mv and the codes."""
 
 import os
 import subprocess
@@ -93,7 +93,9 @@ def main():
     if codes.size != levels.size:
         print(f"error: {codes.size} conversions finished, expected {levels.size}", file=sys.stderr)
         return 1
-    errors, offset = endpoint.endpoint_fit(endpoint.level_volts(levels, vref_volts), codes, vref_volts)
+    volts = endpoint.level_volts(levels, vref_volts)
+    errors, offset = endpoint.endpoint_fit(volts, codes, vref_volts)
+    gain_error = endpoint.gain_error_pct(volts, codes, vref_volts)
     settle_times = FIRST_START + (np.arange(levels.size) + 1) * CONVERSION - 0.1 * PERIOD
     resettle = endpoint.reference_error(record, vddd / 2, settle_times)
 
@@ -101,6 +103,7 @@ def main():
         print(f"code_at_{level} = {code}")
     print(f"error_lsb = {np.max(np.abs(errors)):.4f}")
     print(f"offset_lsb = {offset:.4f}")
+    print(f"gain_error_pct = {gain_error:.4f}")
     print(f"resettle_mv = {resettle * 1e3:.4f}")
     return 0
 

@@ -153,3 +153,43 @@ def test_wrdata_refuses_garbled_files(tmp_path, text):
 def test_wrdata_refuses_a_missing_file(tmp_path):
     with pytest.raises(ValueError):
         waves.read_wrdata(tmp_path / "none.txt", ["ref"])
+
+
+def test_ideal_codes_have_no_gain_error():
+    volts, codes = ideal()
+    assert endpoint.gain_error_pct(volts, codes, VREF) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain, expected", [(1.003, 0.3), (0.994, -0.6), (1.006, 0.6)])
+def test_gain_error_known_answer_and_sign(gain, expected):
+    volts, _ = ideal()
+    codes = gain * (volts / LSB - 0.5) - 2
+    assert endpoint.gain_error_pct(volts, codes, VREF) == pytest.approx(expected, abs=1e-9)
+
+
+def test_gain_error_ignores_offset_and_inner_levels():
+    volts, codes = ideal()
+    codes = codes.copy()
+    codes[1:-1] += 3
+    assert endpoint.gain_error_pct(volts, codes + 5, VREF) == pytest.approx(0, abs=1e-9)
+
+
+def test_gain_error_of_the_measured_top_code():
+    volts, codes = ideal()
+    codes = codes.copy()
+    codes[-1] = 994
+    assert endpoint.gain_error_pct(volts, codes, VREF) == pytest.approx(3 / 959 * 100, rel=1e-9)
+
+
+def test_gain_error_scales_with_the_reference():
+    volts, codes = ideal()
+    assert endpoint.gain_error_pct(volts * 2, codes, 2 * VREF) == pytest.approx(0, abs=1e-9)
+    assert endpoint.gain_error_pct(volts, codes, 2 * VREF) == pytest.approx(100, abs=1e-9)
+
+
+@pytest.mark.parametrize("volts, codes, vref", [([0.1, 0.2], [1, 2], VREF), ([0.1, 0.2, 0.3], [1, 2], VREF),
+                                                ([0.3, 0.2, 0.1], [1, 2, 3], VREF), ([0.1, 0.2, 0.3], [1, np.nan, 3], VREF),
+                                                ([0.1, 0.2, 0.3], [1, 2, 3], 0.0), ([0.1, 0.2, 0.3], [1, 2, 3], -0.9)])
+def test_bad_gain_inputs_fail(volts, codes, vref):
+    with pytest.raises(ValueError):
+        endpoint.gain_error_pct(volts, codes, vref)
