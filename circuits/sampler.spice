@@ -32,27 +32,28 @@ XMGN2 track_gate_p track_gate_n vssa vssa sg13_lv_nmos w=12u l=0.13u ng=4 as=3.1
 XMGP2 track_gate_p track_gate_n vdda vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; off in power-down, 0.3 um leaks a fifth as much
 
 * track switches
-* 0.4 um of nmos and 0.35 um of pmos per unit, so every plate tracks with the
-* same time constant. At ss, 1.08 V, 0 C the bank is 21 Ohm at mid-scale and
-* 135 Ohm at its worst point near 0.55 V, where both halves are weak.
-XMSN9 b9 track_gate_n vin vssa sg13_lv_nmos w=204.8u l=0.13u ng=40 as=40.448p ad=38.912p ps=230.84u pd=220u ; 512 units
-XMSP9 b9 track_gate_p vin vdda sg13_lv_pmos w=179.2u l=0.13u ng=36 as=35.5413p ad=34.048p ps=203.4356u pd=192.88u ; 512 units
-XMSN8 b8 track_gate_n vin vssa sg13_lv_nmos w=102.4u l=0.13u ng=20 as=20.992p ad=19.456p ps=120.84u pd=110u ; 256 units
-XMSP8 b8 track_gate_p vin vdda sg13_lv_pmos w=89.6u l=0.13u ng=18 as=18.5173p ad=17.024p ps=106.9956u pd=96.44u ; 256 units
-XMSN7 b7 track_gate_n vin vssa sg13_lv_nmos w=51.2u l=0.13u ng=10 as=11.264p ad=9.728p ps=65.84u pd=55u ; 128 units
-XMSP7 b7 track_gate_p vin vdda sg13_lv_pmos w=44.8u l=0.13u ng=10 as=9.856p ad=8.512p ps=58.16u pd=48.6u ; 128 units
-XMSN6 b6 track_gate_n vin vssa sg13_lv_nmos w=25.6u l=0.13u ng=6 as=6.144p ad=4.864p ps=37.0133u pd=27.88u ; 64 units
-XMSP6 b6 track_gate_p vin vdda sg13_lv_pmos w=22.4u l=0.13u ng=6 as=5.376p ad=4.256p ps=32.7467u pd=24.68u ; 64 units
-XMSN5 b5 track_gate_n vin vssa sg13_lv_nmos w=12.8u l=0.13u ng=4 as=3.392p ad=2.432p ps=21.32u pd=14.32u ; 32 units
-XMSP5 b5 track_gate_p vin vdda sg13_lv_pmos w=11.2u l=0.13u ng=4 as=2.968p ad=2.128p ps=18.92u pd=12.72u ; 32 units
-XMSN4 b4 track_gate_n vin vssa sg13_lv_nmos w=6.4u l=0.13u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u ; 16 units
-XMSP4 b4 track_gate_p vin vdda sg13_lv_pmos w=5.6u l=0.13u ng=2 as=1.904p ad=1.064p ps=12.56u pd=6.36u ; 16 units
-XMSN3 b3 track_gate_n vin vssa sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u ; 8 units
-XMSP3 b3 track_gate_p vin vdda sg13_lv_pmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u ; 8 units
-XMSN2 b2 track_gate_n vin vssa sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u ; 4 units
-XMSP2 b2 track_gate_p vin vdda sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u ; 4 units
-XMSN1 b1 track_gate_n vin vssa sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 2 units
-XMSP1 b1 track_gate_p vin vdda sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; 2 units
+* 0.25 um of nmos and 0.5 um of pmos per unit, so every plate tracks with the
+* same time constant. The nmos halves are kept narrow because their gate
+* tunnelling at ff, 70 C flows through the 5 kOhm source and shifts the
+* sampled input by up to 0.5 LSB at 0 V.
+XMSN9 b9 track_gate_n vin vssa sg13_lv_nmos w=128u l=0.13u ng=26 as=25.8p ad=24.32p ps=148.3u pd=137.9u ; 512 units
+XMSP9 b9 track_gate_p vin vdda sg13_lv_pmos w=256u l=0.13u ng=52 as=50.12p ad=48.64p ps=286.2u pd=275.8u ; 512 units
+XMSN8 b8 track_gate_n vin vssa sg13_lv_nmos w=64u l=0.13u ng=14 as=13.53p ad=12.16p ps=79.06u pd=69.32u ; 256 units
+XMSP8 b8 track_gate_p vin vdda sg13_lv_pmos w=128u l=0.13u ng=26 as=25.8p ad=24.32p ps=148.3u pd=137.9u ; 256 units
+XMSN7 b7 track_gate_n vin vssa sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 128 units
+XMSP7 b7 track_gate_p vin vdda sg13_lv_pmos w=64u l=0.13u ng=14 as=13.53p ad=12.16p ps=79.06u pd=69.32u ; 128 units
+XMSN6 b6 track_gate_n vin vssa sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 64 units
+XMSP6 b6 track_gate_p vin vdda sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 64 units
+XMSN5 b5 track_gate_n vin vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 32 units
+XMSP5 b5 track_gate_p vin vdda sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 32 units
+XMSN4 b4 track_gate_n vin vssa sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 16 units
+XMSP4 b4 track_gate_p vin vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 16 units
+XMSN3 b3 track_gate_n vin vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 8 units
+XMSP3 b3 track_gate_p vin vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 8 units
+XMSN2 b2 track_gate_n vin vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 4 units
+XMSP2 b2 track_gate_p vin vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 4 units
+XMSN1 b1 track_gate_n vin vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 2 units
+XMSP1 b1 track_gate_p vin vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2 units
 XMSN0 b0 track_gate_n vin vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit, minimum switch
 XMSP0 b0 track_gate_p vin vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 unit, minimum switch
 XMSN10 b10 track_gate_n vin vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; termination unit, minimum switch
