@@ -53,6 +53,13 @@ xm30 dec_b set vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1
 xm31 dec_b dec vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; minimum nor
 xm32 nor_n set vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u ; series pull-up of the nor
 xm33 dec_b dec nor_n vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u ; series pull-up of the nor
+
+* stack node keepers
+* With both series pull-ups off, nor_p and nor_n floated and the rising input
+* kicked them about 0.15 V above vdda. Each keeper ties its node to the nor
+* output, which that input is already holding low.
+xm35 nor_p reset dec vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; keeper only, minimum
+xm36 nor_n set dec_b vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; keeper only, minimum
 xm34 dec pd vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overpowers the series pull-up to force dec low
 
 .ends comparator
