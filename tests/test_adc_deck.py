@@ -1,0 +1,41 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import adc  # noqa: E402
+from analysis import endpoint  # noqa: E402
+
+
+@pytest.fixture
+def deck_text(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    return lambda levels: adc.deck(levels, 0.9, 1.2, 1.2)
+
+
+def pwl_points(text):
+    line = next(line for line in text.splitlines() if line.startswith("vvin"))
+    values = [float(word) for word in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+@pytest.mark.parametrize("levels", [[32, 169, 306], [510, 511, 512, 513, 514], list(range(30, 35)) + [767, 768]])
+def test_any_list_of_levels_gives_one_conversion_each(deck_text, levels):
+    text = deck_text(levels)
+    times, volts = pwl_points(text)
+    assert np.all(np.diff(times) > 0)
+    steps = [volts[0]] + list(volts[2::2])
+    assert steps == pytest.approx(endpoint.level_volts(levels, 0.9), abs=1e-6)
+    stop = float(re.search(r"^tran 2n (\S+)", text, re.M).group(1))
+    assert stop == pytest.approx(adc.FIRST_START + len(levels) * adc.CONVERSION, rel=1e-3)
+
+
+def test_each_level_changes_just_after_its_tracking_starts(deck_text):
+    times, _ = pwl_points(deck_text([100, 200, 300]))
+    starts = adc.FIRST_START + np.arange(1, 3) * adc.CONVERSION
+    assert times[1::2] == pytest.approx(starts + 2e-9, abs=1e-12)
