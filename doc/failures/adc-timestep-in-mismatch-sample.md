@@ -1,20 +1,31 @@
 # A mismatch sample of the adc bench stops with "Timestep too small"
 
 ## Seen
-In the whole sign-off run, mismatch sample 4 of the adc bench at tt_1p20V_27C stopped at 4.884 us with ngspice's
-"Timestep too small" (step 2.5e-21 s, cause unrecorded). The nominal run and the other four samples finished.
+Mismatch sample 4 of the adc bench at tt_1p20V_27C stopped at 4.884 us with ngspice's "Timestep too small" (step
+2.5e-21 s, cause unrecorded). The nominal run and the other four samples finished. The stop repeats exactly, and
+raising itl4 from 10 to 40 did not move it. At that instant the comparator is regenerating in the seventh decision
+of the first conversion with X 6 mV below Y, and no logic event falls there.
 
-## What was tried
-The stop repeats exactly when the deck is run again. At that instant the comparator is regenerating in the tenth
-decision of the first conversion, 8 ns after its clock rose, with 6 mV between X and Y; no logic event falls there.
-Raising ngspice's iteration limit itl4 from 10 to 40 left the stop at the same time, so Newton's iterations are not
-what runs out. A maximum step of 1 ns carried the same sample past that instant; it was not taken into the bench,
-because it would hide a stop that can come back elsewhere rather than remove it.
+## Cause
+The NOR latch behind the StrongARM outputs has two PMOS in series in each pull-up. While a decision resolves, the
+input next to VDDA (reset for nor_p, set for nor_n) rises while the other series device is already off, so the stack
+node between them floats on little more than its junctions. The rising gate kicks it above VDDA and forward-biases the
+drain junction of the upper device. The same deck run with method=trap finished, and its waveforms show nor_p at up to
+1.34 V and nor_n at up to 1.36 V on the 1.2 V supply, with both nodes drifting down to 0.60 V between decisions. The
+stop with Gear integration comes at the first such kick, as out_n falls through the threshold of the reset inverter.
 
-## Status
-Open, and on the list of open items: the dc_error_mismatch row is judged on four samples of five. The cause in the
-simulator is not found yet.
+## Fix
+A minimum NMOS keeper now ties each stack node to its NOR output while the input next to VDDA is high (xm35 for nor_p,
+gate on reset; xm36 for nor_n, gate on set). That output is already held low by the same input, so the latch logic
+does not change. With the keepers, sample 4 runs past 5 us with Gear integration, and nor_p and nor_n stay between
+-0.02 and 1.22 V.
+
+Note that 2 fF added to any group of comparator nodes also carried this sample past the stop, because any change
+moves the trajectory of the regeneration. The keeper was chosen on the floating node seen in the trap run, not on the
+stop alone, and the run of all five samples is what shows the fix.
 
 ## Runs
-The whole run of 25 December 2026 (`signoff run signoff/rodwakesar.toml`) and CI on a clean clone of the same tree,
-both on the schematic. The itl4 and maximum-step trials ran that sample's deck again from its run folder.
+Sample 4's deck alone, seeded as in its run folder (.option seed=4, mos_tt_mismatch), run by hand to 5 us from a copy
+of the run folder of `signoff sim signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5`, schematic: as
+found, with method=trap, with 2 fF on groups of comparator nodes, and with the keepers. The five samples on the
+final circuit are in the results of the same command.
