@@ -24,6 +24,11 @@ Note that 2 fF added to any group of comparator nodes also carried this sample p
 moves the trajectory of the regeneration. The keeper was chosen on the floating node seen in the trap run, not on the
 stop alone, and the run of all five samples is what shows the fix.
 
+## Status
+Open. On the final circuit samples 1, 2 and 4 finish (0.71, 0.43 and 0.86 LSB), and sample 3 now stops the same way at
+7.883 us, during the third decision of the second conversion. The keepers remove the floating nodes but not every
+stop, so the regeneration holds a further cause that is not found yet.
+
 ## Runs
 Sample 4's deck alone, seeded as in its run folder (.option seed=4, mos_tt_mismatch), run by hand to 5 us from a copy
 of the run folder of `signoff sim signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5`, schematic: as
