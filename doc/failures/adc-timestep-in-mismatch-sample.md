@@ -28,6 +28,10 @@ stop alone, and the run of all five samples is what shows the fix.
 Open. On the final circuit samples 1, 2 and 4 finish (0.71, 0.43 and 0.86 LSB), and sample 3 now stops the same way at
 7.883 us, during the third decision of the second conversion. The keepers remove the floating nodes but not every
 stop, so the regeneration holds a further cause that is not found yet.
+A copy of sample 3's deck with its output starting at 7.85 us (so a maximum step of 1 ns) finished. Its waveforms put
+the stop time at the edge where dec rises and the controller's input buffer drives the single-threshold bridge on dec
+(xctrl.dec_b crossing half of VDDD at 7.884 us). No stack node was outside the rails there. That bridge is the next
+suspect, and it has not been tested.
 
 ## Runs
 Sample 4's deck alone, seeded as in its run folder (.option seed=4, mos_tt_mismatch), run by hand to 5 us from a copy
