@@ -25,7 +25,7 @@ moves the trajectory of the regeneration. The keeper was chosen on the floating 
 stop alone, and the run of all five samples is what shows the fix.
 
 ## Status
-Open. On the final circuit samples 1, 2 and 4 finish (0.71, 0.43 and 0.86 LSB), and sample 3 now stops the same way at
+Open. On the final circuit samples 1, 2, 4 and 5 finish (0.71, 0.43, 0.86 and 0.86 LSB), and sample 3 now stops the same way at
 7.883 us, during the third decision of the second conversion. The keepers remove the floating nodes but not every
 stop, so the regeneration holds a further cause that is not found yet.
 A copy of sample 3's deck with its output starting at 7.85 us (so a maximum step of 1 ns) finished. Its waveforms put
