@@ -68,10 +68,9 @@ def deck(levels, vref_volts, vdd, vddd):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def convert(folder, levels):
+    """Wake-up and one conversion a level on transistors in folder; returns the saved waveforms and the codes."""
     vref_volts, vddd = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VDDD"])
-    levels = endpoint.level_codes()
 
     # ngspice lowers the case of sim_args paths, so the compiled controller is linked here
     link = folder / "sar_ctrl.vvp"
@@ -84,15 +83,26 @@ def main():
     run = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "adc.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (folder / "adc_waves.txt").exists():
-        print(f"error: ngspice failed with exit code {run.returncode}; see adc.log", file=sys.stderr)
-        return 1
+        raise RuntimeError(f"ngspice failed with exit code {run.returncode}; see adc.log")
 
     record = waves.read_wrdata(folder / "adc_waves.txt", SAVED)
     codes, _ = endpoint.sampled_codes(record, vddd / 2, PERIOD / 2)
     print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
-    if codes.size != levels.size:
-        print(f"error: {codes.size} conversions finished, expected {levels.size}", file=sys.stderr)
+    if codes.size != len(levels):
+        raise RuntimeError(f"{codes.size} conversions finished, expected {len(levels)}")
+    return record, codes
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vref_volts, vddd = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VDDD"])
+    levels = endpoint.level_codes()
+    try:
+        record, codes = convert(folder, levels)
+    except RuntimeError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
+
     volts = endpoint.level_volts(levels, vref_volts)
     errors, offset = endpoint.endpoint_fit(volts, codes, vref_volts)
     gain_error = endpoint.gain_error_pct(volts, codes, vref_volts)
