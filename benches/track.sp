@@ -60,6 +60,9 @@ xbuf_d0 d0 d0_source vddd 0 sg13g2_buf_1
 * analog top level: buffer, sampler, dac, comparator and their wire estimates
 xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog
 
+* tracking state as the bench starts it: Newton from zero failed at ss with VIN at 0.9 V without it
+.nodeset v(ref)={vref} v(vx)={2 * vref / 3} v(x)={2 * vref / 3} v(y)={2 * vref / 3}
+
 .control
 set num_threads=1
 save x y ref vin vin_source vdda xadc.b0 xadc.b1 xadc.b2 xadc.b3 xadc.b4 xadc.b5 xadc.b6 xadc.b7 xadc.b8 xadc.b9 xadc.b10 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9

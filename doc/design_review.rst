@@ -145,3 +145,132 @@ Second reading of the plan
        power-down current on the schematic is 218.8 nA against 213.2 nA with equal supplies (pd bench, ``signoff
        sim signoff/rodwakesar.toml pd --corner ff_1p32V_70C --at vddd=1.30``).
      - pin table of the README; the pd run at VDDD = 1.30 V
+
+Power-down hold state and wake-up
+---------------------------------
+
+After the first landing the power-down state and the wake-up sequence were changed, because gate tunnelling of the
+closed NMOS track switches kept pd_current above its limit at ff, 1.32 V, 70 C and the wake-up pulled REF and the VREF
+pin down. The change was read again by hand from the landed sizes before it was built. The figures in the Fix column
+come from ``signoff sim`` runs of the named bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Holding the NMOS halves of the sampler's switches off turns their gate pull-ups (12 um and 24 um at
+       0.13 um) into devices that sit off across 1.32 V, which adds 33 to 180 nA at ff, 70 C. The pd bench ran at
+       mid-scale input only, while tunnelling of the track switches peaks at 0 V (339 nA there on the first
+       landing's circuit).
+     - blocks pd_current
+     - Each gate driver is a NOR with pd. The NMOS halves open and the PMOS halves stay on in power-down, so the
+       plates rest at VIN and X, Y and VX at REF. The pull-ups of the NMOS gates are two PMOS in series at 0.3 um.
+       The pd bench runs VIN at 0 V, mid-scale and 0.9 V and judges the worst: 183.4 nA at ff (0 V input).
+     - pd_current and pd_floating (pd, three inputs, two starting states)
+   * - 20
+     - With M6 biased while the PD switch shorts the amplifier's inputs, M6 comes up before M5 and pulls REF to
+       0.703 V and the VREF pin to 0.735 V at tt. Releasing M5 and M6 together still draws charge out of REF
+       through Cc as M5's gate falls.
+     - breaks the 10 mV target for the VREF pin
+     - M5's gate is held on VDDA and M6 is cut by a switch at its drain until ref_en, when the PD switch opens,
+       M5 and M6 are released and the divider connects together. The pin moves by 0.67, 0.48 and 1.01 mV at
+       wake-up at tt, ss and ff. A switch at M6's source kicked nbias at ref_en (failure note on M6's switch).
+     - ref_at_ready, ref_settle_stretch, bias_startup; vref_wake_mv printed by the wake bench
+   * - 21
+     - Entering power-down dips the VREF pin by 60 to 130 mV as VX, X and Y (about 12 pF) charge to REF through a
+       low-ohmic switch to vrefin.
+     - moderate, at the end of every burst
+     - REF is held on vrefin through about 150 kOhm of rhigh. The pin moves by 4.8, 3.4 and 7.2 mV at entry from an
+       active conversion at tt, ss and ff.
+     - vref_entry_mv printed by the wake bench
+   * - 22
+     - Closing the loop before the divider connects runs M5 at about half its current, where Q rises to 0.71 to
+       1.16, a state that neither the loop nor the cc bench visits.
+     - risk to stability at wake-up
+     - Avoided by the sequence of row 20: the loop closes only when the divider connects, so it only runs in the
+       two load states that the loop and cc benches visit.
+     - phase_margin (loop), pole_q (cc)
+
+Repairs after the first landing
+-------------------------------
+
+The first landing was signed off whole on a clean clone. Reading its figures and run folders gave the cases below.
+Each was shown by the shortest run before it was mended, and each has a failure note under ``doc/failures``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - At ff_1p32V_70C the endpoint-fitted error was 1.29 LSB, a bow across the range. About half of it was
+       quantisation: with a gain error the eight integer codes land at different fractions of a code. Of the
+       analog part, gate tunnelling of the NMOS track switches through the 5 kOhm source gave 0.29 LSB of spread
+       in the sampled input and the input-dependent split of the reset switches' charge 0.19 LSB. The order of
+       the sampling edges was not a cause: opening the track gates 210 ps later moved the spread by 0.002 LSB.
+     - thin margin on dc_error at ff
+     - A PMOS-heavy track bank (0.25 um of NMOS and 0.5 um of PMOS a unit), which cuts the tunnelling to about
+       0.17 LSB. The reset switches keep their size, since quarter-size switches would lengthen the tracking slow
+       mode at ss, which is at its budget.
+     - dc_error, dc_error_mismatch; sampling_bow (sample bench, every corner)
+   * - 24
+     - pd_current was 213 nA at ff against 200 nA.
+     - blocks pd_current
+     - The hold state of row 19.
+     - pd_current (pd)
+   * - 25
+     - Wake-up and power-down entry pulled the VREF pin by 165 mV and 53 mV at tt.
+     - breaks the plan's target for the pin
+     - The sequence of rows 20 and 21.
+     - vref_wake_mv and vref_entry_mv (wake)
+   * - 26
+     - Mismatch sample 4 of the adc bench stopped with "Timestep too small" while the comparator regenerated. A
+       trap-integrated run showed the stack nodes of the NOR latch behind the StrongARM floating up to 1.36 V on a
+       1.2 V supply.
+     - blocks dc_error_mismatch
+     - Minimum keepers tie each stack node to its NOR output. Sample 4 then finishes, but sample 3 stops in the
+       same way at 7.883 us. A band of 0.3 to 0.7 VDDD on the bridge of the controller's dec input did not move
+       that stop. The row stays open (failure note on the stopped mismatch sample).
+     - dc_error_mismatch, offset_mismatch
+   * - 27
+     - At ff the loop, noise and cc benches reached their operating point only by ngspice's transient fallback,
+       which left the MSB driver in a rejected bit's state. The 1 GOhm that holds X and Y was weaker than the
+       leakage at 70 C. At ss with bcs passives Newton from zero failed as well.
+     - the AC figures at ff came from a wrong state
+     - 10 MOhm from X and Y to VX, and a nodeset on the held state (REF, VX, X, Y, b9). The benches print
+       held_offset_mv, the summed offset of the held state from where a conversion leaves it.
+     - loop_operating_point, noise_operating_point (loop, noise)
+   * - 28
+     - The code at level 991 read 994 at tt, 1000 at ss and 986 at ff, a gain error of the buffer's offset and loop
+       gain that no row reported.
+     - missing figure for users
+     - The adc bench prints gain_error_pct from the endpoint line, beside offset_lsb.
+     - adc bench output (reported in the README)
+   * - 29
+     - The track bench drove REF from an ideal 100 Ohm source and replaced the comparator by 250 fF, leaving out its
+       5 pF balance capacitor on Y.
+     - tracking rows judged on a load that the macro does not have
+     - The track bench runs on the analog top level with the buffer and the comparator, and the controls through
+       kit buffers on VDDD.
+     - tracking_rise, tracking_fall (track)
+   * - 30
+     - The cc script kept a netlist reader of its own beside ``analysis/netlist.py``, and its device search took
+       drain and source in the schematic's order, so on the extracted buffer it counted half of M5 (Q of 0.98).
+     - wrong Q on the extracted buffer
+     - One reader. The search takes drain and source either way round and finds M6 through its series switch.
+     - pole_q (cc); tests of the device search
+   * - 31
+     - A clean-clone CI run took 30 minutes, not the 17 the README gave.
+     - risk to the CI time
+     - Measured again on a clean clone with the drawn buffer in, and recorded in the README's CPU-time table.
+     - the last line of ``.ci/run``
