@@ -89,14 +89,22 @@ def walk(subcircuits, top, path, outside):
             yield nets, f"{path}.{element.name}", element
 
 
+CAPACITORS = re.compile(r"cap_cmim|cap_rfcmim|cparasitic")
+
+
 def inner_nets(subcircuits, top, instance, ports):
-    """Every net under one instance of top that is not one of the nets tied to its ports, in a stable order."""
-    found = {}
-    for nets, _, _ in walk(subcircuits, top, instance, ports):
+    """Every net under one instance of top that is not one of the nets tied to its ports, in a stable order. A net
+    that touches capacitors alone is left out: no device sees its voltage, and the capacitance-only extraction of a
+    drawn block writes the body of each resistor as such a net."""
+    found, conducting = {}, set()
+    for nets, _, element in walk(subcircuits, top, instance, ports):
+        capacitor = element.name[0] == "c" or CAPACITORS.fullmatch(element.model)
         for net in nets:
             if net not in ports and net not in ("0", "gnd"):
                 found[net] = True
-    return list(found)
+                if not capacitor:
+                    conducting.add(net)
+    return [net for net in found if net in conducting]
 
 
 def mos_devices(subcircuits, top, instance, ports):

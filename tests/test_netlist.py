@@ -16,6 +16,11 @@ def test_inner_nets_are_named_by_their_path():
     assert sorted(nets) == ["xdut.n1", "xdut.xone.mid", "xdut.xtwo.mid"]
 
 
+def test_nets_on_capacitors_alone_are_left_out():
+    parts = netlist.parse((CASE.parent / "pd_tree_body.spice").read_text())
+    assert netlist.inner_nets(parts, "top", "xdut", ["vdda", "0", "a", "y"]) == ["xdut.n1"]
+
+
 def test_devices_are_found_under_the_instance():
     devices = netlist.mos_devices(parts(), "top", "xdut", ["vdda", "0", "a", "y"])
     assert len(devices) == 6
