@@ -14,8 +14,9 @@ XMRP1 reset_pull trk_b vdda vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p
 XMRQ1 reset_gate_n pd reset_pull vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off in power-down with the supply across it, narrow and long
 XMRH1 reset_gate_n pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nmos halves off in power-down, minimum
 XMRN2 reset_gate_p reset_gate_n vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 0.5 pF of switch gates in under 100 ps
-XMRP2 reset_head reset_gate_n vdda vdda sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; drives the sampling edge of the pmos halves
-XMRQ2 reset_gate_p pd reset_head vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; off in power-down, 0.3 um leaks an eighth as much as 0.13 um
+XMRQ2 reset_head pd vdda vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; off in power-down, 0.3 um leaks an eighth as much as 0.13 um
+XMRP2 reset_gate_p reset_gate_n reset_head vdda sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; drives the sampling edge of the pmos halves
+XMRK2 reset_head pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node in power-down, minimum
 XMRH2 reset_gate_p pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pmos halves on in power-down, minimum
 
 * x and y reset switches
@@ -39,8 +40,9 @@ XMGP1 track_pull delay2 vdda vdda sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76
 XMGQ1 track_gate_n pd track_pull vdda sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; off in power-down with the supply across it, narrow and long
 XMGH1 track_gate_n pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nmos halves off in power-down, minimum
 XMGN2 track_gate_p track_gate_n vssa vssa sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 1 pF of pmos track gates
-XMGP2 track_head track_gate_n vdda vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; opens the pmos halves after the reset switches
-XMGQ2 track_gate_p pd track_head vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; off in power-down, 0.3 um leaks an eighth as much as 0.13 um
+XMGQ2 track_head pd vdda vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; off in power-down, 0.3 um leaks an eighth as much as 0.13 um
+XMGP2 track_gate_p track_gate_n track_head vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; opens the pmos halves after the reset switches
+XMGK2 track_head pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node in power-down, minimum
 XMGH2 track_gate_p pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; pmos halves on in power-down, minimum
 
 * track switches
