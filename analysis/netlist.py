@@ -90,15 +90,26 @@ def walk(subcircuits, top, path, outside):
 
 
 CAPACITORS = re.compile(r"cap_cmim|cap_rfcmim|cparasitic")
+OPEN_OHMS = 1e12
+
+
+def open_resistor(element):
+    """A plain resistor of a teraohm or more, which conducts nothing that a device would notice."""
+    if element.name[0] != "r":
+        return False
+    try:
+        return float(element.model) >= OPEN_OHMS
+    except ValueError:
+        return False
 
 
 def inner_nets(subcircuits, top, instance, ports):
     """Every net under one instance of top that is not one of the nets tied to its ports, in a stable order. A net
     that touches capacitors alone is left out: no device sees its voltage, and the capacitance-only extraction of a
-    drawn block writes the body of each resistor as such a net."""
+    drawn block writes the body of each resistor as such a net, which the simulator ties down through 1e15 Ohm."""
     found, conducting = {}, set()
     for nets, _, element in walk(subcircuits, top, instance, ports):
-        capacitor = element.name[0] == "c" or CAPACITORS.fullmatch(element.model)
+        capacitor = element.name[0] == "c" or CAPACITORS.fullmatch(element.model) or open_resistor(element)
         for net in nets:
             if net not in ports and net not in ("0", "gnd"):
                 found[net] = True

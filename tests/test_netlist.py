@@ -18,7 +18,7 @@ def test_inner_nets_are_named_by_their_path():
 
 def test_nets_on_capacitors_alone_are_left_out():
     parts = netlist.parse((CASE.parent / "pd_tree_body.spice").read_text())
-    assert netlist.inner_nets(parts, "top", "xdut", ["vdda", "0", "a", "y"]) == ["xdut.n1"]
+    assert netlist.inner_nets(parts, "top", "xdut", ["vdda", "0", "a", "y"]) == ["xdut.n1", "xdut.tie"]
 
 
 def test_devices_are_found_under_the_instance():

@@ -8,5 +8,9 @@ xone vdda vssa a n1 leaf
 xr n1 y vssa rhigh w=0.5u l=5u
 Cbody net_body n1 1.2f
 Cbody2 net_body vssa 6.9f
+Rfloat0 net_body 0 1e15
+rleak n1 vssa 1e9
 xw n1 vssa cparasitic c=5f
+rtie tie vssa 1meg
+Ctie tie vssa 1f
 .ends top
