@@ -38,11 +38,12 @@ layout_picture: layout
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
-convert: deps rtl
+convert: deps rtl layout
 	signoff sim $(CONFIG) adc --corner $(CORNER) --samples 0 --out build/convert
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/refbuf.toml
 
 crossings: layout
 	signoff run sweeps/crossings.toml

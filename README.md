@@ -8,7 +8,7 @@ synthesisable SystemVerilog on sg13g2_stdcell.
 
 ```
 VREF --10k-- vref (5 pF) --+--> refbuf: constant-gm bias, two-stage Miller op amp, Cc --> REF --+-- 10 pF decap
-                           +-- switch REF to vref until ref_en rises                          +-- DAC drivers (d9..d0)
+                           +-- 150 kOhm from vref to REF until ref_en rises                   +-- DAC drivers (d9..d0)
                                                                                               +-- VX divider (2/3 REF, on with ref_en)
 VIN --5k-- vin --> sampler: transmission gates (trk) --> bottom plates b10..b0 --> 1024 unit caps --> X --+--> comparator inp
                    sampler: X and Y reset switches to VX, opened first; Y held on its capacitor -------------+--> comparator inn --> dec
@@ -20,6 +20,18 @@ VX = 2/3 REF during tracking. A second node Y is reset to VX by a matched switch
 StrongARM comparator compares X with the held Y once a bit cycle, so the sampling instant is the opening of those
 two switches and later motion of VX never reaches a decision. The reference buffer drives REF, which carries 10 pF
 of decoupling and resettles within the first half of each bit cycle.
+
+In power-down every bias is off and the sampler holds its state: the NMOS halves of the track and reset switches
+are open and the PMOS halves stay on, so the plates rest at VIN and X, Y and VX at REF, and no wide NMOS gate
+tunnels over its channel. REF is held on the VREF pin through 150 kOhm of rhigh. When PD falls the bias starts at
+once, while the buffer's output stage stays off (M5's gate on VDDA, M6 cut at its drain). At ref_en, two clocks later,
+the hold path opens, the output stage is released and the VX divider connects together, so the VREF pin moves by
+about 1 mV at wake-up and by under 10 mV at power-down entry.
+
+The reference buffer is drawn: `layout/refbuf.py` places the kit's PCells one at a time and writes
+`build/layout/refbuf.gds` (picture and floorplan in `doc/refbuf_layout.md`). Every bench of the sign-off runs it as
+extracted by Magic with its wiring capacitance, and `signoff/refbuf.toml` checks its DRC, LVS and phase margin on its
+own.
 
 ## Results
 
@@ -77,8 +89,8 @@ Not built yet, and on the list of open items: the behavioural model (model_agree
 
 | Edge after PD falls | Event |
 |---|---|
-| 0 (PD falls) | bias and amplifier released, REF held on VREF, VX divider off |
-| 2 | ref_en rises, the buffer drives REF and the VX divider connects |
+| 0 (PD falls) | bias and input stage released; REF held on VREF through 150 kOhm, M5 off, M6 cut, VX divider off |
+| 2 | ref_en rises: the hold path opens, M5 and M6 are released and the VX divider connects, together |
 | 8 | READY rises |
 
 | Edges of a conversion | Phase |
@@ -96,14 +108,23 @@ IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Tw
 fresh machine:
 
 ```
-make convert     # builds the controller, converts the eight DC levels at the typical corner and prints the codes
+make convert     # builds the controller and the buffer's layout, converts the eight DC levels at the typical corner
 make test        # installs the Python packages and runs the tests of the project's measurements
 ```
 
-`make signoff` runs `signoff run signoff/rodwakesar.toml`, the whole sign-off at the typical, slow and fast corners.
-The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
-that failed is on the list of open items in `signoff/pending`. CI (`.ci/run`) builds everything from source, runs
-the sign-off, prints `signoff/pending` and runs `make test`.
+`make signoff` runs `signoff run` on `signoff/rodwakesar.toml`, the whole sign-off at the typical, slow and fast
+corners, and on `signoff/refbuf.toml`, the drawn buffer alone. The last line of each output is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the list of open items in
+`signoff/pending`. CI (`.ci/run`) builds everything from source, runs both sign-offs, prints `signoff/pending` and
+runs `make test`.
+
+Two longer runs are make targets outside CI, with their configurations in `sweeps/`, and their results are kept in
+`doc/crossings.rst`:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges that the three corners leave out |
+| `make carries` | a staircase of inputs in quarter-LSB steps around codes 32, 64, 128, 256, 512 and 768 at tt and ss |
 
 ## Layout of the repository
 
@@ -114,7 +135,9 @@ the sign-off, prints `signoff/pending` and runs `make test`.
 | benches/ | ngspice decks and command benches, and benches/lib with the controller's boundary to the analog blocks |
 | analysis/ | the project's measurements: endpoint fit, wake-up sequence, loop gain, floating nodes |
 | scripts/ | the Cc script, the DAC array generator, synthesis and the netlist writer |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the macro and the drawn buffer), the locked limits and the list of open items |
+| layout/ | the buffer's layout script, the rule measurements (LU.b, wide-line spacing) and the picture script |
+| sweeps/ | configurations of the runs outside CI: crossings of the ranges and the sweep around the carries |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
 | doc/ | the design review and the notes on design failures |
 

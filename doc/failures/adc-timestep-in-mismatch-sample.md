@@ -30,8 +30,14 @@ Open. On the final circuit samples 1, 2, 4 and 5 finish (0.71, 0.43, 0.86 and 0.
 stop, so the regeneration holds a further cause that is not found yet.
 A copy of sample 3's deck with its output starting at 7.85 us (so a maximum step of 1 ns) finished. Its waveforms put
 the stop time at the edge where dec rises and the controller's input buffer drives the single-threshold bridge on dec
-(xctrl.dec_b crossing half of VDDD at 7.884 us). No stack node was outside the rails there. That bridge is the next
-suspect, and it has not been tested.
+(xctrl.dec_b crossing half of VDDD at 7.884 us). No stack node was outside the rails there. A copy of that deck with
+its own bridge on dec, set to a band of 0.3 to 0.7 VDDD so that a slow edge cannot toggle it, stopped at the same
+instant (7.8829 us) as the deck with the single threshold, so the bridge is not the cause either.
+
+## Attempts
+1. itl4 raised from 10 to 40 (first landing): the stop did not move.
+2. Keepers on the NOR latch's stack nodes: sample 4 finishes, sample 3 stops at 7.883 us.
+3. A band of 0.3 to 0.7 VDDD on the controller's dec bridge: sample 3 still stops at 7.883 us.
 
 ## Runs
 Sample 4's deck alone, seeded as in its run folder (.option seed=4, mos_tt_mismatch), run by hand to 5 us from a copy

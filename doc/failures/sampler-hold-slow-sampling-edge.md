@@ -1,0 +1,28 @@
+# The hold state's pull-ups slowed the sampling edge
+
+## Seen
+With the power-down hold state and the PMOS-heavy track bank in one tree, the sample bench at ff_1p32V_70C read a
+sampling_bow of 0.460 LSB against the project's 0.3, and the adc bench at ff read 1.14 LSB of endpoint error with
+-4.9 LSB of offset. The same benches with the track bank alone read 0.296 LSB (sample) and 0.71 LSB (adc). The
+extracted buffer was not the cause: the sample bench with the buffer's schematic read 0.460 LSB as well.
+
+## Cause
+The hold state made each PMOS-gate driver (reset_gate_p, track_gate_p) a NOR with pd, with the pd device at the
+output end of the pull-up stack. While tracking, that device is on and the signal device above it is off, so the
+stack node sat one PMOS threshold above VSSA (0.16 V in the track bench's operating point at ss). At the sampling
+edge the signal device first had to charge that node to VDDA, so reset_gate_p rose late and slowly, and the PMOS
+halves of the reset switches opened later against the NMOS halves, which moved the input-dependent split of their
+charge.
+
+## Fix
+The pd device sits at the supply end of both PMOS-gate pull-ups, so the stack node rests on VDDA while the macro
+runs and the sampling edge starts from a charged node. A minimum NMOS with pd on its gate holds the stack node on
+VSSA in power-down, where the pd device is off, so it does not float. The sample bench then read 0.337 LSB at ff
+(0.324 LSB with the pd devices 0.2 um long, not taken because of their off current). pd_current read 179.6 nA and
+pd_floating 0 at ff afterwards.
+
+## Runs
+`signoff sim signoff/rodwakesar.toml sample --corner ff_1p32V_70C` on the merged tree, on a copy with the sampler
+of the track-bank change alone, on a copy with the buffer's schematic, and on the reordered stacks;
+`signoff sim signoff/rodwakesar.toml pd --corner ff_1p32V_70C` after the change. All schematic except the buffer,
+which is extracted.
