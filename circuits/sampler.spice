@@ -10,8 +10,9 @@
 XMT1 trk_b trk vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the 18 um reset driver
 XMT2 trk_b trk vdda vdda sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off in power-down, 0.2 um leaks a third as much
 XMRN1 reset_gate_n trk_b vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 0.4 pF of switch gates in under 100 ps
-XMRP1 reset_pull trk_b vdda vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; acts only at the start of tracking, narrow and long
-XMRQ1 reset_gate_n pd reset_pull vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off in power-down with the supply across it, narrow and long
+XMRQ1 reset_pull pd vdda vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off in power-down with the supply across it, narrow and long
+XMRP1 reset_gate_n trk_b reset_pull vdda sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; acts only at the start of tracking, narrow and long
+XMRK1 reset_pull pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node in power-down, minimum
 XMRH1 reset_gate_n pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nmos halves off in power-down, minimum
 XMRN2 reset_gate_p reset_gate_n vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 0.5 pF of switch gates in under 100 ps
 XMRQ2 reset_head pd vdda vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; off in power-down, 0.3 um leaks an eighth as much as 0.13 um
@@ -36,8 +37,9 @@ XMDP1 delay1 reset_gate_p vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0
 XMDN2 delay2 delay1 vssa vssa sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; taper into the 36 um driver
 XMDP2 delay2 delay1 vdda vdda sg13_lv_pmos w=6u l=0.2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; off in power-down, 0.2 um leaks a third as much
 XMGN1 track_gate_n delay2 vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; 1 pF of nmos track gates, narrow because it leaks in power-down
-XMGP1 track_pull delay2 vdda vdda sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; acts only at the start of tracking, narrow and long
-XMGQ1 track_gate_n pd track_pull vdda sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; off in power-down with the supply across it, narrow and long
+XMGQ1 track_pull pd vdda vdda sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; off in power-down with the supply across it, narrow and long
+XMGP1 track_gate_n delay2 track_pull vdda sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; acts only at the start of tracking, narrow and long
+XMGK1 track_pull pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the stack node in power-down, minimum
 XMGH1 track_gate_n pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; nmos halves off in power-down, minimum
 XMGN2 track_gate_p track_gate_n vssa vssa sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 1 pF of pmos track gates
 XMGQ2 track_head pd vdda vdda sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; off in power-down, 0.3 um leaks an eighth as much as 0.13 um

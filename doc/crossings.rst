@@ -1,0 +1,69 @@
+Crossings of the ranges and the sweep around the carries
+========================================================
+
+The sign-off corners take the slow transistors cold at the low supply and the fast transistors hot at the high
+supply, each with its own passives. The specification's ranges allow other crossings, and each block's shortest
+bench runs once at five of them with ``make crossings`` (``signoff run sweeps/crossings.toml``). The same rows as in
+the sign-off judge the figures. Every figure here is from the schematic of the sampler, DAC and comparator with the
+reference buffer extracted from its layout, unless a line says otherwise.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Name
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_1p08V_70C
+     - ss
+     - 1.08 V
+     - 70 C
+     - wcs
+   * - ff_1p08V_70C
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - ff_1p32V_0C
+     - ff
+     - 1.32 V
+     - 0 C
+     - bcs
+   * - ss_1p08V_0C_bcs
+     - ss
+     - 1.08 V
+     - 0 C
+     - bcs
+   * - ff_1p32V_70C_wcs
+     - ff
+     - 1.32 V
+     - 70 C
+     - wcs
+
+Results
+-------
+
+RESULTS_TABLE
+
+Failures met at the crossings
+-----------------------------
+
+The first run of the crossings, with the wake-up sequence that cut M6 at its source, missed bias_startup at every
+crossing (571 to 599 ns against 500 ns), because M6's channel formed at ref_en and drew its charge from nbias. The
+switch moved to M6's drain (failure note on M6's switch), and the rerun below meets the row at every crossing.
+
+At ss transistors with bcs passives the loop and cc benches found no operating point by gmin or source stepping. A
+nodeset on the held state carried them through on the sampler of the first landing, but with the power-down hold
+state in the sampler the loop bench there again needs ngspice's transient fallback and its held state lies far
+from where a conversion leaves it. That crossing is listed in ``signoff/pending`` (failure note on the crossing).
+
+Sweep around the carries
+------------------------
+
+``make carries`` (``signoff run sweeps/carries.toml``) converts a staircase of inputs in quarter-LSB steps over
+2.5 LSB around codes 32, 64, 128, 256, 512 and 768, at tt_1p20V_27C and ss_1p08V_0C, as the adc bench does. A
+transition is the midpoint of the two inputs between which the code changes, so it is known to 0.125 LSB, and the
+DNL of a code is given where both its transitions lie in the sweep. Inputs are in LSB, code k spanning k to k + 1.
+
+CARRIES_TABLE

@@ -15,7 +15,10 @@ The loop, noise, cc and track benches set nodes of the held state (REF at vref, 
 at vref in the MSB trial) as a nodeset, which is where a conversion leaves them. With the sampler of the first
 landing that carried the loop and cc decks at this crossing through. After the power-down hold state was merged the
 loop deck there again needed the fallback, and its held state came out 644 mV away from where a conversion leaves
-it, which the row loop_operating_point reports. This crossing stays open.
+it, which the row loop_operating_point reports. The hold state's stack nodes, which sat one threshold above VSSA
+while the macro ran, were the rest of the cause: with the pd devices moved to the supply end of the pull-ups (failure
+note on the hold state's sampling edge) the loop bench at this crossing converges directly, with its held state
+0.049 mV from where a conversion leaves it.
 
 ## Runs
 `signoff sim sweeps/crossings.toml loop|cc --corner ss_1p08V_0C_bcs`, and reduced decks from its run folder run by

@@ -15,11 +15,13 @@ halves of the reset switches opened later against the NMOS halves, which moved t
 charge.
 
 ## Fix
-The pd device sits at the supply end of both PMOS-gate pull-ups, so the stack node rests on VDDA while the macro
-runs and the sampling edge starts from a charged node. A minimum NMOS with pd on its gate holds the stack node on
-VSSA in power-down, where the pd device is off, so it does not float. The sample bench then read 0.337 LSB at ff
-(0.324 LSB with the pd devices 0.2 um long, not taken because of their off current). pd_current read 179.6 nA and
-pd_floating 0 at ff afterwards.
+The pd device sits at the supply end of all four pull-ups (both PMOS-gate and both NMOS-gate drivers), so each
+stack node rests on VDDA while the macro runs and every edge starts from a charged node. A minimum NMOS with pd on
+its gate holds each stack node on VSSA in power-down, where the pd device is off, so it does not float. The sample
+bench then read 0.337 LSB at ff with the PMOS-gate stacks reordered, 0.334 LSB with all four (0.324 LSB with the pd
+devices 0.2 um long, not taken because of their off current). The nodes one threshold above VSSA had also slowed
+Newton: with all four stacks reordered the cc bench at ss_1p08V_0C and the loop bench at ss with bcs passives
+converge directly, where before they needed ngspice's transient fallback.
 
 ## Runs
 `signoff sim signoff/rodwakesar.toml sample --corner ff_1p32V_70C` on the merged tree, on a copy with the sampler
