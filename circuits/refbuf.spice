@@ -16,6 +16,7 @@ xm4 n1 n2 vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd
 * tail with its power-down switch
 xm7 tail nbias ns7 vssa sg13_lv_nmos w=5u l=2u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u $ five bias units, 23 uA, long for high output resistance
 xm7sw ns7 pdb vssa vssa sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ opens the tail in power-down, short for low drop
+xmk7 ns7 pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ ns7 to vssa in power-down, where it lies between two off devices; minimum
 
 * output stage
 xm5 ref n1 vdda vdda sg13_lv_pmos w=56u l=0.13u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u $ short for low C1 and low off current, gm5 of 2.1 mS at ss

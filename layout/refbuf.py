@@ -15,6 +15,7 @@ DEVICES = [
     ("xm4", "pmos", "n1", "n2", "vdda", 8, 0.5, 4),
     ("xm7", "nmos", "tail", "nbias", "ns7", 5, 2, 5),
     ("xm7sw", "nmos", "ns7", "pdb", "vssa", 4, 0.13, 2),
+    ("xmk7", "nmos", "ns7", "pd", "vssa", 0.3, 0.13, 1),
     ("xm5", "pmos", "ref", "n1", "vdda", 56, 0.13, 8),
     ("xm6", "nmos", "nd6", "nbias", "vssa", 17, 2, 17),
     ("xm6sw", "nmos", "ref", "ref_en", "nd6", 1, 0.13, 1),
@@ -53,7 +54,7 @@ CAPACITORS = [
 # placement, left to right; a pattern interleaves two matched devices finger by finger with dummies at its ends
 NMOS_ROW = [
     ("match", "xm1", "xm2", "ABBAABBA"),
-    "xm7", "xm7sw", "xm6", "xm6sw", "xmndi",
+    "xm7", "xm7sw", "xmk7", "xm6", "xm6sw", "xmndi",
     ("match", "bias.xmna", "bias.xmnb", "BBABB"),
     "bias.xmswr", "bias.xmoffn", "bias.xmst2", "bias.xmst3", "bias.xmst4", "bias.xmndi",
     "bias.xrs", "xrhold",
