@@ -35,8 +35,9 @@ CURRENT_STOP = 2e-6
 def deck(name, start_volts, vin_share, stop, nets, devices):
     """Every inner net starts at start_volts, or at the operating point where it is None."""
     stdcell = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    # the operating point of power-down at ss, 0 C failed from zero; REF, VX, X and Y all rest on vref there
-    held = [".nodeset v(ref)={vref} v(vx)={vref} v(x)={vref} v(y)={vref}"]
+    # the operating point of power-down at ss, 0 C failed from zero, and with a nodeset; REF, VX, X and Y rest on
+    # vref there, so they start at it and are released at the first step
+    held = [".ic v(ref)={vref} v(vx)={vref} v(x)={vref} v(y)={vref}"]
     initial = held if start_volts is None else [f".ic v({net})={start_volts}" for net in nets]
     finals = [f".meas tran final{index} find v({net}) at={stop * 0.999:.6e}" for index, net in enumerate(nets)]
     ids = [f"@n.{path}.n{model}[ids]" for path, model in devices]

@@ -3,7 +3,7 @@
 ![refbuf layout](refbuf_layout.png)
 
 The reference buffer, its constant-gm bias, Cc and the vrefin filter are drawn by layout/refbuf.py from the kit's
-PCells (library SG13_dev) into build/layout/refbuf.gds (`make layout`). The cell is 236.2 um by 58.9 um. Device
+PCells (library SG13_dev) into build/layout/refbuf.gds (`make layout`). The cell is 239.8 um by 58.9 um (14,121 um2). Device
 sizes, resistors and capacitors are set in the tables at the top of the script, and a finger width follows from the
 total width and the number of fingers.
 
@@ -39,14 +39,15 @@ Every port is labelled on its Metal4 track in the top cell.
 ## Results
 
 Figures come from the extracted layout (Magic, capacitance only) in the run
-`signoff run signoff/refbuf.toml -j 1`, on the buffer with the wake-up devices (xm6sw, xmpd to nhold, xrhold).
+`signoff run signoff/refbuf.toml` of the final tree, with the wake-up devices (xm6sw at M6's drain, xmpd to nhold,
+xrhold) and the tail switch node's keeper xmk7.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | clean |
 | LVS | match |
-| wiring capacitance | 497 fF in all, n1 62.6 fF, ref 136.3 fF |
-| phase margin under the macro's load on REF (refbuf_loop) | 73.9 deg at tt, 75.7 deg at ss, 71.4 deg at ff |
+| wiring capacitance | 505 fF in all |
+| phase margin under the macro's load on REF (refbuf_loop) | 74.0 deg at tt, 75.6 deg at ss, 71.7 deg at ff |
 | LU.b, largest distance of N+ area to a substrate tie | 5.34 um (limit 20 um) |
 | Metal2 to Metal5, space margin beside a line wider than 0.39 um | 1.56 um |
 | Metal2 to Metal5, space margin beside a line wider than 10 um | 10.2 um |
