@@ -44,7 +44,17 @@ reference buffer extracted from its layout, unless a line says otherwise.
 Results
 -------
 
-RESULTS_TABLE
+The second run of ``make crossings``, on the tree in which the power-down hold state and the PMOS-heavy track bank
+were first merged (before the sampler's pull-up stacks were reordered and before the buffer's tail keeper), met every
+row at all five crossings but one: loop_operating_point at ss_1p08V_0C_bcs read 643.85 mV, because the loop bench's
+operating point there needed ngspice's transient fallback (values from 1.61 to 643.85 mV over the five crossings).
+Its summary is all that was kept of that run: the rows held are bias_startup, phase_margin, pole_q, tracking_rise,
+tracking_fall, comparator_decision and comparator_sign.
+
+After the sampler's pull-up stacks were reordered, ``signoff sim sweeps/crossings.toml loop --corner
+ss_1p08V_0C_bcs`` read a phase margin of 73.96 degrees and a held-state offset of 0.049 mV, converging directly. A
+run of every crossing on the final circuit was started twice and stopped both times to free the machine for the
+sign-off, so the final circuit has not been run at the other crossings. That is listed in ``signoff/pending``.
 
 Failures met at the crossings
 -----------------------------
@@ -66,4 +76,5 @@ Sweep around the carries
 transition is the midpoint of the two inputs between which the code changes, so it is known to 0.125 LSB, and the
 DNL of a code is given where both its transitions lie in the sweep. Inputs are in LSB, code k spanning k to k + 1.
 
-CARRIES_TABLE
+``make carries`` was started once on the final circuit and stopped after a few minutes to free the machine for the
+sign-off, so no transition or DNL at the carries is recorded yet. That is listed in ``signoff/pending``.

@@ -171,7 +171,9 @@ come from ``signoff sim`` runs of the named bench on the schematic.
      - blocks pd_current
      - Each gate driver is a NOR with pd. The NMOS halves open and the PMOS halves stay on in power-down, so the
        plates rest at VIN and X, Y and VX at REF. The pull-ups of the NMOS gates are two PMOS in series at 0.3 um.
-       The pd bench runs VIN at 0 V, mid-scale and 0.9 V and judges the worst: 183.4 nA at ff (0 V input).
+       The pd bench runs VIN at 0 V, mid-scale and 0.9 V and judges the worst: 183.4 nA at ff before, and
+       198.2 nA after, the keepers that hold the drivers' stack nodes and the buffer's tail switch node in
+       power-down (the keeper on the tail node removes the stack effect of M7 and its switch).
      - pd_current and pd_floating (pd, three inputs, two starting states)
    * - 20
      - With M6 biased while the PD switch shorts the amplifier's inputs, M6 comes up before M5 and pulls REF to
@@ -222,7 +224,10 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - A PMOS-heavy track bank (0.25 um of NMOS and 0.5 um of PMOS a unit), which cuts the tunnelling to about
        0.17 LSB. The reset switches keep their size, since quarter-size switches would lengthen the tracking slow
        mode at ss, which is at its budget.
-     - dc_error, dc_error_mismatch; sampling_bow (sample bench, every corner)
+       With the hold state's pull-ups in series the sampling edge slowed and the spread rose to 0.46 LSB; the pd
+       devices moved to the supply end of the pull-ups bring it to 0.334 LSB at ff, still above the project's 0.3
+       (failure note on the hold state's sampling edge).
+     - dc_error, dc_error_mismatch; sampling_bow (sample bench, every corner), open
    * - 24
      - pd_current was 213 nA at ff against 200 nA.
      - blocks pd_current
@@ -240,7 +245,8 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - blocks dc_error_mismatch
      - Minimum keepers tie each stack node to its NOR output. Sample 4 then finishes, but sample 3 stops in the
        same way at 7.883 us. A band of 0.3 to 0.7 VDDD on the bridge of the controller's dec input did not move
-       that stop. The row stays open (failure note on the stopped mismatch sample).
+       that stop. On the merged sampler sample 4 stops again, at 5.134 us. The row stays open (failure note on
+       the stopped mismatch sample).
      - dc_error_mismatch, offset_mismatch
    * - 27
      - At ff the loop, noise and cc benches reached their operating point only by ngspice's transient fallback,

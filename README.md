@@ -35,37 +35,48 @@ own.
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE of every analog block with estimated wire
-loads); no block is drawn yet. Each comes from the run named in its row, at the corners the row lists.
+The sampler, DAC and comparator are simulated as schematics with estimated wire loads, and the reference buffer as
+extracted from its drawn layout (Magic, capacitance only) in every bench. The circuit changed late on the day of the
+last runs, so the figures below come from three kinds of run, named in each row:
 
-Runs: **whole run** is `signoff run signoff/rodwakesar.toml` of 25 December 2026; **sim B** is
-`signoff sim signoff/rodwakesar.toml B --corner C` at each corner C, run the same day after the fixes in the
-failure notes on the AC benches' operating points and on the power bench. Rows marked (project) are the
-project's own block budgets; the others are the specification's.
+- **run A**: `signoff run signoff/rodwakesar.toml` on a clean clone of commit 04514a5, 25 December 2026. Its sampler
+  had the pd devices at the supply end of the PMOS-gate pull-ups only. It was stopped by hand during its faults
+  group after the cc bench at ss had run 18 minutes in ngspice's transient fallback, so it gave no verdict.
+- **sim**: `signoff sim signoff/rodwakesar.toml BENCH --corner C` on the final circuit (pd devices at the supply end
+  of every pull-up of the sampler, keeper on the buffer's tail switch node), the same day.
+- **refbuf run**: `signoff run signoff/refbuf.toml` on the final circuit, SIGNOFF PASS.
 
-| Row | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C | Limit | Run |
-|---|---|---|---|---|---|
-| dc_error_tt, dc_error: endpoint-fitted code error at 8 DC levels | 0.86 LSB | 0.57 LSB | 1.29 LSB | at most 1.5 LSB | whole run |
-| dc_error_mismatch: the same, mismatch samples 1 to 5 at tt | 0.71, 0.43, 1.00, stopped, 0.86 LSB | | | at most 1.5 LSB | whole run; sample 4 stopped in ngspice and is open |
-| offset, untrimmed (not bound) | -0.10 LSB | -0.31 LSB | -0.86 LSB | none | whole run |
-| resettle: REF error at each decision | 0.0012 mV | 0.064 mV | 0.0033 mV | at most 0.44 mV | whole run |
-| active_power at 250 kS/s, analog and controller | 280.3 uW | | | at most 320 uW | sim power |
-| phase_margin of the buffer, worse of MSB trial and tracking | 74.2 deg | 75.9 deg | 71.9 deg | at least 60 deg | sim loop |
-| pole_q, closed form with the right-half-plane zero | 0.583 | 0.546 | 0.662 | 0.5 to 0.707 | sim cc |
-| bias_startup from PD falling (on the supply ramp the bias is up before the ramp ends: 0 ns) | 74.9 ns | 73.5 ns | 82.8 ns | at most 500 ns | whole run |
-| noise, input-referred estimate | 123.7 uV | 114.2 uV | 136.6 uV | at most 160 uV | sim noise |
-| comparator_noise (not bound) | 63.8 uV | 53.7 uV | 77.0 uV | none | sim noise |
-| ready_clocks | 8 | 8 | 8 | 8 | whole run |
-| ref_at_ready | 0.0002 mV | 0.0008 mV | 0.0021 mV | at most 0.44 mV | whole run |
-| first_code against a later code | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB | whole run |
-| conversion_clocks, track_clocks | 16, 3 | 16, 3 | 16, 3 | 16, 3 | whole run |
-| ref_settle_stretch (stretch) | 0.53 us | 0.58 us | 0.44 us | at most 1 us | whole run |
-| pd_current, analog supply in power-down | | | 213.2 nA, missed | at most 200 nA | whole run |
-| pd_floating | 0 | 0 | 0 | 0 | whole run |
-| logic_leakage (not bound) | | | 895 nA | none | whole run |
-| comparator_decision at 90 uV, worse sign (project) | 10.9 ns | 16.8 ns | 7.9 ns | at most 20 ns | whole run |
-| comparator_sign: wrong decisions (project) | 0 | 0 | 0 | 0 | whole run |
-| tracking_rise, tracking_fall after a full-scale step (project) | 0.006, 0.006 LSB | 0.026, 0.027 LSB | 0.0015, 0.0015 LSB | at most 0.1 LSB | whole run |
+The whole sign-off of the final tree is the CI run of the landing, whose verdict and figures were not read here.
+Rows marked (project) are the project's own budgets; the others are the specification's.
+
+| Row | Figure | Limit | Run |
+|---|---|---|---|
+| dc_error_tt, dc_error: endpoint-fitted code error at 8 DC levels | 0.43 LSB at tt, 0.71 LSB at the worst corner (ff) | at most 1.5 LSB | run A |
+| dc_error_mismatch: the same, mismatch samples 1 to 5 at tt | 0.00, 0.71, 1.14, stopped, 0.86 LSB | at most 1.5 LSB | sim of the sampler of run A; sample 4 stops in ngspice and is open |
+| offset, untrimmed (not bound) | -1.10 LSB at tt, -2.90 to -0.27 LSB over the corners | none | run A |
+| gain_error_pct (printed by the adc bench, not bound) | +0.31 % at tt | none | sim of the sampler of run A |
+| resettle: REF error at each decision | 0.052 mV at the worst corner (ss) | at most 0.44 mV | run A |
+| active_power at 250 kS/s, analog and controller | 270 uW at tt | at most 320 uW | run A |
+| phase_margin of the buffer in the macro, worse of MSB trial and tracking | 74.9 deg at ss, 70.9 deg at ff | at least 60 deg | run A |
+| phase_margin of the buffer alone under the macro's load (refbuf configuration) | 74.0, 75.6, 71.7 deg at tt, ss, ff | at least 60 deg | refbuf run |
+| pole_q, closed form with the right-half-plane zero | 0.624 at tt, 0.561 at ss | 0.5 to 0.707 | sim (before the tail keeper) |
+| bias_startup from PD falling | 171 ns at the worst corner (ss) | at most 500 ns | run A |
+| noise, input-referred estimate | 134.3 uV at the worst corner (ff) | at most 160 uV | run A |
+| comparator_noise (not bound) | 53.7 to 77.0 uV | none | run A |
+| ready_clocks, conversion_clocks, track_clocks | 8, 16, 3 at every corner | 8, 16, 3 | run A |
+| ref_at_ready | 0.0024 mV at the worst corner (ff) | at most 0.44 mV | run A |
+| first_code against a later code | 0 LSB | at most 1 LSB | run A |
+| ref_settle_stretch (stretch) | 0.45 us at the worst corner (ss) | at most 1 us | run A |
+| VREF pin at wake-up and at power-down entry (printed by the wake bench) | 1.0 mV and 4.8 mV at tt | the plan's 10 mV | sim of the sampler of the merge, tt |
+| pd_current, analog supply in power-down, worst of VIN at 0 V, mid-scale and 0.9 V | 198.2 nA at ff | at most 200 nA | sim |
+| pd_floating | 0 at tt and ff | 0 | sim; at ss the final circuit was not run to the end |
+| logic_leakage (not bound) | 895 nA at ff | none | sim |
+| comparator_decision at 90 uV, worse sign (project) | 16.8 ns at the worst corner (ss) | at most 20 ns | run A |
+| comparator_sign: wrong decisions (project) | 0 | 0 | run A |
+| tracking_rise, tracking_fall after a full-scale step (project) | 0.033, 0.033 LSB at ss | at most 0.1 LSB | sim |
+| sampling_bow: spread of the sampled input over the 8 levels (project) | 0.334 LSB at ff, missed | at most 0.3 LSB | sim; open |
+| loop_operating_point, noise_operating_point: held state of the AC benches (project) | 6.1 mV at the worst corner (ff) | at most 10 mV | run A |
+| refbuf: DRC, LVS, LU.b reach, wide-line space margins (project) | clean, match, 5.34 um, 1.56 um (Metal2 to 5) | clean, match, 20 um, 0 | refbuf run |
 
 Not built yet, and on the list of open items: the behavioural model (model_agreement, sndr), the logic bench
 (logic_bench, logic_reset) and the controller's OpenROAD flow (setup_slack, hold_slack, route_violations).
@@ -147,22 +158,24 @@ Two longer runs are make targets outside CI, with their configurations in `sweep
 
 ## CPU time
 
-Core-minutes of one run of each bench at reltol 1e-4, on this machine's 8-core AMD EPYC (one ngspice thread a run,
-`time signoff sim ... --corner C` for adc and power, the other figures from the same kind of run or from the run
-folders of the whole run). A whole sign-off makes 33 runs of benches and 6 more for the two planted faults.
+Core-minutes of one run of each bench at reltol 1e-4 on this machine's 8 cores (one ngspice thread a run). The adc,
+power, loop, cc, noise, startup and comparator figures were taken before the drawn buffer went in; each bench now
+takes about 10 s more for the buffer's LVS and extraction, done once a run.
 
 | Bench | Runs in a whole sign-off | Core-minutes a run | Where the time goes |
 |---|---|---|---|
-| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 10.4 at tt | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim. About 58,000 time points, most of them at the edges of the clock, the DAC drivers and the comparator. Each of the 1024 unit capacitors is the kit's cap_cmim with its 55 mOhm series resistor, so the array adds 1025 nodes. Under the 15-minute bound. |
-| power | 1, at tt | 9.5 | The synthesised controller as 167 kit cells of transistors: a 6.5 us run with it took 552 s, against 96 s for the same run with the RTL controller. One conversion after the wake-up is simulated. |
-| pd | 3 | 5 | Two transients of power-down from opposite starting states, with the synthesised controller on its cells. |
-| wake | 3, and 3 more for the planted controller fault | 3.5 | 10.4 us with the controller's RTL: wake-up and two conversions. |
-| noise | 3 | 1.0 to 2.0 | .noise of the buffer and the comparator, and one short transient for the comparator's integration time. |
+| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 10.4 at tt | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim. About 58,500 time points, most of them at the edges of the clock, the DAC drivers and the comparator. The 1024 unit capacitors add 1025 nodes. |
+| power | 1, at tt | 9.5 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
+| pd | 3 | 5 to 6 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
+| wake | 3, and 3 more for the planted controller fault | about 4 | Wake-up, two conversions and power-down entry with the controller's RTL, at a 0.5 ns maximum step. |
+| noise | 3 | 1.0 to 2.0 | .noise of the buffer and the comparator, and one short transient. |
 | startup | 3, and 3 more for the planted circuit fault | 1.3 | 14 us of two copies of the analog top level. |
-| track | 3 | 0.5 | |
+| track | 3 | about 3 | Five transients of the analog top level with the buffer and comparator. |
+| sample | 3 | under 1 | One sampling event at each of the eight levels. |
 | loop, cc | 3 each | 0.2 to 0.6 | AC analyses of the analog top level in two load states. |
 | comparator | 3 | 0.2 | |
+| refbuf configuration | 1 | about 1.5 | DRC (about 20 s), LVS and extraction, the loop bench at three corners, the rule measurements and the layout fault. |
 
-That is about 145 core-minutes in all, so the sign-off is bounded by its longest chain of runs rather than by the
-sum: the eight adc runs start first, and the power run starts when the first of them ends. `.ci/run` prints its own
-time in minutes as its last line.
+The first landing's clean-clone CI took 30 minutes. Run A took over 40 minutes of wall time, with other simulations
+running beside it, so it does not measure the CI time. Holding CI under 30 minutes with the new benches is open
+(`signoff/pending`); `.ci/run` prints its own time in minutes as its last line.

@@ -34,6 +34,10 @@ the stop time at the edge where dec rises and the controller's input buffer driv
 its own bridge on dec, set to a band of 0.3 to 0.7 VDDD so that a slow edge cannot toggle it, stopped at the same
 instant (7.8829 us) as the deck with the single threshold, so the bridge is not the cause either.
 
+On the tree with the power-down hold state merged (pd devices at the supply end of the PMOS-gate pull-ups), samples
+1, 2, 3 and 5 finish (0.00, 0.71, 1.14 and 0.86 LSB) and sample 4 stops again, at 5.134 us (`signoff sim
+signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5`, buffer extracted).
+
 ## Attempts
 1. itl4 raised from 10 to 40 (first landing): the stop did not move.
 2. Keepers on the NOR latch's stack nodes: sample 4 finishes, sample 3 stops at 7.883 us.

@@ -39,3 +39,10 @@ vrefin, and the gate drivers of the sampler (about 40 nA in all). A narrower M5 
 Every figure here is from the pd bench at ff_1p32V_70C on the schematic (`signoff sim signoff/rodwakesar.toml pd
 --corner ff_1p32V_70C`), which prints the largest leakers beside the currents. Items 4 and 5 are the bench with
 three inputs, run on the tree before and after the hold state.
+
+## After the keepers
+The keeper that holds the buffer's tail switch node (ns7) on VSSA in power-down, added because that node floated
+between M7 and its switch at ss (pd_floating of 1 in run A), removes the stack effect of the two off devices, and
+the keepers on the sampler drivers' stack nodes add their own off devices. pd_current at ff_1p32V_70C rose to 198.2 nA
+(`signoff sim signoff/rodwakesar.toml pd --corner ff_1p32V_70C`, buffer extracted), inside the limit by 1%. M5's
+51 nA is the largest single share left, and a narrower M5 with a new Cc is the next step.
