@@ -42,7 +42,7 @@ three inputs, run on the tree before and after the hold state.
 
 ## After the keepers
 The keeper that holds the buffer's tail switch node (ns7) on VSSA in power-down, added because that node floated
-between M7 and its switch at ss (pd_floating of 1 in run A), removes the stack effect of the two off devices, and
+between M7 and its switch at ss (pd_floating of 1 in the whole run of commit 04514a5), removes the stack effect of the two off devices, and
 the keepers on the sampler drivers' stack nodes add their own off devices. pd_current at ff_1p32V_70C rose to 198.2 nA
 (`signoff sim signoff/rodwakesar.toml pd --corner ff_1p32V_70C`, buffer extracted), inside the limit by 1%. M5's
 51 nA is the largest single share left, and a narrower M5 with a new Cc is the next step.
