@@ -16,12 +16,13 @@ vd9_m d9_src_m 0 {vddd}
 rd9_m d9_src_m d9_m 1k
 xadc_m vdda 0 vin_m vref_m ref_m fb_m vx_m x_m y_m low_m high_m low_m low_m
 + low_m low_m low_m low_m low_m low_m low_m low_m low_m d9_m dec_m sar_analog
-* X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level. 10 MOhm to VX
-* gives them the level that they hold after sampling mid-scale, with a pole near 2 kHz, far below the loop.
-* With 1 GOhm the leakage at ff, 70 C moved them by hundreds of mV, the operating point failed, and ngspice's
-* transient fallback left the MSB driver in the wrong state.
-rhold_x_m x_m vx_m 10Meg
-rhold_y_m y_m vx_m 10Meg
+* X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level. 1 MOhm to VX
+* gives them the level that they hold after sampling mid-scale, with a pole near 20 kHz, two decades below
+* the loop's crossover. With 1 GOhm the leakage at ff, 70 C moved them by hundreds of mV, the operating point
+* failed, and ngspice's transient fallback left the MSB driver in the wrong state. With 10 MOhm Newton failed
+* at ss, 0 C with both copies in the deck, and the transient fallback did not end in 30 minutes.
+rhold_x_m x_m vx_m 1Meg
+rhold_y_m y_m vx_m 1Meg
 
 * tracking: trk high, drivers floating
 vvref_t vref_src_t 0 {vref}

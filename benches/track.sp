@@ -60,8 +60,12 @@ xbuf_d0 d0 d0_source vddd 0 sg13g2_buf_1
 * analog top level: buffer, sampler, dac, comparator and their wire estimates
 xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog
 
-* tracking state as the bench starts it: Newton from zero failed at ss with VIN at 0.9 V without it
+* tracking state as the bench starts it: Newton from zero failed at ss with VIN at 0.9 V without it, and the
+* transient fallback failed at ss with VIN at 0.45 V until the input and the plates, which track it, were set too
 .nodeset v(ref)={vref} v(vx)={2 * vref / 3} v(x)={2 * vref / 3} v(y)={2 * vref / 3}
+.nodeset v(vin)={vin_start} v(xadc.b0)={vin_start} v(xadc.b1)={vin_start} v(xadc.b2)={vin_start}
++ v(xadc.b3)={vin_start} v(xadc.b4)={vin_start} v(xadc.b5)={vin_start} v(xadc.b6)={vin_start}
++ v(xadc.b7)={vin_start} v(xadc.b8)={vin_start} v(xadc.b9)={vin_start} v(xadc.b10)={vin_start}
 
 .control
 set num_threads=1

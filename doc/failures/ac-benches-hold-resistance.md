@@ -20,3 +20,20 @@ other plates from VSSA at the operating point, which the project rows loop_opera
 noise_operating_point hold under 10 mV: 0.49 mV at tt, 0.05 mV at ss and 6.2 mV at ff. Phase margin, Q and
 noise were unchanged at ff to the printed digits (71.887 degrees, 0.662, 136.6 uV; runs `signoff sim` of loop,
 cc and noise at each corner, schematic).
+
+## Seen again at ss, with the final sampler
+The landing CI of commit 917ae7f timed out the loop bench at ss_1p08V_0C: gmin and source stepping failed and
+ngspice's transient fallback had not ended after 30 minutes. A reduced deck of the operating point alone (the run
+folder's deck, op only) showed that each copy converged on its own but not both together, and that the MSB copy
+alone ended at X = 0.459 V and Y = 0.075 V, with VX at 0.597 V, although no path carries more than picoamperes from
+either node: the same deck with zero-volt probes in series with the comparator's inputs, the sampler's switches
+and Y's wire load converged at X = Y = VX. Newton stopped on a false point of the two nodes that only the 10 MOhm
+ties hold.
+
+## Fix at ss
+The loop bench ties X and Y to VX through 1 MOhm, which moves the pole with X's 8.5 pF to about 20 kHz, still two
+decades below the loop's crossover. The whole deck's operating point then converges by dynamic gmin stepping at
+ss, at ff and at ss with bcs passives, and by source stepping at tt, with X and Y within 0.4 mV of VX at every
+corner (reduced decks from the run folders). `signoff sim signoff/rodwakesar.toml loop --corner ss_1p08V_0C`
+(buffer extracted) then printed held_offset_mv = 0.0053 and a phase margin of 74.9 degrees. The noise bench keeps
+10 MOhm, whose noise is part of what it integrates; it converged at every corner in the same CI run.

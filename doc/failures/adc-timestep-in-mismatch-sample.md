@@ -25,7 +25,7 @@ moves the trajectory of the regeneration. The keeper was chosen on the floating 
 stop alone, and the run of all five samples is what shows the fix.
 
 ## Status
-Open. On the final circuit samples 1, 2, 4 and 5 finish (0.71, 0.43, 0.86 and 0.86 LSB), and sample 3 now stops the same way at
+Closed by run, cause not isolated. With the keepers alone, samples 1, 2, 4 and 5 finish (0.71, 0.43, 0.86 and 0.86 LSB), and sample 3 now stops the same way at
 7.883 us, during the third decision of the second conversion. The keepers remove the floating nodes but not every
 stop, so the regeneration holds a further cause that is not found yet.
 A copy of sample 3's deck with its output starting at 7.85 us (so a maximum step of 1 ns) finished. Its waveforms put
@@ -37,6 +37,13 @@ instant (7.8829 us) as the deck with the single threshold, so the bridge is not 
 On the tree with the power-down hold state merged (pd devices at the supply end of the PMOS-gate pull-ups), samples
 1, 2, 3 and 5 finish (0.00, 0.71, 1.14 and 0.86 LSB) and sample 4 stops again, at 5.134 us (`signoff sim
 signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5`, buffer extracted).
+
+With all four of the sampler's pull-up stacks reordered and keepers on their stack nodes (commit e3055b5, see the
+failure note on the hold state's sampling edge), all five samples finish: 0.57, 0.57, 0.57, 0.71 and 0.57 LSB in the
+spec group of a clean-clone CI run of that commit, and the landing CI of commit
+917ae7f (final circuit) printed no failure of dc_error_mismatch. The stop is gone, but the run did not show why: the
+reordering changes the drivers' edges and with them the trajectory of every regeneration, as the 2 fF did above.
+The row is closed on the run of all five samples, not on a found cause.
 
 ## Attempts
 1. itl4 raised from 10 to 40 (first landing): the stop did not move.

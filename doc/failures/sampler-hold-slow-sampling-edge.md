@@ -23,6 +23,17 @@ devices 0.2 um long, not taken because of their off current). The nodes one thre
 Newton: with all four stacks reordered the cc bench at ss_1p08V_0C and the loop bench at ss with bcs passives
 converge directly, where before they needed ngspice's transient fallback.
 
+## Attempts on the remaining 0.034 LSB
+1. pd device at the supply end of the two PMOS-gate pull-ups only: 0.337 LSB at ff_1p32V_70C.
+2. pd device at the supply end of all four pull-ups, with keepers on the stack nodes: 0.334 LSB (kept).
+3. The same with the pd devices 0.2 um long instead of 0.3 um: 0.324 LSB. Not taken: their off current in
+   power-down adds to pd_current, which is 198.2 nA at ff_1p32V_70C against 200 nA.
+
+The row stays open with 0.334 LSB. A faster edge needs wider or shorter pull-ups in series with the pd devices, and
+each of those leaks into the power-down current. The rest of the spread is the reset switches' input-dependent
+charge split (see the failure note on the reset injection split), which smaller reset switches would cut at the
+cost of a longer tracking slow mode at ss.
+
 ## Runs
 `signoff sim signoff/rodwakesar.toml sample --corner ff_1p32V_70C` on the merged tree, on a copy with the sampler
 of the track-bank change alone, on a copy with the buffer's schematic, and on the reordered stacks;
