@@ -4,8 +4,8 @@
 In the landing CI of commit 917ae7f the track bench at ss_1p08V_0C failed at its second level (VIN at 0.45 V, code
 512): gmin and source stepping failed in the transient's operating point, and the transient fallback stopped with
 "Timestep too small". `signoff sim signoff/rodwakesar.toml track --corner ss_1p08V_0C` repeated it on the same
-tree. The same bench had passed at ss on the tree before the buffer's tail keeper was added, so the keeper's small
-change of the extracted netlist was enough to move Newton's path.
+tree. The same bench had passed at ss on the tree before the buffer's tail keeper was added; which part of that
+change moved Newton's path was not run down.
 
 ## Cause
 The bench's nodeset set REF, VX, X and Y, but not the input and the eleven bottom plates, which track VIN through
