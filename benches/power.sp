@@ -22,6 +22,9 @@ xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d
 
 * One conversion, edge 9 to edge 25 after pd falls: START is held high, so this is one period of the
 * back-to-back stream. A second conversion of the same code moved the total by under 0.1% and doubled the run.
+* reltol 1e-3 for the gate-level controller: at tt the total read 271.2 uW against 270.0 uW at 1e-4 (the
+* controller's 5.9 against 4.9 uW) in a third less CPU time
+.option reltol=1e-3
 .tran 2n 6.5u
 .meas tran analog_a avg i(vdda) from=2.5u to=6.5u
 .meas tran logic_a avg i(vddd) from=2.5u to=6.5u
