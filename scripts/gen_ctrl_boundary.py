@@ -12,11 +12,24 @@ PORTS = " ".join(["vddd", "vssd", *INPUTS, *OUTPUTS])
 COSIM_OUTPUTS = ["trk", *(f"d{i}" for i in reversed(BITS)), "cmp_clk", "ref_en", *(f"code{i}" for i in reversed(BITS)), "done", "ready"]
 
 
-def buffers():
+# the nets that meet the analog blocks: the comparator's decision in, the sampler's and DAC's controls out
+ANALOG_INPUTS = ["dec"]
+ANALOG_OUTPUTS = ["trk", *(f"d{i}" for i in BITS), "cmp_clk", "ref_en"]
+
+
+def buffers(inputs, outputs):
     lines = ["* input buffers on the logic supply"]
-    lines += [f"xin_{name} {name}_b {name} vddd vssd sg13g2_buf_1" for name in INPUTS]
+    lines += [f"xin_{name} {name}_b {name} vddd vssd sg13g2_buf_1" for name in inputs]
     lines += ["", "* output buffers on the logic supply"]
-    lines += [f"xout_{name} {name} {name}_i vddd vssd sg13g2_buf_1" for name in OUTPUTS]
+    lines += [f"xout_{name} {name} {name}_i vddd vssd sg13g2_buf_1" for name in outputs]
+    return lines
+
+
+def wires(inputs, outputs):
+    """Zero-volt sources in place of the buffers that the RTL boundary leaves out."""
+    lines = ["* pins that meet no analog block, wired straight to the bridges"]
+    lines += [f"vin_{name} {name}_b {name} 0" for name in inputs]
+    lines += [f"vout_{name} {name} {name}_i 0" for name in outputs]
     return lines
 
 
@@ -26,7 +39,13 @@ def rtl():
     volts_out = " ".join(f"{name}_i" for name in COSIM_OUTPUTS)
     return [
         f".subckt ctrl_rtl {PORTS}",
-        *buffers(),
+        "* Only the nets that meet the analog blocks pass through kit buffers: the transistors of the other fifteen",
+        "* were about a tenth of those in the adc bench, and no bench reads the timing of CODE, DONE, READY, CLK, PD or",
+        "* START to better than a clock. ctrl_gates keeps every buffer, for the logic supply's current.",
+        *buffers(ANALOG_INPUTS, ANALOG_OUTPUTS),
+        "",
+        *wires([name for name in INPUTS if name not in ANALOG_INPUTS],
+               [name for name in OUTPUTS if name not in ANALOG_OUTPUTS]),
         "",
         "* controller RTL in Icarus, between bridges with their own delays",
         "* one threshold, since a level between two would reach Icarus as x and clock the flops twice",
@@ -44,7 +63,7 @@ def gates():
     nodes = " ".join([*(f"{name}_b" for name in INPUTS), *(f"{name}_i" for name in OUTPUTS)])
     return [
         f".subckt ctrl_gates {PORTS}",
-        *buffers(),
+        *buffers(INPUTS, OUTPUTS),
         "",
         "* synthesised controller on the kit's cells",
         f"xctrl {nodes} vddd vssd sar_ctrl",

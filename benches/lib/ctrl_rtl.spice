@@ -1,9 +1,9 @@
 * typed out by scripts/gen_ctrl_boundary.py; edit the script, not this file
 .subckt ctrl_rtl vddd vssd clk pd start dec trk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 cmp_clk ref_en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done ready
+* Only the nets that meet the analog blocks pass through kit buffers: the transistors of the other fifteen
+* were about a tenth of those in the adc bench, and no bench reads the timing of CODE, DONE, READY, CLK, PD or
+* START to better than a clock. ctrl_gates keeps every buffer, for the logic supply's current.
 * input buffers on the logic supply
-xin_clk clk_b clk vddd vssd sg13g2_buf_1
-xin_pd pd_b pd vddd vssd sg13g2_buf_1
-xin_start start_b start vddd vssd sg13g2_buf_1
 xin_dec dec_b dec vddd vssd sg13g2_buf_1
 
 * output buffers on the logic supply
@@ -20,18 +20,23 @@ xout_d8 d8 d8_i vddd vssd sg13g2_buf_1
 xout_d9 d9 d9_i vddd vssd sg13g2_buf_1
 xout_cmp_clk cmp_clk cmp_clk_i vddd vssd sg13g2_buf_1
 xout_ref_en ref_en ref_en_i vddd vssd sg13g2_buf_1
-xout_code0 code0 code0_i vddd vssd sg13g2_buf_1
-xout_code1 code1 code1_i vddd vssd sg13g2_buf_1
-xout_code2 code2 code2_i vddd vssd sg13g2_buf_1
-xout_code3 code3 code3_i vddd vssd sg13g2_buf_1
-xout_code4 code4 code4_i vddd vssd sg13g2_buf_1
-xout_code5 code5 code5_i vddd vssd sg13g2_buf_1
-xout_code6 code6 code6_i vddd vssd sg13g2_buf_1
-xout_code7 code7 code7_i vddd vssd sg13g2_buf_1
-xout_code8 code8 code8_i vddd vssd sg13g2_buf_1
-xout_code9 code9 code9_i vddd vssd sg13g2_buf_1
-xout_done done done_i vddd vssd sg13g2_buf_1
-xout_ready ready ready_i vddd vssd sg13g2_buf_1
+
+* pins that meet no analog block, wired straight to the bridges
+vin_clk clk_b clk 0
+vin_pd pd_b pd 0
+vin_start start_b start 0
+vout_code0 code0 code0_i 0
+vout_code1 code1 code1_i 0
+vout_code2 code2 code2_i 0
+vout_code3 code3 code3_i 0
+vout_code4 code4 code4_i 0
+vout_code5 code5 code5_i 0
+vout_code6 code6 code6_i 0
+vout_code7 code7 code7_i 0
+vout_code8 code8 code8_i 0
+vout_code9 code9 code9_i 0
+vout_done done done_i 0
+vout_ready ready ready_i 0
 
 * controller RTL in Icarus, between bridges with their own delays
 * one threshold, since a level between two would reach Icarus as x and clock the flops twice
