@@ -8,8 +8,8 @@ e3055b5. At ff_1p32V_70C two codes moved by one (28 and 848 in place of 29 and 8
 signoff/rodwakesar.toml adc --corner ff_1p32V_70C` with the looser deck), and the offset by 1.0 LSB.
 
 ## Cause
-At ff the decisions at those two levels lie within the numerical error that reltol 1e-3 leaves on X against Y
-(0.6 mV on a node at 0.6 V, against an LSB of 0.88 mV). Not run down further.
+Not run down. The likely cause is that the decisions at those two levels at ff lie within the tolerance that
+reltol 1e-3 allows on X against Y (up to 0.6 mV on a node at 0.6 V, against an LSB of 0.88 mV).
 
 ## Fix
 The adc bench stays at the sign-off's 1e-4. The power bench, whose figure is an average current, runs at 1e-3: its
