@@ -220,10 +220,11 @@ def stimulus(name, state, top_cell):
         else:
             nets.append(f"{port}_{name}")
     if not setting["trk"] and {"x", "y", "vx"} <= set(top_cell.ports):
-        # X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level; 10 MOhm
-        # to VX gives them the level that they hold after sampling mid-scale, a pole near 2 kHz. 1 GOhm let the
-        # leakage at ff, 70 C move them until the operating point failed.
-        lines += [f"rhold_x_{name} x_{name} vx_{name} 10Meg", f"rhold_y_{name} y_{name} vx_{name} 10Meg"]
+        # X and Y hold the sample's charge with every switch off, so nothing else fixes their DC level; 1 MOhm
+        # to VX gives them the level that they hold after sampling mid-scale, a pole near 20 kHz. 1 GOhm let the
+        # leakage at ff, 70 C move them until the operating point failed; with 10 MOhm Newton failed at ss, 0 C
+        # with bcs passives and the transient fallback did not end in 25 minutes.
+        lines += [f"rhold_x_{name} x_{name} vx_{name} 1Meg", f"rhold_y_{name} y_{name} vx_{name} 1Meg"]
     # held state as a conversion leaves it: Newton from zero failed at ss, 0 C with bcs passives without it
     guesses = {"ref": "{vref}", "vx": "{2 * vref / 3}", "x": "{2 * vref / 3}", "y": "{2 * vref / 3}"}
     lines += [f".nodeset v({port}_{name})={guess}" for port, guess in guesses.items() if port in top_cell.ports]
