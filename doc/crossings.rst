@@ -44,29 +44,97 @@ reference buffer extracted from its layout, unless a line says otherwise.
 Results
 -------
 
-The second run of ``make crossings``, on the tree in which the power-down hold state and the PMOS-heavy track bank
-were first merged (before the sampler's pull-up stacks were reordered and before the buffer's tail keeper), met every
-row at all five crossings but one: loop_operating_point at ss_1p08V_0C_bcs read 643.85 mV, because the loop bench's
-operating point there needed ngspice's transient fallback (values from 1.61 to 643.85 mV over the five crossings).
-Its summary is all that was kept of that run: the rows held are bias_startup, phase_margin, pole_q, tracking_rise,
-tracking_fall, comparator_decision and comparator_sign.
+Run of ``make crossings`` on a clone of commit 4c1a546 (the final circuit, with the loop bench's 1 MOhm ties), 26
+December 2026, and ``signoff sim sweeps/crossings.toml cc`` on a clone of commit 409c30a for pole_q (the cc script
+with the same ties; see below). Every row is met at all five crossings.
 
-After the sampler's pull-up stacks were reordered, ``signoff sim sweeps/crossings.toml loop --corner
-ss_1p08V_0C_bcs`` read a phase margin of 73.96 degrees and a held-state offset of 0.049 mV, converging directly. A
-run of every crossing on the final circuit was started twice and stopped both times to free the machine for the
-sign-off, so the final circuit has not been run at the other crossings. That is listed in ``signoff/pending``.
+.. list-table:: Figures at the crossings
+   :header-rows: 1
+
+   * - Row (bench)
+     - ss_1p08V_70C
+     - ff_1p08V_70C
+     - ff_1p32V_0C
+     - ss_1p08V_0C_bcs
+     - ff_1p32V_70C_wcs
+     - Limit
+   * - bias_startup, ns (startup)
+     - 239.1
+     - 197.1
+     - 112.0
+     - 183.1
+     - 161.1
+     - at most 500
+   * - phase_margin, degrees (loop)
+     - 73.83
+     - 73.85
+     - 72.35
+     - 73.96
+     - 71.73
+     - at least 60
+   * - loop_operating_point, mV (loop)
+     - 0.164
+     - 0.419
+     - 0.217
+     - 0.005
+     - 0.702
+     - at most 10
+   * - pole_q (cc)
+     - 0.664
+     - 0.692
+     - 0.620
+     - 0.631
+     - 0.651
+     - 0.5 to 0.707
+   * - tracking_rise, LSB (track)
+     - 0.0316
+     - 0.0021
+     - 0.0020
+     - 0.0026
+     - 0.0290
+     - at most 0.1
+   * - tracking_fall, LSB (track)
+     - 0.0299
+     - 0.0018
+     - 0.0016
+     - 0.0024
+     - 0.0259
+     - at most 0.1
+   * - comparator_decision, ns, worse sign (comparator)
+     - 18.06
+     - 9.13
+     - 7.17
+     - 14.54
+     - 9.19
+     - at most 20
+   * - comparator_sign (comparator)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The tightest figures are pole_q at ff with the low supply (0.692 against 0.707) and the comparator's decision at ss,
+hot (18.1 ns against 20 ns). Why pole_q peaks at that crossing was not run down. The cases mended here are kept as
+rows of ``sweeps/crossings.toml`` (pole_q and loop_operating_point at ss_1p08V_0C_bcs among them), not of the
+sign-off configuration, whose three corners they would otherwise extend to every bench.
 
 Failures met at the crossings
 -----------------------------
 
 The first run of the crossings, with the wake-up sequence that cut M6 at its source, missed bias_startup at every
 crossing (571 to 599 ns against 500 ns), because M6's channel formed at ref_en and drew its charge from nbias. The
-switch moved to M6's drain (failure note on M6's switch), and the rerun below meets the row at every crossing.
+switch moved to M6's drain (failure note on M6's switch), and the runs above meet the row at every crossing.
 
 At ss transistors with bcs passives the loop and cc benches found no operating point by gmin or source stepping. A
-nodeset on the held state carried them through on the sampler of the first landing, but with the power-down hold
-state in the sampler the loop bench there again needs ngspice's transient fallback and its held state lies far
-from where a conversion leaves it. That crossing is listed in ``signoff/pending`` (failure note on the crossing).
+nodeset on the held state carried them through on the sampler of the first landing. With the power-down hold
+state the loop bench there again needed ngspice's transient fallback, and the reordered pull-up stacks of the
+sampler mended it (failure note on the crossing). In the run of the final circuit above, the cc script's
+operating point at ss_1p08V_0C_bcs again found no direct solution with X and Y tied to VX through 10 MOhm, and its
+transient fallback had not ended after 25 minutes, when it was stopped. Its operating-point deck with 1 MOhm ties,
+run by hand from the run folder, converged by dynamic gmin stepping, as the loop bench had at ss (failure note on
+the hold resistance). The cc script now uses 1 MOhm, and its run at all five crossings is the pole_q line above.
 
 Sweep around the carries
 ------------------------

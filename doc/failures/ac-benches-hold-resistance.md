@@ -37,3 +37,10 @@ ss, at ff and at ss with bcs passives, and by source stepping at tt, with X and 
 corner (reduced decks from the run folders). `signoff sim signoff/rodwakesar.toml loop --corner ss_1p08V_0C`
 (buffer extracted) then printed held_offset_mv = 0.0053 and a phase margin of 74.9 degrees. The noise bench keeps
 10 MOhm, whose noise is part of what it integrates; it converged at every corner in the same CI run.
+
+## And in the cc script at the crossing of ss transistors with bcs passives
+`make crossings` on the final circuit found the cc script's operating point at ss_1p08V_0C_bcs in ngspice's
+transient fallback after gmin and source stepping had failed, with 10 MOhm ties; it was stopped after 25 minutes.
+Its operating-point deck with 1 MOhm ties, run by hand from the run folder, converged by dynamic gmin stepping. The
+cc script uses 1 MOhm since, and `signoff sim sweeps/crossings.toml cc` met pole_q at all five crossings (0.620 to
+0.692).
