@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""carries bench: a staircase of inputs in quarter-LSB steps over 2.5 LSB around one major carry, converted on
-transistors as in the adc bench. Prints each code, the transitions seen and the DNL of the codes around the carry."""
+"""carries bench: a staircase of inputs in quarter-LSB steps over 2.5 LSB around the input at which the converter
+reaches one major carry code, converted on transistors as in the adc bench. Prints each code, the transitions seen
+and the DNL of the codes around the carry."""
 
 import os
 import sys
@@ -26,9 +27,17 @@ def main(argv):
     carry = int(argv[0])
     folder = Path(os.environ["SIGNOFF_DIR"])
 
-    # inputs in LSB, where code k spans k to k + 1; the adc bench takes code centres
-    inputs = carry + np.arange(-REACH, REACH + STEP / 2, STEP)
+    # Offset and gain error move the carry's transition away from its ideal input, by up to 6 LSB at 768 at ss.
+    # One conversion at the carry code's ideal centre finds the shift, and the staircase is centred on the input
+    # at which the converter itself reaches the carry. Inputs are in LSB, code k spanning k to k + 1; the adc
+    # bench takes code centres.
+    probe = folder / "probe"
+    probe.mkdir(exist_ok=True)
     try:
+        _, found_code = adc.convert(probe, np.array([carry]))
+        shift = int(found_code[0]) - carry
+        print(f"probe: code {int(found_code[0])} at the centre of code {carry}, shift {shift} LSB", file=sys.stderr)
+        inputs = carry - shift + np.arange(-REACH, REACH + STEP / 2, STEP)
         _, codes = adc.convert(folder, inputs - 0.5)
     except RuntimeError as error:
         print(f"error: {error}", file=sys.stderr)
