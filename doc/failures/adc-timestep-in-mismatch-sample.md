@@ -25,7 +25,7 @@ moves the trajectory of the regeneration. The keeper was chosen on the floating 
 stop alone, and the run of all five samples is what shows the fix.
 
 ## Status
-Closed by run, cause not isolated. With the keepers alone, samples 1, 2, 4 and 5 finish (0.71, 0.43, 0.86 and 0.86 LSB), and sample 3 now stops the same way at
+Open: the stop comes and goes with the draw. With the keepers alone, samples 1, 2, 4 and 5 finish (0.71, 0.43, 0.86 and 0.86 LSB), and sample 3 now stops the same way at
 7.883 us, during the third decision of the second conversion. The keepers remove the floating nodes but not every
 stop, so the regeneration holds a further cause that is not found yet.
 A copy of sample 3's deck with its output starting at 7.85 us (so a maximum step of 1 ns) finished. Its waveforms put
@@ -43,7 +43,11 @@ failure note on the hold state's sampling edge), all five samples finish: 0.57, 
 spec group of a clean-clone CI run of that commit, and the landing CI of commit
 917ae7f (final circuit) printed no failure of dc_error_mismatch. The stop is gone, but the run did not show why: the
 reordering changes the drivers' edges and with them the trajectory of every regeneration, as the 2 fF did above.
-The row is closed on the run of all five samples, not on a found cause.
+The row was closed on that run of all five samples, not on a found cause, and the stop came back: once the
+controller's boundary lost its fifteen unused kit buffers, whose transistors carry mismatch too, the codes of every
+sample changed, and in the clean-clone CI run of commit fc79327 sample 4 stopped with "Timestep too small" at
+29.13 us, 8 ns after the comparator's strobe in the seventh conversion, while samples 1, 2, 3 and 5 met the row
+(1.00, 0.00, 1.00 and 0.86 LSB). The row is open again, with the three attempts below.
 
 ## Attempts
 1. itl4 raised from 10 to 40 (first landing): the stop did not move.
