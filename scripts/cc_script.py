@@ -227,9 +227,21 @@ def stimulus(name, state, top_cell):
         lines += [f"rhold_x_{name} x_{name} vx_{name} 1Meg", f"rhold_y_{name} y_{name} vx_{name} 1Meg"]
     # held state as a conversion leaves it: Newton from zero failed at ss, 0 C with bcs passives without it
     guesses = {"ref": "{vref}", "vx": "{2 * vref / 3}", "x": "{2 * vref / 3}", "y": "{2 * vref / 3}"}
+    if setting["trk"]:
+        guesses["vin"] = "{0.5 * vref}"
     lines += [f".nodeset v({port}_{name})={guess}" for port, guess in guesses.items() if port in top_cell.ports]
-    if not setting["trk"] and setting["code"] >> 9 & 1:
-        lines.append(f".nodeset v(x{name}.b9)={{vref}}")
+    # The bottom plates too: on VIN while tracking, on REF or VSSA by their bit in a trial. With X, Y and REF
+    # alone set, the operating point at ss, 0 C found no solution by gmin or source stepping with 1 MOhm ties,
+    # and none at ss with bcs passives with 10 MOhm.
+    nets_inside = {node for element in top_cell.elements for node in element.nodes}
+    for bit in range(11):
+        if f"b{bit}" not in nets_inside:
+            continue
+        if setting["trk"]:
+            level = "{0.5 * vref}"
+        else:
+            level = "{vref}" if bit < 10 and setting["code"] >> bit & 1 else "0"
+        lines.append(f".nodeset v(x{name}.b{bit})={level}")
     return lines, nets
 
 
