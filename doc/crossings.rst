@@ -45,8 +45,8 @@ Results
 -------
 
 Run of ``make crossings`` on a clone of commit 4c1a546 (the final circuit, with the loop bench's 1 MOhm ties), 26
-December 2026, and ``signoff sim sweeps/crossings.toml cc`` on a clone of commit 409c30a for pole_q (the cc script
-with the same ties; see below). Every row is met at all five crossings.
+December 2026, and ``signoff sim sweeps/crossings.toml cc`` on a clone of commit acad696 for pole_q (the cc script
+with its final nodeset; see below). Every row is met at all five crossings.
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -134,7 +134,9 @@ sampler mended it (failure note on the crossing). In the run of the final circui
 operating point at ss_1p08V_0C_bcs again found no direct solution with X and Y tied to VX through 10 MOhm, and its
 transient fallback had not ended after 25 minutes, when it was stopped. Its operating-point deck with 1 MOhm ties,
 run by hand from the run folder, converged by dynamic gmin stepping, as the loop bench had at ss (failure note on
-the hold resistance). The cc script now uses 1 MOhm, and its run at all five crossings is the pole_q line above.
+the hold resistance). With 1 MOhm the cc script then lost its operating point at the sign-off corner ss_1p08V_0C,
+and it now also sets the bottom plates in its nodeset. The pole_q line above is the run of that final script
+(commit acad696); the script with 1 MOhm ties alone gave the same figures at all five crossings.
 
 Sweep around the carries
 ------------------------

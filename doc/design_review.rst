@@ -246,8 +246,9 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - Minimum keepers tie each stack node to its NOR output. Sample 4 then finishes, but sample 3 stops in the
        same way at 7.883 us. A band of 0.3 to 0.7 VDDD on the bridge of the controller's dec input did not move
        that stop. On the merged sampler sample 4 stops again, at 5.134 us. With all four pull-up stacks of the
-       sampler reordered, all five samples finish and meet the row; the cause of the stops was not isolated
-       (failure note on the stopped mismatch sample).
+       sampler reordered all five samples finished, but with the draws changed again (the controller's boundary
+       lost its unused kit buffers) sample 4 stops at 29.13 us. The cause is not found; the row stays open with
+       three recorded attempts (failure note on the stopped mismatch sample).
      - dc_error_mismatch, offset_mismatch
    * - 27
      - At ff the loop, noise and cc benches reached their operating point only by ngspice's transient fallback,
@@ -257,8 +258,9 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - 10 MOhm from X and Y to VX, and a nodeset on the held state (REF, VX, X, Y, b9). The benches print
        held_offset_mv, the summed offset of the held state from where a conversion leaves it. With the final
        sampler the loop bench's Newton stopped on a false point at ss and its transient fallback did not end in
-       30 minutes; its ties are 1 MOhm since. The track bench's nodeset also sets VIN and the plates, after its
-       operating point failed at ss (failure notes on the hold resistance and on the track bench at ss).
+       30 minutes; its ties are 1 MOhm since. The track bench's nodeset and the cc script's also set VIN and the
+       bottom plates, after their operating points failed at ss (failure notes on the hold resistance and on the
+       track bench at ss).
      - loop_operating_point, noise_operating_point (loop, noise); tracking_rise, tracking_fall (track)
    * - 28
      - The code at level 991 read 994 at tt, 1000 at ss and 986 at ff, a gain error of the buffer's offset and loop

@@ -44,3 +44,14 @@ transient fallback after gmin and source stepping had failed, with 10 MOhm ties;
 Its operating-point deck with 1 MOhm ties, run by hand from the run folder, converged by dynamic gmin stepping. The
 cc script uses 1 MOhm since, and `signoff sim sweeps/crossings.toml cc` met pole_q at all five crossings (0.620 to
 0.692).
+
+## And in the cc script at ss with 1 MOhm
+With 1 MOhm ties the cc script's operating point at ss_1p08V_0C, which had converged with 10 MOhm, found no
+solution by gmin or source stepping, and its transient fallback ran past 20 minutes in the clean-clone CI run of
+commit fc79327, when the run was stopped. So neither tie converged at both ss crossings of the passives, and the
+tie was not the lever. Its operating-point deck from the run folder converged by dynamic gmin stepping once the
+nodeset also set the eleven bottom plates (on REF or VSSA by their bit in the MSB trial, on VIN while tracking)
+and VIN of the tracking copy, at tt, ss, ff and ss with bcs passives (decks run by hand). The cc script sets them
+since; `signoff sim signoff/rodwakesar.toml cc` met pole_q at the three corners (0.561 to 0.674) and `signoff sim
+sweeps/crossings.toml cc` at the five crossings (0.620 to 0.692).
+
