@@ -1,0 +1,29 @@
+# CI above 30 minutes with the drawn buffer in
+
+## Seen
+The landing CI of commit 917ae7f ran 60 minutes, 30 of them in the loop bench at ss, which timed out (failure note
+on the hold resistance). With that mended, a clean-clone run of `.ci/run` on commit acad696 (26 December 2026,
+`HOME=` and `CI=true`, with four runs of the carry sweep beside it at nice 19) printed `ci: 32 minutes`: the
+build and the buffer's own sign-off about 1 minute, the spec group 24.7 minutes and the faults group 7.2 minutes.
+
+## Cause
+CPU time, most of it in the PSP model. A profile of the adc deck (perf, 20 s of its transient) put 57% of the time
+in psp103.osdi and 16% in libm under it; the rest is ngspice's own load and solve. signoff runs eight simulations at
+a time and starts the eight adc runs (three corners and five mismatch samples) first, so they fill every slot for
+their 13.7 minutes (wake-up and eight conversions, 34.5 us of transient, each run on one core). Only then do the
+other 31 runs start, and the last of them (pd, wake and sample) end 11 minutes later. The faults group reruns the
+wake bench at three corners for the planted controller fault, 7 minutes of which only three cores are busy.
+
+## Attempts
+1. reltol 1e-3 in place of 1e-4 for the adc bench: a third less CPU time, but two codes at ff moved by one (failure
+   note on reltol in the adc bench). Not taken.
+2. reltol 1e-3 for the power bench alone, whose figure is an average current: 271.2 against 270.0 uW at tt, a third
+   less CPU time. Taken.
+3. Kit buffers only on the controller's nets that meet the analog blocks in the RTL boundary: 60 fewer transistors
+   of 511 in the adc deck, and the same codes at the three corners. Its saving was not timed on its own; the adc
+   runs took 13.7 minutes in the run above. Taken.
+
+## Status
+Open at 32 minutes. Under 30 needs about 3 minutes off the adc runs or the wake bench, for example fewer
+transistors in the DAC's bit logic (170 of the 451 left in the adc deck) or a wake bench without its third,
+interrupted conversion; neither was tried.
