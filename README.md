@@ -35,48 +35,59 @@ own.
 
 ## Results
 
-The sampler, DAC and comparator are simulated as schematics with estimated wire loads, and the reference buffer as
-extracted from its drawn layout (Magic, capacitance only) in every bench. The circuit changed late on the day of the
-last runs, so the figures below come from three kinds of run, named in each row:
+All figures come from one run: `.ci/run` on a clean clone of commit acad696, 26 December 2026 (the **CI run**),
+which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`. In every bench the reference buffer is the one
+extracted from its drawn layout (Magic, capacitance only); the sampler, DAC and comparator are schematics with
+estimated wire loads. Rows marked (project) are the project's own budgets, the others the specification's; rows
+marked (not bound) are printed beside the specification's rows. Open rows are listed in `signoff/pending`.
 
-- **run A**: `signoff run signoff/rodwakesar.toml` on a clean clone of commit 04514a5, 25 December 2026. Its sampler
-  had the pd devices at the supply end of the PMOS-gate pull-ups only. It was stopped by hand during its faults
-  group after the cc bench at ss had run 18 minutes in ngspice's transient fallback, so it gave no verdict.
-- **sim**: `signoff sim signoff/rodwakesar.toml BENCH --corner C` on the final circuit (pd devices at the supply end
-  of every pull-up of the sampler, keeper on the buffer's tail switch node), the same day.
-- **refbuf run**: `signoff run signoff/refbuf.toml` on the final circuit, SIGNOFF PASS.
+| Row | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C | Limit |
+|---|---|---|---|---|
+| dc_error: endpoint-fitted code error at 8 DC levels (dc_error_tt at tt) | 0.43 LSB | 0.57 LSB | 0.71 LSB | at most 1.5 LSB |
+| offset, untrimmed (not bound) | -1.10 LSB | -0.27 LSB | -2.90 LSB | none |
+| gain_error_pct, printed by the adc bench (not bound) | +0.31 % | +0.83 % | -0.31 % | none |
+| resettle: REF error at each decision | 0.0021 mV | 0.0516 mV | 0.0020 mV | at most 0.44 mV |
+| active_power at 250 kS/s, analog and controller | 272.4 uW | | | at most 320 uW at tt |
+| phase_margin of the buffer in the macro, worse of MSB trial and tracking | 73.2 deg | 74.9 deg | 70.9 deg | at least 60 deg |
+| phase_margin of the buffer alone under the macro's load (refbuf configuration) | 74.0 deg | 75.6 deg | 71.7 deg | at least 60 deg |
+| pole_q, closed form with the right-half-plane zero | 0.624 | 0.561 | 0.674 | 0.5 to 0.707 |
+| bias_startup from PD falling | 156 ns | 174 ns | 162 ns | at most 500 ns |
+| noise, input-referred estimate | 120.9 uV | 110.9 uV | 134.2 uV | at most 160 uV |
+| comparator_noise (not bound) | 63.8 uV | 53.7 uV | 77.0 uV | none |
+| ready_clocks, conversion_clocks, track_clocks | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 |
+| ref_at_ready | 0.0003 mV | 0.0008 mV | 0.0023 mV | at most 0.44 mV |
+| first_code against a later code | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
+| ref_settle_stretch (stretch) | 0.37 us | 0.45 us | 0.36 us | at most 1 us |
+| VREF pin at wake-up, printed by the wake bench (not bound) | 1.08 mV | 0.85 mV | 1.51 mV | the plan's 10 mV |
+| VREF pin at power-down entry, printed by the wake bench (not bound) | 4.79 mV | 3.36 mV | 7.16 mV | the plan's 10 mV |
+| pd_current: analog supply in power-down, worst of VIN at 0 V, mid-scale and 0.9 V | 6.3 nA | 0.7 nA | 195.7 nA | at most 200 nA at ff |
+| pd_floating: nets left floating in power-down, from both rails | 0 | 0 | 0 | 0 |
+| logic_leakage (not bound) | 29.8 nA | 3.4 nA | 897 nA | none |
+| comparator_decision at 90 uV, worse sign (project) | 10.9 ns | 16.8 ns | 8.0 ns | at most 20 ns |
+| comparator_sign: wrong decisions (project) | 0 | 0 | 0 | 0 |
+| tracking_rise, tracking_fall after a full-scale step (project) | 0.0085, 0.0076 LSB | 0.033, 0.033 LSB | 0.0020, 0.0017 LSB | at most 0.1 LSB |
+| sampling_bow: spread of the sampled input over the 8 levels (project) | 0.130 LSB | 0.152 LSB | 0.334 LSB, open | at most 0.3 LSB |
+| loop_operating_point: held state of the loop bench (project) | 0.051 mV | 0.005 mV | 0.70 mV | at most 10 mV |
+| noise_operating_point: held state of the noise bench (project) | 0.48 mV | 0.050 mV | 6.11 mV | at most 10 mV |
 
-The whole sign-off of the final tree is the CI run of the landing, whose verdict and figures were not read here.
-Rows marked (project) are the project's own budgets; the others are the specification's.
+Mismatch, five samples at tt_1p20V_27C (the same run):
 
-| Row | Figure | Limit | Run |
-|---|---|---|---|
-| dc_error_tt, dc_error: endpoint-fitted code error at 8 DC levels | 0.43 LSB at tt, 0.71 LSB at the worst corner (ff) | at most 1.5 LSB | run A |
-| dc_error_mismatch: the same, mismatch samples 1 to 5 at tt | 0.00, 0.71, 1.14, stopped, 0.86 LSB | at most 1.5 LSB | sim of the sampler of run A; sample 4 stops in ngspice and is open |
-| offset, untrimmed (not bound) | -1.10 LSB at tt, -2.90 to -0.27 LSB over the corners | none | run A |
-| gain_error_pct (printed by the adc bench, not bound) | +0.31 % at tt | none | sim of the sampler of run A |
-| resettle: REF error at each decision | 0.052 mV at the worst corner (ss) | at most 0.44 mV | run A |
-| active_power at 250 kS/s, analog and controller | 270 uW at tt | at most 320 uW | run A |
-| phase_margin of the buffer in the macro, worse of MSB trial and tracking | 74.9 deg at ss, 70.9 deg at ff | at least 60 deg | run A |
-| phase_margin of the buffer alone under the macro's load (refbuf configuration) | 74.0, 75.6, 71.7 deg at tt, ss, ff | at least 60 deg | refbuf run |
-| pole_q, closed form with the right-half-plane zero | 0.624 at tt, 0.561 at ss | 0.5 to 0.707 | sim (before the tail keeper) |
-| bias_startup from PD falling | 171 ns at the worst corner (ss) | at most 500 ns | run A |
-| noise, input-referred estimate | 134.3 uV at the worst corner (ff) | at most 160 uV | run A |
-| comparator_noise (not bound) | 53.7 to 77.0 uV | none | run A |
-| ready_clocks, conversion_clocks, track_clocks | 8, 16, 3 at every corner | 8, 16, 3 | run A |
-| ref_at_ready | 0.0024 mV at the worst corner (ff) | at most 0.44 mV | run A |
-| first_code against a later code | 0 LSB | at most 1 LSB | run A |
-| ref_settle_stretch (stretch) | 0.45 us at the worst corner (ss) | at most 1 us | run A |
-| VREF pin at wake-up and at power-down entry (printed by the wake bench) | 1.0 mV and 4.8 mV at tt | the plan's 10 mV | sim of the sampler of the merge, tt |
-| pd_current, analog supply in power-down, worst of VIN at 0 V, mid-scale and 0.9 V | 198.2 nA at ff | at most 200 nA | sim |
-| pd_floating | 0 at tt and ff | 0 | sim; at ss the final circuit was not run to the end |
-| logic_leakage (not bound) | 895 nA at ff | none | sim |
-| comparator_decision at 90 uV, worse sign (project) | 16.8 ns at the worst corner (ss) | at most 20 ns | run A |
-| comparator_sign: wrong decisions (project) | 0 | 0 | run A |
-| tracking_rise, tracking_fall after a full-scale step (project) | 0.033, 0.033 LSB at ss | at most 0.1 LSB | sim |
-| sampling_bow: spread of the sampled input over the 8 levels (project) | 0.334 LSB at ff, missed | at most 0.3 LSB | sim; open |
-| loop_operating_point, noise_operating_point: held state of the AC benches (project) | 6.1 mV at the worst corner (ff) | at most 10 mV | run A |
-| refbuf: DRC, LVS, LU.b reach, wide-line space margins (project) | clean, match, 5.34 um, 1.56 um (Metal2 to 5) | clean, match, 20 um, 0 | refbuf run |
+| Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Limit |
+|---|---|---|---|---|---|---|
+| dc_error_mismatch | 1.00 LSB | 0.00 LSB | 1.00 LSB | stopped, open | 0.86 LSB | at most 1.5 LSB |
+| offset (not bound) | -2.00 LSB | -2.00 LSB | -2.76 LSB | | -1.10 LSB | none |
+| gain_error_pct (not bound) | 0.00 % | 0.00 % | -0.73 % | | +0.31 % | none |
+
+Sample 4 stops in ngspice with "Timestep too small" 8 ns after a comparator strobe in the seventh conversion; the
+stop moves between samples as the draws change, and its cause is not found (failure note on the stopped mismatch
+sample). offset_mismatch, a stretch row over the five samples, is not measured for the same reason.
+
+The drawn buffer alone (refbuf configuration, same run): DRC clean, LVS match, area 14121 um², LU.b reach 5.34 um
+against 20 um, and wide-line spacing margins of 20, 1.56, 10.2 and 20 um on Metal1, Metal2 to 5 (wide), Metal2
+to 5 (very wide) and TopMetal2; 20 um is the script's search reach, read where no wide line has a neighbour nearer.
+
+The crossings of the ranges that the three corners leave out, and the sweep around the major carries, are in
+`doc/crossings.rst`.
 
 Not built yet, and on the list of open items: the behavioural model (model_agreement, sndr), the logic bench
 (logic_bench, logic_reset) and the controller's OpenROAD flow (setup_slack, hold_slack, route_violations).
@@ -158,24 +169,26 @@ Two longer runs are make targets outside CI, with their configurations in `sweep
 
 ## CPU time
 
-Core-minutes of one run of each bench at reltol 1e-4 on this machine's 8 cores (one ngspice thread a run). The adc,
-power, loop, cc, noise, startup and comparator figures were taken before the drawn buffer went in; each bench now
-takes about 10 s more for the buffer's LVS and extraction, done once a run.
+Minutes of one run of each bench in the CI run above (clean clone of commit acad696 on this machine's 8 cores,
+one ngspice thread a run, eight runs at a time, with four runs of the carry sweep beside it at nice 19). The
+sign-off runs at reltol 1e-4, the power bench at 1e-3.
 
-| Bench | Runs in a whole sign-off | Core-minutes a run | Where the time goes |
+| Bench | Runs in a whole sign-off | Minutes a run | Where the time goes |
 |---|---|---|---|
-| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 10.4 at tt | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim. About 58,500 time points, most of them at the edges of the clock, the DAC drivers and the comparator. The 1024 unit capacitors add 1025 nodes. |
-| power | 1, at tt | 9.5 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
-| pd | 3 | 5 to 6 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
-| wake | 3, and 3 more for the planted controller fault | about 4 | Wake-up, two conversions and power-down entry with the controller's RTL, at a 0.5 ns maximum step. |
-| noise | 3 | 1.0 to 2.0 | .noise of the buffer and the comparator, and one short transient. |
-| startup | 3, and 3 more for the planted circuit fault | 1.3 | 14 us of two copies of the analog top level. |
-| track | 3 | about 3 | Five transients of the analog top level with the buffer and comparator. |
-| sample | 3 | under 1 | One sampling event at each of the eight levels. |
-| loop, cc | 3 each | 0.2 to 0.6 | AC analyses of the analog top level in two load states. |
+| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 13.4 to 13.8 (11.8 for the stopped sample) | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim. Most of the time is in the PSP model of the 451 transistors (a profile put 57% in psp103.osdi and 16% in libm under it). The 1024 unit capacitors add 1025 nodes. |
+| power | 1, at tt | 7.2 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
+| pd | 3 | 6.9 to 8.3 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
+| wake | 3, and 3 more for the planted controller fault | 7.1 to 7.3 | Wake-up, two conversions and power-down entry with the controller's RTL, at a 0.5 ns maximum step. |
+| track | 3 | 3.0 to 3.5 | Five transients of the analog top level with the buffer and comparator. |
+| startup | 3, and 3 more for the planted circuit fault | 2.3 to 2.4 | 14 us of two copies of the analog top level. |
+| noise | 3 | 1.7 to 2.1 | .noise of the buffer and the comparator, and one short transient. |
+| sample | 3 | 1.8 to 2.0 | One sampling event at each of the eight levels. |
+| loop, cc | 3 each | 0.3 to 1.2 | AC analyses of the analog top level in two load states. |
 | comparator | 3 | 0.2 | |
-| refbuf configuration | 1 | about 1.5 | DRC (about 20 s), LVS and extraction, the loop bench at three corners, the rule measurements and the layout fault. |
+| refbuf configuration | 1 | about 1 | DRC, LVS and extraction, the loop bench at three corners, the rule measurements and the layout fault. |
 
-The first landing's clean-clone CI took 30 minutes. Run A took over 40 minutes of wall time, with other simulations
-running beside it, so it does not measure the CI time. Holding CI under 30 minutes with the new benches is open
-(`signoff/pending`); `.ci/run` prints its own time in minutes as its last line.
+signoff starts the eight adc runs first, so they fill every slot for about 14 minutes, and the other 31 runs
+follow in the next 11. The CI run took 32 minutes in all: the build and the buffer's configuration about 1, the
+macro's spec group 24.7 and its faults group 7.2 (the wake bench at three corners for the controller fault). That
+is above the 30-minute aim, which stays open (`signoff/pending`, failure note on the CI time). `.ci/run` prints its
+own time in minutes as its last line.
