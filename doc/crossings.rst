@@ -144,7 +144,90 @@ Sweep around the carries
 ``make carries`` (``signoff run sweeps/carries.toml``) converts a staircase of inputs in quarter-LSB steps over
 2.5 LSB around codes 32, 64, 128, 256, 512 and 768, at tt_1p20V_27C and ss_1p08V_0C, as the adc bench does. A
 transition is the midpoint of the two inputs between which the code changes, so it is known to 0.125 LSB, and the
-DNL of a code is given where both its transitions lie in the sweep. Inputs are in LSB, code k spanning k to k + 1.
+DNL of a code is given where both its transitions lie in the sweep, to 0.25 LSB. Inputs are in LSB of the ideal
+converter, code k spanning k to k + 1, so a transition into code k read at k + 0.875 means the converter reaches k
+0.875 LSB late.
 
-``make carries`` was started once on the final circuit and stopped after a few minutes to free the machine for the
-sign-off, so no transition or DNL at the carries is recorded yet. That is listed in ``signoff/pending``.
+Two runs made the figures below, both on the final circuit with the buffer extracted:
+
+- **A**: ``make carries`` on a clone of commit 409c30a, 26 December 2026. Its staircases were centred on the
+  ideal carries. At ss around 256 and 512 and at both corners around 768, offset and gain error had moved the
+  carry's transition outside the 2.5 LSB of the staircase (by up to 6 LSB at 768 at ss), so the sweep saw no
+  transition into the carry code there.
+- **B**: ``signoff sim sweeps/carries.toml carry256 --corner ss_1p08V_0C``, the same for carry512, and ``signoff sim
+  sweeps/carries.toml carry768``, on a clone of commit 918b2fe, whose bench first converts the carry code's ideal
+  centre once and centres the staircase on the input where the converter reaches the carry.
+
+.. list-table:: Transitions and DNL around the major carries
+   :header-rows: 1
+
+   * - Carry
+     - Corner
+     - Transitions seen (code: input where it begins, LSB)
+     - DNL (code: LSB)
+     - Run
+   * - 32
+     - tt
+     - 30: 30.875, 31: 31.875, 32: 32.875
+     - 30: 0.00, 31: 0.00
+     - A
+   * - 32
+     - ss
+     - 31: 31.375, 32: 32.375
+     - 31: 0.00
+     - A
+   * - 64
+     - tt
+     - 62: 62.875, 63: 63.875, 64: 64.875
+     - 62: 0.00, 63: 0.00
+     - A
+   * - 64
+     - ss
+     - 63: 63.125, 64: 64.125, 65: 65.125
+     - 63: 0.00, 64: 0.00
+     - A
+   * - 128
+     - tt
+     - 127: 127.625, 128: 128.625
+     - 127: 0.00
+     - A
+   * - 128
+     - ss
+     - 128: 127.625, 129: 128.625
+     - 128: 0.00
+     - A
+   * - 256
+     - tt
+     - 255: 255.375, 256: 256.375
+     - 255: 0.00
+     - A
+   * - 256
+     - ss
+     - 255: 253.375, 256: 254.625
+     - 255: +0.25
+     - B
+   * - 512
+     - tt
+     - 512: 511.625, 513: 512.625
+     - 512: 0.00
+     - A
+   * - 512
+     - ss
+     - 511: 507.125, 512: 508.375, 513: 509.125
+     - 511: +0.25, 512: -0.25
+     - B
+   * - 768
+     - tt
+     - 767: 765.625, 768: 766.375
+     - 767: -0.25
+     - B
+   * - 768
+     - ss
+     - 767: 760.875, 768: 761.875, 769: 762.875
+     - 767: 0.00, 768: 0.00
+     - B
+
+No code is missing or doubled at any of the six carries, and every DNL that the sweep resolves lies within one
+step of the staircase (0.25 LSB) of zero, inside the project's 0.5 LSB. The drift of the carry transitions from
++0.9 LSB at 32 to -1.6 LSB at 768 at tt, and from +0.4 to -6.1 LSB at ss, is the converter's offset and gain error
+(the adc bench prints -1.10 LSB and +0.31 % at tt, -0.27 LSB and +0.83 % at ss), not a step at a carry.
