@@ -31,9 +31,7 @@ xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vref)
-* a 0.5 ns maximum step: at 1 ns the comparator's regeneration in the first conversion at tt stops ngspice with
-* "Timestep too small"
-tran 1n 13.6u 0 0.5n
+tran 1n 13.6u
 wrdata wake_waves.txt v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vref)
 .endc
 .end

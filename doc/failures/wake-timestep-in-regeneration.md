@@ -17,6 +17,14 @@ now crosses the point where the simulator gives up. The cause in the simulator i
 The wake bench runs with a maximum step of 0.5 ns instead of 1 ns, which carried the same deck past the stop. The
 step hides the stop rather than removing it, so the note stays open beside the adc bench's.
 
+## Since
+With the sampler's final pull-up order and the controller's RTL boundary without its unused kit buffers, the wake
+bench ran to the end with its default step of 1 ns at tt, ss and ff, and with the planted controller fault at all
+three (`signoff sim signoff/rodwakesar.toml wake` on a clone of commit 918b2fe with the 0.5 ns step taken out, and
+on a copy with the fault's patch applied: 5.2 to 5.4 minutes a run against 7.1 to 7.3). Its figures moved by under
+0.03 mV (vref_wake_mv 1.095 against 1.084 mV at tt). The bench runs at 1 ns since, so it no longer hides the stop;
+the stop itself is not explained and stays open beside the adc bench's.
+
 ## Runs
 `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the schematic, and its deck run again to 5.6 us
 from the run folder with a maximum step of 1 ns (stopped) and 0.5 ns (passed).
