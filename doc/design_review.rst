@@ -284,8 +284,8 @@ Each was shown by the shortest run before it was mended, and each has a failure 
    * - 31
      - A clean-clone CI run took 30 minutes, not the 17 the README gave.
      - risk to the CI time
-     - Measured again on a clean clone with the drawn buffer in: 32 minutes, recorded in the README's CPU-time
-       table. reltol 1e-3 in the power bench and kit buffers only on the analog nets of the controller's RTL
-       boundary shortened it; reltol 1e-3 in the adc bench moved codes at ff and was not taken. Still above the
-       30-minute aim, and open (failure note on the CI time).
+     - Measured again on a clean clone with the drawn buffer in: 31 minutes, recorded in the README's CPU-time
+       table. reltol 1e-3 in the power bench, kit buffers only on the analog nets of the controller's RTL
+       boundary and the wake bench without its 0.5 ns step shortened it; reltol 1e-3 in the adc bench moved
+       codes at ff and was not taken. Still above the 30-minute aim, and open (failure note on the CI time).
      - the last line of ``.ci/run``

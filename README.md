@@ -35,7 +35,7 @@ own.
 
 ## Results
 
-All figures come from one run: `.ci/run` on a clean clone of commit acad696, 26 December 2026 (the **CI run**),
+All figures come from one run: `.ci/run` on a clean clone of commit 640b767, 26 December 2026 (the **CI run**),
 which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`. In every bench the reference buffer is the one
 extracted from its drawn layout (Magic, capacitance only); the sampler, DAC and comparator are schematics with
 estimated wire loads. Rows marked (project) are the project's own budgets, the others the specification's; rows
@@ -55,11 +55,11 @@ marked (not bound) are printed beside the specification's rows. Open rows are li
 | noise, input-referred estimate | 120.9 uV | 110.9 uV | 134.2 uV | at most 160 uV |
 | comparator_noise (not bound) | 63.8 uV | 53.7 uV | 77.0 uV | none |
 | ready_clocks, conversion_clocks, track_clocks | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 |
-| ref_at_ready | 0.0003 mV | 0.0008 mV | 0.0023 mV | at most 0.44 mV |
+| ref_at_ready | 0.0002 mV | 0.0008 mV | 0.0023 mV | at most 0.44 mV |
 | first_code against a later code | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
 | ref_settle_stretch (stretch) | 0.37 us | 0.45 us | 0.36 us | at most 1 us |
-| VREF pin at wake-up, printed by the wake bench (not bound) | 1.08 mV | 0.85 mV | 1.51 mV | the plan's 10 mV |
-| VREF pin at power-down entry, printed by the wake bench (not bound) | 4.79 mV | 3.36 mV | 7.16 mV | the plan's 10 mV |
+| VREF pin at wake-up, printed by the wake bench (not bound) | 1.09 mV | 0.85 mV | 1.52 mV | the plan's 10 mV |
+| VREF pin at power-down entry, printed by the wake bench (not bound) | 4.78 mV | 3.36 mV | 7.15 mV | the plan's 10 mV |
 | pd_current: analog supply in power-down, worst of VIN at 0 V, mid-scale and 0.9 V | 6.3 nA | 0.7 nA | 195.7 nA | at most 200 nA at ff |
 | pd_floating: nets left floating in power-down, from both rails | 0 | 0 | 0 | 0 |
 | logic_leakage (not bound) | 29.8 nA | 3.4 nA | 897 nA | none |
@@ -169,26 +169,26 @@ Two longer runs are make targets outside CI, with their configurations in `sweep
 
 ## CPU time
 
-Minutes of one run of each bench in the CI run above (clean clone of commit acad696 on this machine's 8 cores,
-one ngspice thread a run, eight runs at a time, with four runs of the carry sweep beside it at nice 19). The
-sign-off runs at reltol 1e-4, the power bench at 1e-3.
+Minutes of one run of each bench in the CI run above (clean clone of commit 640b767 on this machine's 8 cores,
+one ngspice thread a run, eight runs at a time, nothing else running). The sign-off runs at reltol 1e-4, the power
+bench at 1e-3.
 
 | Bench | Runs in a whole sign-off | Minutes a run | Where the time goes |
 |---|---|---|---|
-| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 13.4 to 13.8 (11.8 for the stopped sample) | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim. Most of the time is in the PSP model of the 451 transistors (a profile put 57% in psp103.osdi and 16% in libm under it). The 1024 unit capacitors add 1025 nodes. |
-| power | 1, at tt | 7.2 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
-| pd | 3 | 6.9 to 8.3 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
-| wake | 3, and 3 more for the planted controller fault | 7.1 to 7.3 | Wake-up, two conversions and power-down entry with the controller's RTL, at a 0.5 ns maximum step. |
-| track | 3 | 3.0 to 3.5 | Five transients of the analog top level with the buffer and comparator. |
-| startup | 3, and 3 more for the planted circuit fault | 2.3 to 2.4 | 14 us of two copies of the analog top level. |
-| noise | 3 | 1.7 to 2.1 | .noise of the buffer and the comparator, and one short transient. |
-| sample | 3 | 1.8 to 2.0 | One sampling event at each of the eight levels. |
+| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 13.6 to 14.3 (11.9 for the stopped sample) | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim. Most of the time is in the PSP model of the 451 transistors (a profile put 57% in psp103.osdi and 16% in libm under it). The 1024 unit capacitors add 1025 nodes. |
+| power | 1, at tt | 7.8 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
+| pd | 3 | 7.4 to 8.4 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
+| wake | 3, and 3 more for the planted controller fault | 5.8 to 6.0 | Wake-up, two conversions and power-down entry with the controller's RTL. |
+| track | 3 | 3.1 to 3.5 | Five transients of the analog top level with the buffer and comparator. |
+| startup | 3, and 3 more for the planted circuit fault | 2.4 to 2.6 | 14 us of two copies of the analog top level. |
+| noise | 3 | 1.8 to 2.3 | .noise of the buffer and the comparator, and one short transient. |
+| sample | 3 | 1.8 to 2.1 | One sampling event at each of the eight levels. |
 | loop, cc | 3 each | 0.3 to 1.2 | AC analyses of the analog top level in two load states. |
 | comparator | 3 | 0.2 | |
 | refbuf configuration | 1 | about 1 | DRC, LVS and extraction, the loop bench at three corners, the rule measurements and the layout fault. |
 
 signoff starts the eight adc runs first, so they fill every slot for about 14 minutes, and the other 31 runs
-follow in the next 11. The CI run took 32 minutes in all: the build and the buffer's configuration about 1, the
-macro's spec group 24.7 and its faults group 7.2 (the wake bench at three corners for the controller fault). That
-is above the 30-minute aim, which stays open (`signoff/pending`, failure note on the CI time). `.ci/run` prints its
+follow in the next 11. The CI run took 31 minutes in all: the build and the buffer's configuration about 1, the
+macro's spec group 25.0 and its faults group 5.3 (mostly the wake bench at three corners for the controller
+fault). That is above the 30-minute aim, which stays open (`signoff/pending`, failure note on the CI time). `.ci/run` prints its
 own time in minutes as its last line.

@@ -23,7 +23,13 @@ wake bench at three corners for the planted controller fault, 7 minutes of which
    of 511 in the adc deck, and the same codes at the three corners. Its saving was not timed on its own; the adc
    runs took 13.7 minutes in the run above. Taken.
 
+## Since
+The wake bench no longer needs its 0.5 ns maximum step (failure note on the wake bench's stop), which took each
+wake run from about 7.2 to 5.9 minutes. A clean-clone run of `.ci/run` on commit 640b767, with nothing else on the
+machine, printed `ci: 31 minutes`: spec group 25.0 minutes (the adc runs 13.6 to 14.3, then the pd runs the last
+to end), faults group 5.3.
+
 ## Status
-Open at 32 minutes. Under 30 needs about 3 minutes off the adc runs or the wake bench, for example fewer
+Open at 31 minutes. Under 30 needs about 2 minutes off the adc runs or the pd and wake benches, for example fewer
 transistors in the DAC's bit logic (170 of the 451 left in the adc deck) or a wake bench without its third,
 interrupted conversion; neither was tried.
