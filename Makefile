@@ -51,6 +51,14 @@ crossings: layout
 carries: rtl layout
 	signoff run sweeps/carries.toml
 
+.PHONY: logic flow
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	bash benches/flow.sh
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 
