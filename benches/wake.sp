@@ -28,6 +28,8 @@ xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d
 .ic v(xadc.b0)={511.5 * vref / 1024} v(xadc.b1)={511.5 * vref / 1024} v(xadc.b2)={511.5 * vref / 1024} v(xadc.b3)={511.5 * vref / 1024} v(xadc.b4)={511.5 * vref / 1024} v(xadc.b5)={511.5 * vref / 1024} v(xadc.b6)={511.5 * vref / 1024} v(xadc.b7)={511.5 * vref / 1024} v(xadc.b8)={511.5 * vref / 1024} v(xadc.b9)={511.5 * vref / 1024} v(xadc.b10)={511.5 * vref / 1024}
 
 .control
+* trtol as in the adc bench
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(ready) v(trk) v(ref) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(vref)

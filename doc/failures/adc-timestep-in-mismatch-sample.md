@@ -49,12 +49,48 @@ sample changed, and in the clean-clone CI run of commit fc79327 sample 4 stopped
 29.13 us, 8 ns after the comparator's strobe in the seventh conversion, while samples 1, 2, 3 and 5 met the row
 (1.00, 0.00, 1.00 and 0.86 LSB). The row is open again, with the three attempts below.
 
+With trtol 3 in the adc bench (failure note on trtol in the adc bench) all five samples finish on the same draws,
+sample 4 at 0.57 LSB and samples 1, 2, 3 and 5 with the codes they had at trtol 1 (1.00, 0.00, 1.00 and 0.86 LSB).
+That is again a change of trajectory, not a found cause, so the stop can come back with another draw or circuit
+change; the short case below reproduces it in 35 s for the next look.
+
+## A short case of the same stop
+With ngspice's default truncation-error tolerance (trtol 7, see the failure note on trtol in the adc bench), the
+nominal adc deck at ff_1p32V_70C stops at 4.881 us, 4.8 ns after the seventh strobe of the first conversion, in 35 s
+of CPU time. X is 4.6 mV below Y there, so the decision itself is clear. Its waveforms show every comparator node
+inside the rails at the stop (out_p 1.20 V and out_n 1.15 V on their way down, int_p and int_n near 0.9 V), and no
+controller output moving. The accepted steps there are about 1 ns long. The step that follows is cut by eight, again
+and again, down to 2.5e-21 s, so the Newton iteration fails however short the step is, and ngspice names no node
+that missed its tolerance ("cause unrecorded").
+
+The same deck was run again with one change at a time:
+
+| Change | Result |
+|---|---|
+| gmin 1e-15, or gmin 1e-10 | stops at the same instant |
+| abstol 1e-13 | stops at the same instant |
+| itl4 100 | stops at the same instant |
+| 1 TOhm to ground from out_p, out_n, int_p, int_n and tail; from X and Y; from VIN; from REF | stops at the same instant |
+| 0.01 fF more on out_p | finishes |
+| method=trap, maxord=1, chgtol=1e-16, vntol=1e-7 or rshunt=1e12 | finishes |
+
+A node without a DC path would have been caught by the shunts, and an iteration limit by itl4. The stop depends on
+the exact trajectory of the regeneration, and the smallest change of the circuit carries the run past it.
+
 ## Attempts
 1. itl4 raised from 10 to 40 (first landing): the stop did not move.
 2. Keepers on the NOR latch's stack nodes: sample 4 finishes, sample 3 stops at 7.883 us.
 3. A band of 0.3 to 0.7 VDDD on the controller's dec bridge: sample 3 still stops at 7.883 us.
+4. vntol 1e-7 in the adc and wake decks, with trtol 7 for its CPU time: the short case above and sample 4 at
+   trtol 1 finish (427 s), but the nominal run at tt_1p20V_27C then stops at 15.88 us, and at ff the codes moved
+   so far that the endpoint error read 1.71 LSB (failure note on trtol in the adc bench). Not taken.
+5. rshunt 1e12: the short case finishes, but the shunts drain X and Y, whose held charge sets each decision. X - Y
+   at the last strobes of the tt run moved by about -200 uV (0.2 LSB) and three codes by one. Not taken.
 
 ## Runs
+The short case and its variants: the nominal adc deck at ff_1p32V_70C from a run folder, with `set xtrtol=7` and the
+comparator's nodes saved, run by hand (26 December 2026). Attempts 4 and 5 on the decks of the run folders of
+`signoff sim signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5` and of the ss and ff corners.
 Sample 4's deck alone, seeded as in its run folder (.option seed=4, mos_tt_mismatch), run by hand to 5 us from a copy
 of the run folder of `signoff sim signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5`, schematic: as
 found, with method=trap, with 2 fF on groups of comparator nodes, and with the keepers. The five samples on the

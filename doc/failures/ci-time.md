@@ -23,6 +23,13 @@ wake bench at three corners for the planted controller fault, 7 minutes of which
    of 511 in the adc deck, and the same codes at the three corners. Its saving was not timed on its own; the adc
    runs took 13.7 minutes in the run above. Taken.
 
+4. ngspice's default trtol of 7 in the adc and wake benches, in place of the 1 that ngspice sets for any circuit
+   with XSPICE devices: a third less CPU time, but the ff run stopped, and with vntol 1e-7 against the stop its
+   endpoint error read 1.71 LSB (failure note on trtol in the adc bench). Not taken. trtol 3 gave the codes of
+   trtol 1 at every corner and sample in a fifth to a quarter less time. Taken.
+5. The planted controller fault aimed at the logic bench, which catches it in about a second, in place of the wake
+   bench at three corners (about 6 minutes each, the longest runs of the faults group). Taken.
+
 ## Since
 The wake bench no longer needs its 0.5 ns maximum step (failure note on the wake bench's stop), which took each
 wake run from about 7.2 to 5.9 minutes. A clean-clone run of `.ci/run` on commit 640b767, with nothing else on the
