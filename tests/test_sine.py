@@ -1,0 +1,124 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import adc  # noqa: E402
+import sine  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SIZE = 32
+CYCLES = 7
+
+
+def tone(amplitude, bin_index, size=SIZE, phase=0.3):
+    n = np.arange(size)
+    return amplitude * np.cos(2 * np.pi * bin_index * n / size + phase)
+
+
+def test_one_spur_sets_sndr_and_sfdr():
+    codes = 512 + tone(400, CYCLES) + tone(4, 3)
+    results = sine.figures(codes, CYCLES)
+    assert results["sndr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert results["sfdr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert results["enob"] == pytest.approx((40.0 - 1.76) / 6.02, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(4, 2), (2, 4)])
+def test_sfdr_takes_the_larger_spur_in_either_order(first, second):
+    codes = 512 + tone(400, CYCLES) + tone(first, 3) + tone(second, 5)
+    results = sine.figures(codes, CYCLES)
+    assert results["sfdr_db"] == pytest.approx(40.0, abs=1e-6)
+    assert results["sndr_db"] == pytest.approx(10 * np.log10(400**2 / (4**2 + 2**2)), abs=1e-6)
+
+
+def test_nyquist_bin_counts_once():
+    codes = 512 + tone(400, CYCLES) + 4 * np.cos(np.pi * np.arange(SIZE))
+    assert sine.figures(codes, CYCLES)["sndr_db"] == pytest.approx(10 * np.log10(400**2 / 2 / 4**2), abs=1e-6)
+
+
+def test_thd_counts_harmonics_only():
+    # the second harmonic of 7 cycles lies in bin 14, the third folds to bin 11, and bin 5 is no harmonic
+    codes = 512 + tone(400, CYCLES) + tone(4, 14) + tone(2, 11) + tone(8, 5)
+    results = sine.figures(codes, CYCLES)
+    assert results["thd_db"] == pytest.approx(10 * np.log10((4**2 + 2**2) / 400**2), abs=1e-6)
+    assert results["sfdr_db"] == pytest.approx(20 * np.log10(400 / 8), abs=1e-6)
+
+
+def test_harmonics_fold_into_the_first_nyquist_zone():
+    assert sine.harmonic_bins(7, 32, 5) == [14, 11, 4, 3]
+
+
+def test_ideal_quantiser_case():
+    codes, cycles = sine.read_codes(CASES / "sine_codes_ideal.txt")
+    n = np.arange(codes.size)
+    expected = np.floor(512 + 512 * 10 ** (-1 / 20) * np.sin(2 * np.pi * 7 * n / 32)).astype(int)
+    assert cycles == 7 and np.array_equal(codes, expected)
+    results = sine.figures(codes, cycles)
+    assert 61.0 < results["sndr_db"] < 64.0
+    assert 9.8 < results["enob"] < 10.4
+
+
+def test_a_coarser_quantiser_loses_six_db_a_bit():
+    fine = np.floor(512 + tone(456, CYCLES))
+    coarse = 2 * np.floor((512 + tone(456, CYCLES)) / 2)
+    difference = sine.figures(fine, CYCLES)["sndr_db"] - sine.figures(coarse, CYCLES)["sndr_db"]
+    assert 4.0 < difference < 8.0
+
+
+@pytest.mark.parametrize("codes, cycles", [
+    (np.ones(4), 1),
+    (512 + tone(400, 8), 8),
+    (512 + tone(400, 16), 16),
+    (512 + tone(400, 7), 7.5),
+    (np.append(np.ones(31), np.nan), 7),
+])
+def test_a_record_that_is_not_coherent_or_complete_fails(codes, cycles):
+    with pytest.raises(ValueError):
+        sine.figures(codes, cycles)
+
+
+def test_a_record_without_noise_fails():
+    with pytest.raises(ValueError):
+        sine.figures(np.full(SIZE, 512.0), CYCLES)
+
+
+def test_codes_file_round_trip(tmp_path):
+    path = tmp_path / "codes.txt"
+    sine.write_codes(path, [1, 2, 1023], 7)
+    codes, cycles = sine.read_codes(path)
+    assert cycles == 7 and codes.tolist() == [1, 2, 1023]
+
+
+@pytest.mark.parametrize("text", ["512\n513\n", "cycles = 7\n", "cycles = 7\n512\n5l3\n", "cycles = 7\ncycles = 7\n1\n"])
+def test_a_garbled_codes_file_fails(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        sine.read_codes(path)
+
+
+def test_a_missing_codes_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        sine.read_codes(tmp_path / "absent.txt")
+
+
+def test_deck_is_the_adc_deck_with_a_sine(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = sine.sine_deck(0.9, 1.2, 1.2)
+    stepped = adc.deck(np.zeros(SIZE), 0.9, 1.2, 1.2)
+    source = re.search(r"^vvin vin_source 0 sin\((\S+) (\S+) (\S+)\)$", text, re.MULTILINE)
+    assert source is not None
+    middle, amplitude, frequency = map(float, source.groups())
+    assert middle == pytest.approx(0.45)
+    assert amplitude == pytest.approx(0.45 * 10 ** (-1 / 20), rel=1e-5)
+    assert frequency == pytest.approx(7 / (32 * 4e-6), rel=1e-6)
+    differ = [(a, b) for a, b in zip(text.splitlines(), stepped.splitlines()) if a != b]
+    assert [b.split()[0] for _, b in differ] == ["*", "vvin"]
+    assert "tran 2n 1.3050e-04" in text
