@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_27C
 
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all deps rtl netlists layout layout_picture signoff convert crossings carries test clean
+.PHONY: all deps rtl netlists layout layout_picture signoff convert crossings carries sine plots model_plots test clean
 
 all: rtl netlists layout
 
@@ -50,6 +50,23 @@ crossings: layout
 
 carries: rtl layout
 	signoff run sweeps/carries.toml
+
+sine: rtl layout
+	signoff sim sweeps/sine.toml sine
+
+LOOP_RUN ?= build/signoff/rodwakesar.sim.loop/spec/loop
+WAKE_RUN ?= build/signoff/rodwakesar.sim.wake/spec/wake/tt_1p20V_27C
+SINE_RUN ?= build/signoff/sine.sim.sine/spec/sine/tt_1p20V_27C
+MODEL_RUN ?= build/signoff/rodwakesar.sim.model/spec/model/tt_1p20V_27C
+
+plots: layout_picture
+	$(PYTHON) doc/plots/loop.py doc/plots/loop_gain.png $(LOOP_RUN)/tt_1p20V_27C $(LOOP_RUN)/ss_1p08V_0C $(LOOP_RUN)/ff_1p32V_70C
+	$(PYTHON) doc/plots/wake.py doc/plots/wake.png $(WAKE_RUN)/wake_waves.txt
+	$(PYTHON) doc/plots/spectrum.py doc/plots/sine_spectrum.png $(SINE_RUN)/sine_codes.txt --title "transistors, tt_1p20V_27C"
+
+model_plots:
+	$(PYTHON) doc/plots/spectrum.py doc/plots/model_spectrum.png $(MODEL_RUN)/sine_codes.txt --title "model, tt_1p20V_27C"
+	$(PYTHON) doc/plots/linearity.py doc/plots/model_linearity.png $(MODEL_RUN)/linearity.txt --title "model with mismatch, tt_1p20V_27C"
 
 test: deps
 	$(PYTHON) -m pytest -q tests
