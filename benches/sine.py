@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """sine bench: a coherent -1 dBFS sine converted on transistors with the adc bench's circuit and controller.
-Prints the codes, sndr_db, enob, sfdr_db and thd_db of the transistor codes, and writes them to sine_codes.txt."""
+Prints the codes, sndr_db, enob, sfdr_db and thd_db of the transistor codes, and writes them to sine_codes.txt.
+Usage: sine.py [CONVERSIONS CYCLES], 32 conversions of 7 cycles by default."""
 
 import math
 import os
@@ -24,16 +25,16 @@ HARMONICS = 5
 STEPPED_DECK = adc.deck
 
 
-def tone(vref):
+def tone(vref, count=COUNT, cycles=CYCLES):
     """Mid-scale, amplitude and frequency of the input sine."""
     amplitude = vref / 2 * 10 ** (LEVEL_DBFS / 20)
-    return vref / 2, amplitude, CYCLES / (COUNT * adc.CONVERSION)
+    return vref / 2, amplitude, cycles / (count * adc.CONVERSION)
 
 
-def sine_deck(vref, vdd, vddd):
-    """The adc bench's deck for COUNT conversions, with its stepped input replaced by a continuous sine."""
-    text = STEPPED_DECK(np.zeros(COUNT), vref, vdd, vddd).replace("* adc bench", "* sine bench", 1)
-    middle, amplitude, frequency = tone(vref)
+def sine_deck(vref, vdd, vddd, count=COUNT, cycles=CYCLES):
+    """The adc bench's deck for count conversions, with its stepped input replaced by a continuous sine."""
+    text = STEPPED_DECK(np.zeros(count), vref, vdd, vddd).replace("* adc bench", "* sine bench", 1)
+    middle, amplitude, frequency = tone(vref, count, cycles)
     source = f"vvin vin_source 0 sin({middle:.6f} {amplitude:.6f} {frequency:.6e})"
     text, replaced = re.subn(r"^vvin .*$", source, text, count=1, flags=re.MULTILINE)
     if replaced != 1:
@@ -114,29 +115,36 @@ def read_codes(path):
     return np.array(codes, int), cycles
 
 
-def main():
+def main(argv):
+    if len(argv) not in (0, 2) or not all(word.isdigit() for word in argv):
+        print("usage: sine.py [CONVERSIONS CYCLES]", file=sys.stderr)
+        return 2
+    count, cycles = (int(argv[0]), int(argv[1])) if argv else (COUNT, CYCLES)
+    if count < 8 or not 0 < cycles < count / 2 or math.gcd(count, cycles) != 1:
+        print(f"error: {cycles} cycles in {count} conversions is not a coherent record", file=sys.stderr)
+        return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref = float(os.environ["SIGNOFF_VREF"])
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
 
     # adc.convert writes its own deck, so the sine's deck is handed in through the module for this one call
-    adc.deck = lambda levels, vref_volts, vdd_volts, vddd_volts: sine_deck(vref_volts, vdd_volts, vddd_volts)
+    adc.deck = lambda levels, vref_volts, vdd_volts, vddd_volts: sine_deck(vref_volts, vdd_volts, vddd_volts, count, cycles)
     try:
-        _, codes = adc.convert(folder, np.zeros(COUNT))
+        _, codes = adc.convert(folder, np.zeros(count))
     except RuntimeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
         adc.deck = STEPPED_DECK
 
-    write_codes(folder / "sine_codes.txt", codes, CYCLES)
-    _, amplitude, frequency = tone(vref)
-    print(f"input: {frequency / 1e3:.4f} kHz, {amplitude * 1e3:.2f} mV amplitude, {CYCLES} cycles in {COUNT} conversions",
+    write_codes(folder / "sine_codes.txt", codes, cycles)
+    _, amplitude, frequency = tone(vref, count, cycles)
+    print(f"input: {frequency / 1e3:.4f} kHz, {amplitude * 1e3:.2f} mV amplitude, {cycles} cycles in {count} conversions",
           file=sys.stderr)
     for index, code in enumerate(codes):
         print(f"code_{index} = {code}")
     try:
-        results = figures(codes, CYCLES)
+        results = figures(codes, cycles)
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -146,4 +154,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
