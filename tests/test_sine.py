@@ -122,3 +122,57 @@ def test_deck_is_the_adc_deck_with_a_sine(monkeypatch):
     differ = [(a, b) for a, b in zip(text.splitlines(), stepped.splitlines()) if a != b]
     assert [b.split()[0] for _, b in differ] == ["*", "vvin"]
     assert "tran 2n 1.3050e-04" in text
+
+
+@pytest.mark.parametrize("count, cycles, low, high", [(32, 7, 59.32, 64.29), (48, 11, 60.61, 61.94)])
+def test_ideal_quantiser_spread_over_the_sine_phase(count, cycles, low, high):
+    n = np.arange(count)
+    amplitude = 512 * 10 ** (-1 / 20)
+    results = [sine.figures(np.floor(512 + amplitude * np.sin(2 * np.pi * cycles * n / count + phase)), cycles)["sndr_db"]
+               for phase in np.linspace(0, 2 * np.pi, 721)[:-1]]
+    assert min(results) == pytest.approx(low, abs=0.05)
+    assert max(results) == pytest.approx(high, abs=0.05)
+
+
+@pytest.mark.parametrize("argv", [["32"], ["48", "12"], ["32", "16"], ["4", "1"], ["32", "x"]])
+def test_a_record_that_cannot_be_coherent_is_refused(argv):
+    assert sine.main(argv) == 2
+
+
+def test_a_failed_simulation_fails_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+
+    def stopped(folder, levels):
+        raise RuntimeError("ngspice failed with exit code 1; see adc.log")
+
+    monkeypatch.setattr(adc, "convert", stopped)
+    assert sine.main([]) == 1
+    assert adc.deck is sine.STEPPED_DECK
+    assert not (tmp_path / "sine_codes.txt").exists()
+
+
+def test_the_bench_reads_its_figures_from_the_converted_codes(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    ideal, _ = sine.read_codes(CASES / "sine_codes_ideal.txt")
+    decks = []
+
+    def converted(folder, levels):
+        decks.append(adc.deck(levels, 0.9, 1.2, 1.2))
+        return None, ideal
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(adc, "convert", converted)
+    assert sine.main([]) == 0
+    assert "sin(0.450000" in decks[0] and "pwl" not in decks[0].split("vvin", 1)[1].splitlines()[0]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sndr_db"]) == pytest.approx(sine.figures(ideal, 7)["sndr_db"], abs=1e-4)
+    assert printed["code_31"] == str(ideal[31])
+    codes, cycles = sine.read_codes(tmp_path / "sine_codes.txt")
+    assert cycles == 7 and np.array_equal(codes, ideal)

@@ -1,0 +1,216 @@
+# rodwakesar datasheet
+
+rodwakesar is a 10-bit, 250 kS/s single-ended successive-approximation ADC hard macro on IHP SG13G2. It converts
+0 to 0.9 V against a 0.9 V reference, takes 16 cycles of a 4 MHz clock for each conversion and can be powered down
+between bursts of conversions. After power-down is released, READY rises exactly 8 clocks later and the first code
+after it is valid.
+
+The input is sampled on the bottom plates of a binary-weighted capacitor array of 1024 unit capacitors (about
+8 pF), whose top plate X is reset to VX, two thirds of the buffered reference, while the input is tracked. A second
+node Y is reset to VX by a matched switch at the same instant and holds that level, so a StrongARM comparator
+compares X with Y once a bit cycle. An on-chip two-stage Miller amplifier buffers VREF onto the internal node REF,
+which carries 10 pF of decoupling and drives the array's bottom plates. A synthesised controller on sg13g2_stdcell
+runs the wake-up count, the conversion sequence and the SAR register.
+
+## Block diagram
+
+```
+VREF --10k--> vref (5 pF) --> reference buffer --> REF (10 pF) --> bit drivers d9..d0
+                    |                               |
+                    +-- 150 kOhm to REF in PD       +--> VX divider, 2/3 REF, on with ref_en
+
+VIN --5k--> track switches (trk) --> bottom plates --> 1024 unit capacitors --> X --> comparator (+)
+            X and Y reset switches to VX, opened first ----------------------> Y --> comparator (-) --> dec
+
+CLK, START, PD --> sar_ctrl --> trk, d[9:0], cmp_clk, ref_en
+                   sar_ctrl --> CODE[9:0], DONE, READY       (dec --> sar_ctrl)
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | logic supply, from the same supply voltage as VDDA within 20 mV, because the controller drives analog gates without level shifters |
+| VIN | analog input | 0 to 0.9 V from a source of 5 kOhm |
+| VREF | analog input | 0.9 V from a source of 10 kOhm. The pin sees one gate and a 5 pF filter capacitor, and in power-down also REF through 150 kOhm. |
+| CLK | input | 4 MHz, 50 % duty cycle |
+| START | input | synchronous to CLK. A conversion starts at a rising edge at which START and READY are high and no conversion runs. Conversions run back to back while START stays high. |
+| PD | input | asynchronous power-down, active high. It also resets the controller and must be high while the supplies ramp. |
+| CODE[9:0] | output | straight binary, 0 V gives code 0, updated once a conversion |
+| DONE | output | high for one clock when CODE is updated |
+| READY | output | rises at the 8th rising CLK edge after PD falls. An edge less than 0.5 ns after PD falls is not counted. |
+
+## Operation
+
+### Conversion
+
+A conversion takes 16 clocks, numbered from the rising edge at which START is seen. The input is tracked for 3
+clocks and sampled at edge 3, where trk falls. The X and Y reset switches open first, then the track switches,
+and the array is then driven to the first trial code (512). The comparator decides at each of the next ten falling
+edges, and each decision is registered at the following rising edge, which also sets the next trial. CODE is loaded
+and DONE is asserted at edge 14, and tracking resumes at edge 16. Between conversions trk stays high, so the input
+is tracked while the macro is idle. The internal signals trk and cmp_clk are shown for reference.
+
+```
+edge     0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  16
+CLK      --__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__
+START    --------------------------------------------------------------------
+trk      ------------____________________________________________________----
+cmp_clk  ______________--__--__--__--__--__--__--__--__--__--________________
+DONE     ________________________________________________________----________
+CODE     ========================================================X===========
+```
+
+Each bit cycle gives REF the first half of the cycle to resettle after the array switches, and the comparator the
+second half. Tracking lasts 750 ns, the time in which the bottom plates must follow a full-scale step through the
+5 kOhm source to within 0.1 LSB.
+
+### Power-down and wake-up
+
+While PD is high every bias is off, the comparator is forced to its reset state, and the sampler holds its nodes at
+defined levels: the bottom plates rest at VIN, and X, Y and VX rest at REF, which is held on the VREF pin through
+150 kOhm. The controller stays powered, so its leakage adds to the logic supply current.
+
+| Rising CLK edge after PD falls | Event |
+|---|---|
+| 0 (PD falls) | the bias and the buffer's input stage start, while the output stage stays off and REF stays on VREF |
+| 2 | ref_en rises, the hold of REF opens, the buffer's output stage is released and the VX divider is connected |
+| 8 | READY rises, and START is accepted from the next edge |
+
+The figure shows a wake-up at the typical corner. PD falls 1 ns before a rising edge, so ref_en rises 0.25 us later and READY
+1.75 us later. REF dips when ref_en rises and is back within 0.44 mV 0.37 us after PD falls, long before READY. The first dip of REF after READY is the first trial
+of the first conversion.
+
+![Wake-up of REF and READY, tt_1p20V_27C](plots/wake.png)
+
+*Wake-up at tt_1p20V_27C from the wake bench, run W. Top: REF. Middle: REF against its value at the second sampling
+instant, with the 0.44 mV band. Bottom: PD, READY and trk. Drawn by doc/plots/wake.py (`make plots`).*
+
+## Electrical characteristics
+
+Typ is the typical corner, tt_1p20V_27C. Min and Max are the extremes over the three corners, of which the slow
+corner ss_1p08V_0C and the fast corner ff_1p32V_70C are also listed alone. Every figure comes with its source
+and its run, both explained below the table. VREF is 0.9 V through 10 kOhm, VIN is driven through 5 kOhm, and CLK
+runs at 4 MHz in every run. One LSB is 0.879 mV.
+
+| Parameter | Min | Typ | Max | ss_1p08V_0C | ff_1p32V_70C | Unit | Source, run |
+|---|---|---|---|---|---|---|---|
+| Resolution | | 10 | | 10 | 10 | bit | D |
+| Conversion rate, 16 clocks of 4 MHz | | 250 | | 250 | 250 | kS/s | D; 16 clocks measured, X, CI |
+| Input range, 0 to VREF | 0 | | 0.9 | | | V | D |
+| Endpoint error, 8 DC levels | 0.43 | 0.43 | 0.71 | 0.57 | 0.71 | LSB | X, CI |
+| DNL at the major carries (32 to 768), in steps of 0.25 LSB | -0.25 | -0.25 to 0.00 | +0.25 | -0.25 to +0.25 | not swept | LSB | X, A and B |
+| Offset, untrimmed | -2.90 | -1.10 | -0.27 | -0.27 | -2.90 | LSB | X, CI |
+| Gain error | -0.31 | +0.31 | +0.83 | +0.83 | -0.31 | % FS | X, CI |
+| SNDR, -1 dBFS, coherent sine | | not measured yet | | not measured yet | not measured yet | dB | M |
+| ENOB | | not measured yet | | not measured yet | not measured yet | bit | M |
+| SFDR | | not measured yet | | not measured yet | not measured yet | dB | M |
+| THD | | not measured yet | | not measured yet | not measured yet | dB | M |
+| DNL and INL with mismatch | | not measured yet | | | | LSB | M |
+| SNDR of 32 conversions on transistors, -1 dBFS | | 60.34 | | not run | not run | dB | X, S |
+| ENOB of 32 conversions on transistors | | 9.73 | | not run | not run | bit | X, S |
+| SFDR of 32 conversions on transistors | | 66.59 | | not run | not run | dB | X, S |
+| THD of 32 conversions on transistors, harmonics 2 to 5 | | -65.37 | | not run | not run | dB | X, S |
+| Input-referred noise, estimate | 110.9 | 120.9 | 134.2 | 110.9 | 134.2 | uV rms | X, CI |
+| Comparator input noise, estimate | 53.7 | 63.8 | 77.0 | 53.7 | 77.0 | uV rms | X, CI |
+| Active power, analog and controller, 250 kS/s | 193.8 | 272.4 | 388.9 | 193.8 | 388.9 | uW | X, CI at tt, P2 at ss, P at ff |
+| Active power of the analog supply alone | 190.4 | 267.3 | 379.0 | 190.4 | 379.0 | uW | X, P, P2 |
+| Energy per conversion | 0.78 | 1.09 | 1.56 | 0.78 | 1.56 | nJ | from active power |
+| Walden figure of merit, P / (2^ENOB fs) | | 1.28 | | not run | not run | pJ/step | from active power and the ENOB of run S |
+| Analog supply current in power-down, worst of VIN = 0, 0.45 and 0.9 V | 0.7 | 6.3 | 195.7 | 0.7 | 195.7 | nA | X, CI |
+| Logic supply leakage in power-down | 3.4 | 29.8 | 897 | 3.4 | 897 | nA | X, CI |
+| Wake-up time, PD falling to READY | 1.75 | | 2.0 | | | us | D; 8 clocks measured, X, CI |
+| Bias start-up, PD falling | 156 | 156 | 174 | 174 | 162 | ns | X, CI |
+| REF settled within 0.44 mV, from PD falling | 0.36 | 0.37 | 0.45 | 0.45 | 0.36 | us | X, CI |
+| REF error when READY rises | 0.0002 | 0.0002 | 0.0023 | 0.0008 | 0.0023 | mV | X, CI |
+| REF error at each comparator decision | 0.0020 | 0.0021 | 0.0516 | 0.0516 | 0.0020 | mV | X, CI |
+| VREF pin excursion at wake-up | 0.85 | 1.09 | 1.52 | 0.85 | 1.52 | mV | X, CI |
+| VREF pin excursion at power-down entry | 3.36 | 4.78 | 7.15 | 3.36 | 7.15 | mV | X, CI |
+| Tracking error 750 ns after a full-scale step, worse of rising and falling | 0.0020 | 0.0085 | 0.033 | 0.033 | 0.0020 | LSB | X, CI |
+| Reference buffer phase margin in the macro, worse of MSB trial and tracking | 70.9 | 73.2 | 74.9 | 74.9 | 70.9 | deg | X, CI |
+| Reference buffer unity-gain frequency, MSB trial | 6.03 | 8.03 | 11.22 | 6.03 | 11.22 | MHz | X, L |
+| Reference buffer pole Q, closed form with the right-half-plane zero | 0.561 | 0.624 | 0.674 | 0.561 | 0.674 | | X, CI |
+| Comparator decision time at 90 uV, worse sign | 8.0 | 10.9 | 16.8 | 16.8 | 8.0 | ns | S, CI |
+
+Sources:
+
+| Source | Meaning |
+|---|---|
+| D | by design: the controller's clock counts and the array's bits, and the clock period |
+| X | transistors in ngspice, with the reference buffer extracted from its layout (Magic, capacitance only) and the sampler, array and comparator as schematics with junction areas and estimated wire loads |
+| S | the comparator's schematic alone, with junction areas and estimated wire loads |
+| M | the behavioural model, with mismatch where the row says so |
+
+Runs:
+
+| Run | What was run |
+|---|---|
+| CI | `.ci/run` on a clean clone of commit 640b767, 26 December 2026, the run of the README's results table |
+| A, B | the carry sweeps of the crossings and carries notes, on commits 409c30a and 918b2fe |
+| L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
+| W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
+| P | `signoff sim signoff/rodwakesar.toml power --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on the same clone; its total at tt equals that of run CI, and at ss it stopped (see below) |
+| P2 | the ss deck of run P, run by hand in ngspice without the deck's reltol of 1e-3, so at the sign-off's 1e-4 |
+| S | `make sine` (`signoff sim sweeps/sine.toml sine`) on commit 3c88ead, 26 December 2026, 30 minutes of CPU |
+| S48 | `signoff sim sweeps/sine.toml sine48` on commit 88210dd, 26 December 2026 |
+
+The noise figures are estimates, because ngspice's devices make no noise in a transient. They add the .noise
+output of the buffer and of the comparator to the kT/C noise of the array and of Y. The 0.9 V input range is the
+ideal one. The measured range follows from it through the offset and gain error above.
+
+The power bench covers one conversion of the back-to-back stream at code 682, with the controller synthesised on
+the kit's cells. At ss_1p08V_0C and the deck's reltol of 1e-3 (run P) ngspice stopped with "Timestep too small" at
+3.63 us on node vref, so the ss figures come from the same deck at reltol 1e-4 (run P2), 8.4 minutes of CPU. The
+specification binds active power at the typical corner only.
+
+The model rows wait for the behavioural model, which takes its parameters from block simulations at each corner and
+runs long coherent records with mismatch. The specification binds SNDR on the model at 58 dB at the worst corner.
+
+### SNDR on transistors
+
+The sine bench converts a coherent -1 dBFS sine (401.1 mV amplitude around 0.45 V) on the same circuit and
+controller as the adc bench, after the same wake-up, and computes SNDR, ENOB, SFDR and THD from an FFT of the codes
+without a window. The input is a continuous sine, so the sampler tracks a moving input. `make sine` converts 7
+cycles in 32 conversions (54.6875 kHz), and `signoff sim sweeps/sine.toml sine48` converts 11 cycles in 48
+(57.2917 kHz). Both are kept out of the sign-off because of their run time, and their figures stand beside the
+model's.
+
+| Record | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run |
+|---|---|---|---|---|---|---|
+| 32 conversions, 7 cycles | 60.34 dB | 9.73 bit | 66.59 dB | -65.37 dB | 59.32 to 64.29 dB | S |
+| 48 conversions, 11 cycles | SINE48 | | | | 60.61 to 61.94 dB | S48 |
+
+A short record resolves SNDR only roughly, because its quantisation error depends on where the samples fall on the
+sine. The last column gives the SNDR of an ideal quantiser on the same record over 720 phases of the sine, as the
+sine bench's tests compute it, against 60.96 dB for a long record at -1 dBFS. The 32-conversion figure lies inside
+that spread, so it shows the converter close to the quantisation limit at the typical corner, but it cannot resolve
+the converter's own noise and distortion to better than about 2 dB.
+
+![Output spectrum on transistors](plots/sine_spectrum.png)
+
+*Spectrum of the 32 transistor codes of run S. Drawn by doc/plots/spectrum.py (`make plots`).*
+
+## Reference buffer
+
+The buffer is a two-stage Miller amplifier in unity gain, with an NMOS input pair and its compensation capacitor
+chosen from the closed-form pole Q with the right-half-plane zero kept. Its loop gain is measured in the macro with
+Middlebrook's double injection between REF and the feedback input, in two load states: the MSB trial, with the
+array's MSB on REF, and tracking, with every bit driver floating.
+
+![Loop gain of the reference buffer](plots/loop_gain.png)
+
+*Loop gain of the extracted buffer at the three corners, run L. Solid: MSB trial. Dashed: tracking. Drawn by
+doc/plots/loop.py (`make plots`).*
+
+![Layout of the reference buffer](refbuf_layout.png)
+
+*Layout of the reference buffer with its bias, Cc and the VREF filter, 239.8 um by 58.9 um. Drawn by
+layout/picture.py (`make layout_picture`).*
+
+## Plots
+
+`make plots` redraws the loop gain, the wake-up and the transistor spectrum from the run folders under
+build/signoff/ that the commands above leave, and the layout picture from build/layout/refbuf.gds. `make
+model_plots` draws the model's output spectrum and its DNL and INL with mismatch from the model bench's run folder,
+and fails while that folder holds no output.
