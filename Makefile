@@ -52,7 +52,7 @@ carries: rtl layout
 	signoff run sweeps/carries.toml
 
 sine: rtl layout
-	signoff sim sweeps/sine.toml sine
+	signoff sim sweeps/sine.toml sine --corner tt_1p20V_27C
 
 LOOP_RUN ?= build/signoff/rodwakesar.sim.loop/spec/loop
 WAKE_RUN ?= build/signoff/rodwakesar.sim.wake/spec/wake/tt_1p20V_27C
