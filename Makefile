@@ -57,12 +57,14 @@ sine: rtl layout
 LOOP_RUN ?= build/signoff/rodwakesar.sim.loop/spec/loop
 WAKE_RUN ?= build/signoff/rodwakesar.sim.wake/spec/wake/tt_1p20V_27C
 SINE_RUN ?= build/signoff/sine.sim.sine/spec/sine/tt_1p20V_27C
+SINE48_RUN ?= build/signoff/sine.sim.sine48/spec/sine48/tt_1p20V_27C
 MODEL_RUN ?= build/signoff/rodwakesar.sim.model/spec/model/tt_1p20V_27C
 
 plots: layout_picture
 	$(PYTHON) doc/plots/loop.py doc/plots/loop_gain.png $(LOOP_RUN)/tt_1p20V_27C $(LOOP_RUN)/ss_1p08V_0C $(LOOP_RUN)/ff_1p32V_70C
 	$(PYTHON) doc/plots/wake.py doc/plots/wake.png $(WAKE_RUN)/wake_waves.txt
 	$(PYTHON) doc/plots/spectrum.py doc/plots/sine_spectrum.png $(SINE_RUN)/sine_codes.txt --title "transistors, tt_1p20V_27C"
+	$(PYTHON) doc/plots/spectrum.py doc/plots/sine48_spectrum.png $(SINE48_RUN)/sine_codes.txt --title "transistors, tt_1p20V_27C"
 
 model_plots:
 	$(PYTHON) doc/plots/spectrum.py doc/plots/model_spectrum.png $(MODEL_RUN)/sine_codes.txt --title "model, tt_1p20V_27C"

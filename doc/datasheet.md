@@ -78,9 +78,9 @@ defined levels: the bottom plates rest at VIN, and X, Y and VX rest at REF, whic
 | 2 | ref_en rises, the hold of REF opens, the buffer's output stage is released and the VX divider is connected |
 | 8 | READY rises, and START is accepted from the next edge |
 
-The figure shows a wake-up at the typical corner. PD falls 1 ns before a rising edge, so ref_en rises 0.25 us later and READY
-1.75 us later. REF dips when ref_en rises and is back within 0.44 mV 0.37 us after PD falls, long before READY. The first dip of REF after READY is the first trial
-of the first conversion.
+The figure shows a wake-up at the typical corner. PD falls 1 ns before a rising edge, so ref_en rises 0.25 us
+later and READY 1.75 us later. REF dips when ref_en rises and is back within 0.44 mV 0.37 us after PD falls, long
+before READY. The next dip of REF, after READY, is the first trial of the first conversion.
 
 ![Wake-up of REF and READY, tt_1p20V_27C](plots/wake.png)
 
@@ -108,16 +108,16 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | SFDR | | not measured yet | | not measured yet | not measured yet | dB | M |
 | THD | | not measured yet | | not measured yet | not measured yet | dB | M |
 | DNL and INL with mismatch | | not measured yet | | | | LSB | M |
-| SNDR of 32 conversions on transistors, -1 dBFS | | 60.34 | | not run | not run | dB | X, S |
-| ENOB of 32 conversions on transistors | | 9.73 | | not run | not run | bit | X, S |
-| SFDR of 32 conversions on transistors | | 66.59 | | not run | not run | dB | X, S |
-| THD of 32 conversions on transistors, harmonics 2 to 5 | | -65.37 | | not run | not run | dB | X, S |
+| SNDR of 48 conversions on transistors, -1 dBFS | 59.45 | 59.45 | 61.42 | 61.42 | not run | dB | X, S48 and S48ss |
+| ENOB of 48 conversions on transistors | 9.58 | 9.58 | 9.91 | 9.91 | not run | bit | X, S48 and S48ss |
+| SFDR of 48 conversions on transistors | 65.48 | 65.48 | 70.02 | 70.02 | not run | dB | X, S48 and S48ss |
+| THD of 48 conversions on transistors, harmonics 2 to 5 | -67.85 | -64.62 | -64.62 | -67.85 | not run | dB | X, S48 and S48ss |
 | Input-referred noise, estimate | 110.9 | 120.9 | 134.2 | 110.9 | 134.2 | uV rms | X, CI |
-| Comparator input noise, estimate | 53.7 | 63.8 | 77.0 | 53.7 | 77.0 | uV rms | X, CI |
+| Comparator input noise, estimate | 53.7 | 63.8 | 77.0 | 53.7 | 77.0 | uV rms | S, CI |
 | Active power, analog and controller, 250 kS/s | 193.8 | 272.4 | 388.9 | 193.8 | 388.9 | uW | X, CI at tt, P2 at ss, P at ff |
 | Active power of the analog supply alone | 190.4 | 267.3 | 379.0 | 190.4 | 379.0 | uW | X, P, P2 |
 | Energy per conversion | 0.78 | 1.09 | 1.56 | 0.78 | 1.56 | nJ | from active power |
-| Walden figure of merit, P / (2^ENOB fs) | | 1.28 | | not run | not run | pJ/step | from active power and the ENOB of run S |
+| Walden figure of merit, P / (2^ENOB fs) | | 1.42 | | not run | not run | pJ/step | from active power and the ENOB of run S48 |
 | Analog supply current in power-down, worst of VIN = 0, 0.45 and 0.9 V | 0.7 | 6.3 | 195.7 | 0.7 | 195.7 | nA | X, CI |
 | Logic supply leakage in power-down | 3.4 | 29.8 | 897 | 3.4 | 897 | nA | X, CI |
 | Wake-up time, PD falling to READY | 1.75 | | 2.0 | | | us | D; 8 clocks measured, X, CI |
@@ -146,14 +146,15 @@ Runs:
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit 640b767, 26 December 2026, the run of the README's results table |
-| A, B | the carry sweeps of the crossings and carries notes, on commits 409c30a and 918b2fe |
+| CI | `.ci/run` on a clean clone of commit 640b767, 26 December 2026, the run of the results in the project's README (section Results) |
+| A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
 | L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
 | W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
 | P | `signoff sim signoff/rodwakesar.toml power --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on the same clone; its total at tt equals that of run CI, and at ss it stopped (see below) |
 | P2 | the ss deck of run P, run by hand in ngspice without the deck's reltol of 1e-3, so at the sign-off's 1e-4 |
 | S | `make sine` (`signoff sim sweeps/sine.toml sine`) on commit 3c88ead, 26 December 2026, 30 minutes of CPU |
-| S48 | `signoff sim sweeps/sine.toml sine48` on commit 88210dd, 26 December 2026 |
+| S48 | `signoff sim sweeps/sine.toml sine48` on commit 88210dd, 26 December 2026, at tt_1p20V_27C, 41 minutes of CPU |
+| S48ss | `signoff sim sweeps/sine.toml sine48 --corner ss_1p08V_0C` on commit 30cd28f, 26 December 2026, 41 minutes of CPU |
 
 The noise figures are estimates, because ngspice's devices make no noise in a transient. They add the .noise
 output of the buffer and of the comparator to the kT/C noise of the array and of Y. The 0.9 V input range is the
@@ -164,8 +165,8 @@ the kit's cells. At ss_1p08V_0C and the deck's reltol of 1e-3 (run P) ngspice st
 3.63 us on node vref, so the ss figures come from the same deck at reltol 1e-4 (run P2), 8.4 minutes of CPU. The
 specification binds active power at the typical corner only.
 
-The model rows wait for the behavioural model, which takes its parameters from block simulations at each corner and
-runs long coherent records with mismatch. The specification binds SNDR on the model at 58 dB at the worst corner.
+The model rows wait for the behavioural model and its bench. The specification binds SNDR on the model at 58 dB at
+the worst corner.
 
 ### SNDR on transistors
 
@@ -176,20 +177,26 @@ cycles in 32 conversions (54.6875 kHz), and `signoff sim sweeps/sine.toml sine48
 (57.2917 kHz). Both are kept out of the sign-off because of their run time, and their figures stand beside the
 model's.
 
-| Record | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run |
+| Record, at tt_1p20V_27C unless named | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run |
 |---|---|---|---|---|---|---|
 | 32 conversions, 7 cycles | 60.34 dB | 9.73 bit | 66.59 dB | -65.37 dB | 59.32 to 64.29 dB | S |
-| 48 conversions, 11 cycles | SINE48 | | | | 60.61 to 61.94 dB | S48 |
+| 48 conversions, 11 cycles | 59.45 dB | 9.58 bit | 65.48 dB | -64.62 dB | 60.61 to 61.94 dB | S48 |
+| 48 conversions, 11 cycles, ss_1p08V_0C | 61.42 dB | 9.91 bit | 70.02 dB | -67.85 dB | 60.61 to 61.94 dB | S48ss |
 
 A short record resolves SNDR only roughly, because its quantisation error depends on where the samples fall on the
 sine. The last column gives the SNDR of an ideal quantiser on the same record over 720 phases of the sine, as the
-sine bench's tests compute it, against 60.96 dB for a long record at -1 dBFS. The 32-conversion figure lies inside
-that spread, so it shows the converter close to the quantisation limit at the typical corner, but it cannot resolve
-the converter's own noise and distortion to better than about 2 dB.
+sine bench's tests compute it, against 60.96 dB for a long record at -1 dBFS. The 32-conversion record spreads by
+5 dB and the 48-conversion record by 1.3 dB, so the 48-conversion figures are the ones given in the table of
+electrical characteristics.
 
-![Output spectrum on transistors](plots/sine_spectrum.png)
+At ss_1p08V_0C the 48 codes lie inside the ideal quantiser's spread. At tt_1p20V_27C they lie 1.2 dB below its
+lower end, and the largest spur is the second harmonic (bin 22) at -66.5 dBFS. What limits SNDR at tt was not run
+down. Both records meet 58 dB, the specification's limit for the model.
 
-*Spectrum of the 32 transistor codes of run S. Drawn by doc/plots/spectrum.py (`make plots`).*
+![Output spectrum of 48 conversions on transistors](plots/sine48_spectrum.png)
+
+*Spectrum of the 48 transistor codes of run S48 at tt_1p20V_27C. Drawn by doc/plots/spectrum.py (`make plots`),
+which also draws the 32 codes of run S into doc/plots/sine_spectrum.png.*
 
 ## Reference buffer
 
@@ -210,7 +217,9 @@ layout/picture.py (`make layout_picture`).*
 
 ## Plots
 
-`make plots` redraws the loop gain, the wake-up and the transistor spectrum from the run folders under
-build/signoff/ that the commands above leave, and the layout picture from build/layout/refbuf.gds. `make
-model_plots` draws the model's output spectrum and its DNL and INL with mismatch from the model bench's run folder,
-and fails while that folder holds no output.
+`make plots` redraws the loop gain, the wake-up and the two transistor spectra from the run folders that the
+commands above leave under build/signoff/, and the layout picture from build/layout/refbuf.gds. `make model_plots`
+draws the model's output spectrum and its DNL and INL with mismatch from the model bench's run folder
+(MODEL_RUN), and fails while that folder holds no output. The model's spectrum is read from a file in the sine
+bench's format, a line `cycles = N` followed by one code a line. DNL and INL are read from a file of three columns
+(code, DNL in LSB, INL in LSB) with one row a code, in which lines starting with # are comments.
