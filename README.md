@@ -147,6 +147,10 @@ Two longer runs are make targets outside CI, with their configurations in `sweep
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the three corners leave out |
 | `make carries` | a staircase of inputs in quarter-LSB steps around codes 32, 64, 128, 256, 512 and 768 at tt and ss |
+| `make sine` | a coherent -1 dBFS sine of 32 conversions on transistors at tt (results in `doc/datasheet.md`) |
+
+`make logic` and `make flow` run the controller's testbench and its OpenROAD flow by hand, and `make plots` and
+`make model_plots` draw the datasheet's plots again from the run folders under `build/signoff/`.
 
 ## Layout of the repository
 
@@ -154,14 +158,16 @@ Two longer runs are make targets outside CI, with their configurations in `sweep
 |---|---|
 | circuits/ | one SPICE subcircuit a block: cgm_bias, refbuf, sampler, dac, comparator, and sar_analog, the analog top level |
 | rtl/ | sar_ctrl.sv, the controller; sar_ctrl_cosim.sv wraps it in one input and one output vector for d_cosim |
-| benches/ | ngspice decks and command benches, and benches/lib with the controller's boundary to the analog blocks |
-| analysis/ | the project's measurements: endpoint fit, wake-up sequence, loop gain, floating nodes |
+| benches/ | ngspice decks and command benches, benches/lib with the controller's boundary to the analog blocks, and benches/logic with the controller's testbenches |
+| model/ | the behavioural model of the converter |
+| flow/ | config.mk and constraints of the controller's OpenROAD flow |
+| analysis/ | the project's measurements: endpoint fit, wake-up sequence, loop gain, floating nodes, model parameters, flow and logic reports |
 | scripts/ | the Cc script, the DAC array generator, synthesis and the netlist writer |
 | signoff/ | the sign-off configurations (the macro and the drawn buffer), the locked limits and the list of open items |
 | layout/ | the buffer's layout script, the rule measurements (LU.b, wide-line spacing) and the picture script |
 | sweeps/ | configurations of the runs outside CI: crossings of the ranges and the sweep around the carries |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
-| doc/ | the design review and the notes on design failures |
+| doc/ | the datasheet and its plots (doc/plots, with the scripts that draw them), the design review, the crossings and the notes on design failures |
 
 `circuits/dac.spice` is hand-written except for the unit array between its two marker comments, which
 `scripts/gen_dac.py` writes. `benches/lib/ctrl_rtl.spice` and `ctrl_gates.spice` are written by
