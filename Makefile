@@ -56,3 +56,7 @@ test: deps
 
 clean:
 	rm -rf build
+
+.PHONY: model
+model: deps layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model

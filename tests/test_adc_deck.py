@@ -39,3 +39,21 @@ def test_each_level_changes_just_after_its_tracking_starts(deck_text):
     times, _ = pwl_points(deck_text([100, 200, 300]))
     starts = adc.FIRST_START + np.arange(1, 3) * adc.CONVERSION
     assert times[1::2] == pytest.approx(starts + 2e-9, abs=1e-12)
+
+
+def test_the_offset_deck_repeats_every_instance_line_in_order(deck_text):
+    levels = endpoint.level_codes()
+    circuit = adc.circuit(levels, 0.9)
+    assert adc.deck(levels, 0.9, 1.2, 1.2).splitlines()[: len(circuit)] == circuit
+    offset = adc.offset_deck(levels, 0.9).split(".control")[0].splitlines()
+    assert offset[: len(circuit)] == circuit
+    added = [line for line in offset[len(circuit):] if line and not line.startswith("*")]
+    assert added and all(line.startswith("v") for line in added)
+
+
+def test_plate_capacitance_lines_cover_every_unit_once():
+    lines = adc.capacitance_lines()
+    units = [line for line in lines if "[capacitance]" in line]
+    assert len(units) == 1024
+    assert len(set(units)) == 1024
+    assert sum(f"xc9_" in line for line in units) == 512

@@ -1,0 +1,95 @@
+"""The behavioural model's parameters from block simulations: the lines a deck echoes, the charge on X against
+Y before each strobe of a short conversion, REF's recovery, and the input's tracking."""
+
+import re
+
+import numpy as np
+
+import model
+
+from . import waves
+from .agreement import trial_plates
+
+PERIOD = 250e-9
+TRIALS = 10
+# the kit's cap_cmim draws each instance's area factor with a sigma of 1% over the square root of its area in um2
+UNIT_SIDE_UM = 2.23
+UNIT_SIGMA = 0.01 / UNIT_SIDE_UM
+
+
+def measured(log, names):
+    """{name: value} of the deck's 'measured NAME VALUE' lines; every name must be there, once, as a number."""
+    found = {}
+    for match in re.finditer(r"^measured (\w+) (\S+)\s*$", log, re.M):
+        found.setdefault(match.group(1), []).append(match.group(2))
+    values = {}
+    for name in names:
+        if len(found.get(name, [])) != 1:
+            raise ValueError(f"the deck printed {len(found.get(name, []))} values of {name}, expected one")
+        try:
+            values[name] = float(found[name][0])
+        except ValueError:
+            raise ValueError(f"{name} = {found[name][0]} is not a number") from None
+        if not np.isfinite(values[name]):
+            raise ValueError(f"{name} is not finite")
+    return values
+
+
+def tracking_memory(record, sampled_at, step_at=2e-9):
+    """Share of an input step left on the plates at the sampling instant, from the exponential that the input
+    node's lag behind its source follows; three points take out a static lag."""
+    times = step_at + np.array([150e-9, 300e-9, 450e-9])
+    lag = waves.at(*record["vin_source"], times) - waves.at(*record["vin"], times)
+    ratio = (lag[0] - lag[1]) / (lag[1] - lag[2])
+    if not ratio > 1:
+        raise ValueError(f"the input's lag {lag} does not decay")
+    tau = 150e-9 / np.log(ratio)
+    return float(np.exp(-(sampled_at - step_at) / tau)), float(tau)
+
+
+def step_parameters(record, plates, code, vddd):
+    """From one conversion that ends in code: the total capacitance of X, the sampling offset and drift of X
+    against Y, from X - Y before each strobe, and REF's second-order fit after the second switch, with the load
+    that its droop implies."""
+    sampled_at = waves.crossings(*record["trk"], vddd / 2, rising=False)
+    strobes = waves.crossings(*record["cmp_clk"], vddd / 2)
+    if sampled_at.size != 1 or strobes.size != TRIALS:
+        raise ValueError(f"{sampled_at.size} sampling edges and {strobes.size} strobes, expected 1 and {TRIALS}")
+    sampled_at = sampled_at[0]
+    before = strobes - 2e-9
+    difference = waves.at(*record["x"], before) - waves.at(*record["y"], before)
+    ref = waves.at(*record["ref"], before)
+    vin = waves.at(*record["vin"], sampled_at)[0]
+
+    # X - Y = (REF * plates on - plates * vin) / C_total + offset + drift * t
+    charge = ref * (trial_plates(code) @ plates) - plates.sum() * vin
+    basis = np.column_stack([charge, np.ones(TRIALS), before - sampled_at])
+    (inverse, offset, drift), *_ = np.linalg.lstsq(basis, difference, rcond=None)
+    if not inverse > 0:
+        raise ValueError("X does not follow the plates")
+    total = 1 / inverse
+
+    # second switch: fit from REF's extreme to just before the next switch
+    switch = sampled_at + PERIOD
+    time, value = record["ref"]
+    window = (time > switch) & (time < switch + 60e-9)
+    extreme = time[window][np.argmin(value[window])]
+    settled = waves.at(time, value, switch + PERIOD - 5e-9)[0]
+    grid = np.arange(extreme, switch + PERIOD - 5e-9, 0.2e-9)
+    fit = model.fit_step(grid, waves.at(time, value, grid), final=settled, tolerance=0.1)
+
+    state = model.Parameters(plate_capacitance=plates, parasitic_capacitance=total - plates.sum(), reference=settled)
+    delivered = model.delivered_charges(vin, code, state)[1]
+    memory, tau = tracking_memory(record, sampled_at)
+    return {
+        "total": float(total), "sampling_offset": float(offset), "leakage": float(drift), "fit": fit,
+        "load": float(delivered / fit["amplitude"]), "decision_delay": float(strobes[1] - extreme),
+        "memory": memory, "tau": tau,
+    }
+
+
+def mismatch(plates, seed):
+    """The plates with a draw of the kit's unit mismatch, each unit drawn on its own."""
+    rng = np.random.default_rng(seed)
+    units = np.array([*(2**bit for bit in range(10)), 1])
+    return plates * (1 + UNIT_SIGMA * rng.standard_normal(11) / np.sqrt(units))

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""model bench: the model's parameters from block simulations at this corner, then the model on a coherent
+-1 dBFS sine."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import model  # noqa: E402
+from analysis import model_inputs, waves  # noqa: E402
+from analysis.model_inputs import PERIOD, TRIALS  # noqa: E402
+
+SAMPLE_TIME = 3 * PERIOD
+EDGE = 50e-12
+SAMPLES = 4096
+CYCLES = 1999
+SEED = 1
+STEP_CODE = 437
+STEP_SAVED = ["ref", "x", "y", "vin", "vin_source", "cmp_clk", "trk"]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.5e} {value}" for time, value in points) + ")"
+
+
+def pulse_points(start, stop, level):
+    return [(0, 0), (start, 0), (start + EDGE, level), (stop, level), (stop + EDGE, 0)]
+
+
+def step_deck(vin, code):
+    """The analog top level converting vin: tracking from 0 V, sampling at 750 ns, then the ten trials of a
+    conversion that ends in code, with the comparator strobed at every falling clock edge."""
+    stop = SAMPLE_TIME + (TRIALS + 0.2) * PERIOD
+    trial_lines = []
+    for bit in range(10):
+        rise = SAMPLE_TIME + (9 - bit) * PERIOD
+        points = pulse_points(rise, stop + PERIOD if (code >> bit) & 1 else rise + PERIOD, "{vddd}")
+        trial_lines += [f"vd{bit} d{bit}_source 0 {pwl(points)}", f"xbuf_d{bit} d{bit} d{bit}_source vddd 0 sg13g2_buf_1"]
+    strobes = []
+    for trial in range(TRIALS):
+        strobes += pulse_points(SAMPLE_TIME + (trial + 0.5) * PERIOD, SAMPLE_TIME + (trial + 1) * PERIOD, "{vddd}")[1:]
+    lines = [
+        "* model bench: reference steps of the analog top level",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/circuits/sar_analog.spice",
+        "",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source vref 10k",
+        f"vvin vin_source 0 {pwl([(0, 0), (1e-9, 0), (2e-9, vin)])}",
+        "rvin vin_source vin 5k",
+        "vpd pd_source 0 0",
+        "rpd pd_source pd 100",
+        "vref_en ref_en_source 0 {vddd}",
+        "xbuf_ref_en ref_en ref_en_source vddd 0 sg13g2_buf_1",
+        f"vtrk trk_source 0 {pwl([(0, '{vddd}'), (SAMPLE_TIME, '{vddd}'), (SAMPLE_TIME + EDGE, 0)])}",
+        "xbuf_trk trk trk_source vddd 0 sg13g2_buf_1",
+        f"vcmp_clk cmp_clk_source 0 {pwl([(0, 0)] + strobes)}",
+        "xbuf_cmp_clk cmp_clk cmp_clk_source vddd 0 sg13g2_buf_1",
+        *trial_lines,
+        "xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog",
+        "",
+        "* tracking state at 0 V, as the track bench starts it",
+        ".nodeset v(ref)={vref} v(vx)={2 * vref / 3} v(x)={2 * vref / 3} v(y)={2 * vref / 3} v(vin)=0",
+        ".nodeset v(xadc.b0)=0 v(xadc.b1)=0 v(xadc.b2)=0 v(xadc.b3)=0 v(xadc.b4)=0 v(xadc.b5)=0",
+        "+ v(xadc.b6)=0 v(xadc.b7)=0 v(xadc.b8)=0 v(xadc.b9)=0 v(xadc.b10)=0",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(f'v({name})' for name in STEP_SAVED)}",
+        f"tran 0.1n {stop:.5e} 0 1n",
+        f"wrdata model_step.txt {' '.join(f'v({name})' for name in STEP_SAVED)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def blocks_deck(vref):
+    """The comparator's offset and noise, the plates' capacitance and the held node's, each from a copy of its
+    block."""
+    plates = " ".join(f"plate{bit}" for bit in range(11))
+    sources = [f"vplate{bit} plate{bit} 0 {{vref / 2}}" for bit in range(11)]
+    holds = [f"rhold_s{bit} s{bit} vinc 10Meg" for bit in range(11)]
+    lines = [
+        "* model bench: comparator, array and held node",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "",
+        ".options sparse",
+        "vdda vdda 0 {vdd}",
+        "vlow low 0 0",
+        "vhigh high 0 {vddd}",
+        "",
+        "* array: x driven, every plate held by its own source, the drivers off while trk is high",
+        "vx xa 0 dc {2 * vref / 3} ac 1",
+        *sources,
+        f"xdac vdda 0 high vref_dc xa low low low low low low low low low low {plates} dac",
+        "vvref_dc vref_dc 0 {vref}",
+        "",
+        "* held node: the sampler with its reset switches open, and the comparator's input",
+        "vcy yc 0 dc {2 * vref / 3} ac 1",
+        "vinc vinc 0 {vref / 2}",
+        "xsamplerc vdda 0 low low high vinc vref_dc vxc xsc yc s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 sampler",
+        "xcompc vdda 0 low low xsc yc decc comparator",
+        "rhold_xsc xsc vxc 10Meg",
+        *holds,
+        "",
+        "* comparator at the start of evaluation, outputs held at vdda, the branch currents read through the holds",
+        "vcmp_inp cmp_inp 0 dc {2 * vref / 3} ac 1",
+        "vcmp_inn cmp_inn 0 {2 * vref / 3}",
+        "xcmp cmp_vdda 0 low high cmp_inp cmp_inn cmp_dec comparator",
+        "vcmp_supply cmp_vdda 0 {vdd}",
+        "vhold_p xcmp.out_p 0 {vdd}",
+        "vhold_n xcmp.out_n 0 {vdd}",
+        "hsense_p sense_p 0 vhold_p 100k",
+        "hsense_n sense_n 0 vhold_n 100k",
+        "",
+        "* integration time from one evaluation at 1 mV",
+        "vclk_step clk_step 0 pulse(0 {vdd} 5n 0.2n 0.2n 100n 200n)",
+        "vinp_step inp_step 0 {2 * vref / 3 + 0.5m}",
+        "vinn_step inn_step 0 {2 * vref / 3 - 0.5m}",
+        "xcmp_time cmp_vdda 0 low clk_step inp_step inn_step dec_step comparator",
+        "",
+        "btemperature kelvin 0 v = temper + 273.15",
+        "",
+        ".control",
+        "op",
+        "let kelvin = v(kelvin)",
+        'echo "measured kelvin $&kelvin"',
+        "let branch = -i(vhold_p)",
+        'echo "measured branch $&branch"',
+        "",
+        "* offset: the input difference at which the two branch currents are equal",
+        f"dc vcmp_inp {2 * vref / 3 - 5e-3:.6f} {2 * vref / 3 + 5e-3:.6f} 0.25e-3",
+        "let split = i(vhold_p) - i(vhold_n)",
+        "let difference = v(cmp_inp) - v(cmp_inn)",
+        "meas dc offset find difference when split=0",
+        'echo "measured offset $&offset"',
+        "",
+        "tran 0.01n 40n",
+        "let half = v(cmp_vdda)[0] / 2",
+        "let knee = 0.75 * v(cmp_vdda)[0]",
+        "let common = (v(xcmp_time.out_p) + v(xcmp_time.out_n)) / 2",
+        "meas tran clk_edge when v(clk_step)=half rise=1",
+        "meas tran latch_start when common=knee fall=1",
+        "let tint = latch_start - clk_edge",
+        "set tint_value = \"$&tint\"",
+        'echo "measured tint $&tint"',
+        "",
+        "ac lin 1 1meg 1meg",
+        *(f'let plate = abs(imag(i(vplate{bit}))) / (2 * pi * 1meg)\necho "measured plate{bit} $&plate"'
+          for bit in range(11)),
+        "let held = abs(imag(i(vcy))) / (2 * pi * 1meg)",
+        'echo "measured held $&held"',
+        "",
+        "* comparator noise, referred to the input by the gain at 1 MHz and weighted by the integrator's sinc^2",
+        "noise v(sense_p, sense_n) vcmp_inp dec 20 100 10g",
+        "setplot previous",
+        "let x = pi * frequency * $tint_value",
+        "let weight = (sin(x) / x)^2",
+        "let gain = onoise_spectrum / inoise_spectrum",
+        "let power = integ((onoise_spectrum / gain[80])^2 * weight)",
+        "let noise_rms = sqrt(power[length(power) - 1])",
+        'echo "measured noise $&noise_rms"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name}.sp with exit code {run.returncode}; see {name}.log")
+    return log
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vref, vddd = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VDDD"])
+    try:
+        blocks = model_inputs.measured(simulate(folder, "model_blocks", blocks_deck(vref)),
+                          ["kelvin", "branch", "offset", "tint", "held", "noise", *(f"plate{bit}" for bit in range(11))])
+        if not blocks["branch"] > 1e-7:
+            raise ValueError(f"the comparator's pair carries {blocks['branch']:.3g} A in evaluation")
+        plates = np.array([blocks[f"plate{bit}"] for bit in range(11)])
+        simulate(folder, "model_step", step_deck((STEP_CODE + 0.5) * vref / 1024, STEP_CODE))
+        record = waves.read_wrdata(folder / "model_step.txt", STEP_SAVED)
+        step = model_inputs.step_parameters(record, plates, STEP_CODE, vddd)
+    except (RuntimeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    fit = step["fit"]
+    parameters = model.Parameters(
+        plate_capacitance=model_inputs.mismatch(plates, SEED),
+        parasitic_capacitance=step["total"] - plates.sum(),
+        held_capacitance=blocks["held"],
+        reference=fit["final"],
+        comparator_offset=blocks["offset"],
+        comparator_noise=blocks["noise"],
+        sampling_offset=step["sampling_offset"],
+        leakage=step["leakage"],
+        temperature=blocks["kelvin"],
+        buffer_q=fit["q"],
+        buffer_w0=fit["w0"],
+        load_capacitance=step["load"],
+        decision_delay=step["decision_delay"],
+        memory=step["memory"],
+        bit_period=PERIOD,
+    )
+    sine = model.coherent_sine(SAMPLES, CYCLES, vref / 2 * 10 ** (-1 / 20), vref / 2)
+    figures = model.spectral_figures(model.convert(sine, parameters, seed=SEED), CYCLES)
+
+    print(f"buffer_q = {fit['q']:.4f}")
+    print(f"buffer_w0 = {fit['w0']:.5g}")
+    print(f"buffer_fit_residual_pct = {100 * fit['residual'] / abs(fit['amplitude']):.2f}")
+    print(f"buffer_load_pf = {step['load'] * 1e12:.3f}")
+    print(f"reference_error_mv = {(fit['final'] - vref) * 1e3:.4f}")
+    print(f"comparator_offset_mv = {blocks['offset'] * 1e3:.4f}")
+    print(f"comparator_noise_uv = {blocks['noise'] * 1e6:.2f}")
+    print(f"array_pf = {plates.sum() * 1e12:.4f}")
+    print(f"x_total_pf = {step['total'] * 1e12:.4f}")
+    print(f"y_held_pf = {blocks['held'] * 1e12:.4f}")
+    print(f"sampling_noise_uv = {parameters.sampling_noise * 1e6:.2f}")
+    print(f"sampling_offset_mv = {step['sampling_offset'] * 1e3:.4f}")
+    print(f"drift_uv_per_us = {step['leakage']:.4f}")
+    print(f"tracking_tau_ns = {step['tau'] * 1e9:.3f}")
+    print(f"tracking_memory = {step['memory']:.3e}")
+    print(f"decision_delay_ns = {step['decision_delay'] * 1e9:.2f}")
+    for name in ("sndr_db", "enob", "sfdr_db", "thd_db"):
+        print(f"{name} = {figures[name]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
