@@ -237,7 +237,7 @@ def main():
     print(f"y_held_pf = {blocks['held'] * 1e12:.4f}")
     print(f"sampling_noise_uv = {parameters.sampling_noise * 1e6:.2f}")
     print(f"sampling_offset_mv = {step['sampling_offset'] * 1e3:.4f}")
-    print(f"drift_uv_per_us = {step['leakage']:.4f}")
+    print(f"drift_v_per_s = {step['leakage']:.3f}")
     print(f"tracking_tau_ns = {step['tau'] * 1e9:.3f}")
     print(f"tracking_memory = {step['memory']:.3e}")
     print(f"decision_delay_ns = {step['decision_delay'] * 1e9:.2f}")
