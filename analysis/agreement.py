@@ -112,3 +112,48 @@ def deepest_recovery(time, ref, switches, span, tolerance=0.15):
     grid = np.arange(extreme, end, 0.2e-9)
     fit = model.fit_step(grid, waves.at(time, ref, grid), final=waves.at(time, ref, end)[0], tolerance=tolerance)
     return fit, index, extreme
+
+
+def strobe_threshold(text, count, vdd):
+    """Input difference at which the comparator's decision turns, from the 'strobe INDEX INPUT OUT_P OUT_N' lines of
+    strobes at rising inputs: the midpoint between the last low and the first high decision. A strobe decides when
+    its outputs are apart by half the supply; the decisions must turn once, and a strobe left undecided (an input
+    on the threshold itself) may only sit at the turn."""
+    rows = re.findall(r"^strobe (\d+) (\S+) (\S+) (\S+)\s*$", text, re.M)
+    if [int(row[0]) for row in rows] != list(range(count)):
+        raise ValueError(f"strobes {[row[0] for row in rows]} in the log, expected 0 to {count - 1}")
+    try:
+        inputs, plus, minus = (np.array([float(row[column]) for row in rows]) for column in (1, 2, 3))
+    except ValueError:
+        raise ValueError("a strobe line holds a value that is not a number") from None
+    if not (np.all(np.isfinite(inputs)) and np.all(np.diff(inputs) > 0)):
+        raise ValueError("the strobes' inputs do not rise")
+    decided = np.abs(plus - minus) >= vdd / 2
+    state = np.where(decided, np.where(plus < minus, 2, 0), 1)
+    if np.any(np.diff(state) < 0) or not (state[0] == 0 and state[-1] == 2) or np.sum(state == 1) > 1:
+        raise ValueError(f"the decisions {state} (0 low, 1 undecided, 2 high) do not turn once from low to high")
+    return float((inputs[state == 0][-1] + inputs[state == 2][0]) / 2)
+
+
+def integration_time(record, starts, vdd):
+    """Median time from each strobe's start to the outputs' common mode falling through 3/4 of the supply, where
+    the latch takes over from the input pair."""
+    time, plus = record["out_p"]
+    common = (plus + record["out_n"][1]) / 2
+    falls = waves.crossings(time, common, 0.75 * vdd, rising=False)
+    delays = []
+    for start in starts:
+        after = falls[falls > start]
+        if not after.size or after[0] > start + np.min(np.diff(starts)):
+            raise ValueError(f"the strobe at {start:.4g} s does not reach its latch")
+        delays.append(after[0] - start)
+    return float(np.median(delays))
+
+
+def kick(record, strobes, delay, lead=0.5e-9):
+    """Mean change of X - Y from lead seconds before each strobe to delay seconds after it: what the comparator's
+    own kick through the impedances of X and Y adds to its input by the end of its integration."""
+    strobes = np.ravel(strobes)
+    def difference(when):
+        return waves.at(*record["x"], when) - waves.at(*record["y"], when)
+    return float(np.mean(difference(strobes + delay) - difference(strobes - lead)))

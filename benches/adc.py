@@ -4,6 +4,7 @@ in Icarus. Prints error_lsb, offset_lsb, gain_error_pct, resettle_mv and the cod
 codes at the same levels with parameters measured in the same run, and model_diff_lsb, the largest difference."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,6 +23,12 @@ FIRST_START = 2.5e-6  # edge 9 after pd falls: ready rises at edge 8, start is s
 CONVERSION = 16 * PERIOD
 SAVED = ["ref", "x", "y", "trk", "cmp_clk", "done", *(f"code{i}" for i in range(10))]
 BIT_UNITS = {**{bit: 2**bit for bit in range(10)}, 10: 1}
+# comparator strobes of the offset deck: steps of X - Y around the static offset, each decided for 35 ns
+STROBE_STEPS = [(index - 3.5) * 0.3e-3 for index in range(8)]
+STROBE_PERIOD = 45e-9
+STROBE_DELAY = 9e-9
+STROBE_HIGH = 35e-9
+STROBE_READ = STROBE_DELAY + STROBE_HIGH - 1e-9
 
 
 def circuit(levels, vref_volts):
@@ -81,32 +88,77 @@ def deck(levels, vref_volts, vdd, vddd):
 
 
 def offset_deck(levels, vref_volts):
-    """The adc deck's circuit with the comparator forced into evaluation, its outputs held at VDDA and X and Y
-    driven: the input difference at which its two branch currents are equal is its static offset, in the mismatch
-    draw of the adc run."""
+    """The adc deck's circuit with the comparator's clock node and X and Y driven, after every drawn instance, and
+    the controller's co-simulation left out. A DC sweep with the outputs held at VDDA finds the input difference
+    at which the two branch currents are equal; strobes at steps around it then find where the decision turns."""
     common = 2 * vref_volts / 3
+    points = ["0 0"]
+    for index, step in enumerate(STROBE_STEPS):
+        begin = index * STROBE_PERIOD
+        points += [f"{begin + 0.1e-9:.4e} {step:.6f}", f"{begin + STROBE_PERIOD:.4e} {step:.6f}"]
+    readings = []
+    for index in range(len(STROBE_STEPS)):
+        at = index * STROBE_PERIOD + STROBE_READ
+        readings += [
+            f"meas tran plus{index} find v(xadc.xcomparator.out_p) at={at:.4e}",
+            f"meas tran minus{index} find v(xadc.xcomparator.out_n) at={at:.4e}",
+            f"meas tran input{index} find difference at={at:.4e}",
+            f'echo "strobe {index} $&input{index} $&plus{index} $&minus{index}"',
+        ]
+    circuit_lines = [line.replace("ctrl_rtl.spice", "ctrl_quiet.spice") for line in circuit(levels, vref_volts)]
     return "\n".join([
-        *circuit(levels, vref_volts),
+        *circuit_lines,
         "",
-        "* sources that take over nodes of the circuit, after every drawn instance",
-        "vforce_eval xadc.xcomparator.eval 0 {vdd}",
-        "vhold_p xadc.xcomparator.out_p 0 {vdd}",
-        "vhold_n xadc.xcomparator.out_n 0 {vdd}",
-        f"vforce_x x 0 {common:.6f}",
+        "* the comparator's clock node, its outputs through 1 Ohm to VDDA for the sweep, X and Y",
+        f"vforce_eval xadc.xcomparator.eval 0 dc {{vdd}} pulse(0 {{vdd}} {STROBE_DELAY:.3e} 50p 50p "
+        f"{STROBE_HIGH:.3e} {STROBE_PERIOD:.3e})",
+        "vhold hold 0 {vdd}",
+        "vsense_p hold sense_p 0",
+        "rhold_p sense_p xadc.xcomparator.out_p 1",
+        "vsense_n hold sense_n 0",
+        "rhold_n sense_n xadc.xcomparator.out_n 1",
+        f"vbase base 0 {common:.6f}",
+        f"vstair x base pwl({' '.join(points)})",
         f"vforce_y y 0 {common:.6f}",
         "",
         ".control",
-        f"dc vforce_x {common - 5e-3:.6f} {common + 5e-3:.6f} 0.25e-3",
-        "let split = i(vhold_p) - i(vhold_n)",
+        f"dc vbase {common - 5e-3:.6f} {common + 5e-3:.6f} 0.25e-3",
         "let difference = v(x) - v(y)",
-        "meas dc offset find difference when split=0",
-        'echo "comparator_offset $&offset"',
-        "let branch = -i(vhold_p)[0]",
+        "let split = i(vsense_p) - i(vsense_n)",
+        "meas dc static find difference when split=0",
+        'echo "comparator_static $&static"',
+        "let branch = i(vsense_p)[0]",
         'echo "comparator_branch $&branch"',
+        f"let centre = {common:.6f} + static",
+        "alter vbase dc = centre",
+        "alter rhold_p = 1e12",
+        "alter rhold_n = 1e12",
+        f"tran 1n {len(STROBE_STEPS) * STROBE_PERIOD:.4e}",
+        "let difference = v(x) - v(y)",
+        *readings,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata offset_strobes.txt v(xadc.xcomparator.out_p) v(xadc.xcomparator.out_n)",
         *capacitance_lines(),
         ".endc",
         ".end",
     ]) + "\n"
+
+
+def quiet_controller(text):
+    """The controller's boundary without its XSPICE devices, the output buffers' inputs tied low. XSPICE devices
+    draw no mismatch, so the kit buffers keep their draws."""
+    outputs = re.search(r"^abridge_out \[.*?\] \[(.*?)\]", text, re.M)
+    if not outputs:
+        raise RuntimeError("the controller's boundary has no output bridge")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(("abridge", "actrl", ".model")):
+            continue
+        if line.startswith(".ends"):
+            lines += [f"vtie_{net} {net} 0 0" for net in outputs.group(1).split()]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def capacitance_lines():
@@ -146,21 +198,27 @@ def convert(folder, levels):
     return record, codes
 
 
-def comparator_offset(folder, levels, vref_volts, drawn):
-    """Static offset of the comparator from the second deck, which repeats the adc deck's instance lines so that
-    the kit draws the same mismatch; its plates and one drawn threshold shift must equal the adc run's."""
+def comparator_offset(folder, levels, vref_volts, vdd, drawn):
+    """The comparator's static offset and its threshold when strobed, from the second deck, which repeats the adc
+    deck's instance lines so that the kit draws the same mismatch (its plates and one drawn threshold shift must
+    equal the adc run's), and the integration time of those strobes."""
+    (folder / "ctrl_quiet.spice").write_text(quiet_controller((folder / "ctrl_rtl.spice").read_text()))
     (folder / "offset.sp").write_text(offset_deck(levels, vref_volts))
     run = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "offset.log").write_text(log)
-    if run.returncode != 0:
+    if run.returncode != 0 or not (folder / "offset_strobes.txt").exists():
         raise RuntimeError(f"ngspice failed on the offset deck with exit code {run.returncode}; see offset.log")
     repeated = agreement.plate_capacitances(log), agreement.echoed(log, "drawn_delvto")
     if not (np.array_equal(repeated[0], drawn[0]) and repeated[1] == drawn[1]):
         raise RuntimeError("the offset deck drew other mismatch than the adc run")
     if not agreement.echoed(log, "comparator_branch") > 1e-7:
         raise RuntimeError("the comparator's pair carries no current in the offset deck")
-    return agreement.echoed(log, "comparator_offset")
+    outputs = waves.read_wrdata(folder / "offset_strobes.txt", ["xadc.xcomparator.out_p", "xadc.xcomparator.out_n"])
+    outputs = {"out_p": outputs["xadc.xcomparator.out_p"], "out_n": outputs["xadc.xcomparator.out_n"]}
+    starts = STROBE_DELAY + STROBE_PERIOD * np.arange(len(STROBE_STEPS))
+    return (agreement.echoed(log, "comparator_static"), agreement.strobe_threshold(log, len(STROBE_STEPS), vdd),
+            agreement.integration_time(outputs, starts, vdd))
 
 
 def model_codes(folder, record, codes, levels, vref_volts, vddd):
@@ -170,7 +228,9 @@ def model_codes(folder, record, codes, levels, vref_volts, vddd):
     - X: its total capacitance, the sampled offset of X against Y at each level and their drift, from X - Y
       before each of the 80 strobes;
     - REF's recovery: a second-order fit after the deepest droop of the run, and the load that droop implies;
-    - comparator: its static offset from a second deck with the same mismatch draw.
+    - comparator: the input difference at which its decision turns, strobed with X and Y driven in a second deck
+      with the same mismatch draw, less the kick that X - Y takes from its own strobes in this run by the end of
+      the integration time measured in that deck.
     The transistors make no noise in transient, so the model runs without its noise draws."""
     log = (folder / "adc.log").read_text()
     plates = agreement.plate_capacitances(log)
@@ -186,7 +246,10 @@ def model_codes(folder, record, codes, levels, vref_volts, vddd):
     common = model.Parameters(plate_capacitance=plates, parasitic_capacitance=total - plates.sum(),
                               reference=reference, bit_period=PERIOD)
     delivered = model.delivered_charges(volts[level], codes[level], common)[trial]
-    threshold = comparator_offset(folder, levels, vref_volts, (plates, drawn))
+    static, strobed, integration = comparator_offset(folder, levels, vref_volts, float(os.environ["SIGNOFF_VDD"]),
+                                                     (plates, drawn))
+    kick = agreement.kick(record, strobes, integration)
+    threshold = strobed - kick
 
     results = []
     for vin, offset in zip(volts, offsets):
@@ -197,6 +260,9 @@ def model_codes(folder, record, codes, levels, vref_volts, vddd):
             decision_delay=strobes.ravel()[index] - extreme, bit_period=PERIOD)
         results.append(model.convert([vin], parameters, noise=False)[0])
     figures = {
+        "model_comparator_static_mv": static * 1e3,
+        "model_comparator_strobed_mv": strobed * 1e3,
+        "model_comparator_kick_mv": kick * 1e3,
         "model_comparator_offset_mv": threshold * 1e3,
         "model_sampling_offset_mv": float(np.mean(offsets)) * 1e3,
         "model_x_total_pf": total * 1e12,

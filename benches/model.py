@@ -86,23 +86,36 @@ def step_deck(vin, code):
 
 
 def blocks_deck(vref):
-    """The comparator's offset and noise, the plates' capacitance and the held node's, each from a copy of its
-    block."""
+    """The noise on REF from the analog top level, the comparator's offset and noise, and the plates' and the held
+    node's capacitance, each from a copy of its block. ngspice's devices are silent in transient, so both noise
+    figures are estimates from .noise at a fixed operating point, as in the noise bench."""
     plates = " ".join(f"plate{bit}" for bit in range(11))
     sources = [f"vplate{bit} plate{bit} 0 {{vref / 2}}" for bit in range(11)]
     holds = [f"rhold_s{bit} s{bit} vinc 10Meg" for bit in range(11)]
     lines = [
-        "* model bench: comparator, array and held node",
+        "* model bench: buffer, comparator, array and held node",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/circuits/sar_analog.spice",
         "",
         ".options sparse",
         "vdda vdda 0 {vdd}",
         "vlow low 0 0",
         "vhigh high 0 {vddd}",
         "",
+        "* analog top level in the MSB trial, behind the reference source's 10 kOhm, for the noise on REF",
+        "vvref vref_source 0 dc {vref} ac 1",
+        "rvref vref_source vref 10k",
+        "vvin vin_source 0 {0.5 * vref}",
+        "rvin vin_source vin 5k",
+        "xadc vdda 0 vin vref ref ref vx x y low high low low low low low low low low low low low high dec sar_analog",
+        "* X and Y hold charge with every switch open: 10 MOhm to VX fixes their level, as in the noise bench",
+        "rhold_x x vx 10Meg",
+        "rhold_y y vx 10Meg",
+        ".nodeset v(ref)={vref} v(xadc.b9)={vref} v(vx)={2 * vref / 3} v(x)={2 * vref / 3} v(y)={2 * vref / 3}",
+        "",
         "* array: x driven, every plate held by its own source, the drivers off while trk is high",
-        "vx xa 0 dc {2 * vref / 3} ac 1",
+        "vxa xa 0 dc {2 * vref / 3} ac 1",
         *sources,
         f"xdac vdda 0 high vref_dc xa low low low low low low low low low low {plates} dac",
         "vvref_dc vref_dc 0 {vref}",
@@ -163,6 +176,10 @@ def blocks_deck(vref):
         "let held = abs(imag(i(vcy))) / (2 * pi * 1meg)",
         'echo "measured held $&held"',
         "",
+        "noise v(ref) vvref dec 20 10 10g",
+        "let reference_rms = onoise_total",
+        'echo "measured reference_noise $&reference_rms"',
+        "",
         "* comparator noise, referred to the input by the gain at 1 MHz and weighted by the integrator's sinc^2",
         "noise v(sense_p, sense_n) vcmp_inp dec 20 100 10g",
         "setplot previous",
@@ -193,7 +210,8 @@ def main():
     vref, vddd = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VDDD"])
     try:
         blocks = model_inputs.measured(simulate(folder, "model_blocks", blocks_deck(vref)),
-                          ["kelvin", "branch", "offset", "tint", "held", "noise", *(f"plate{bit}" for bit in range(11))])
+                          ["kelvin", "branch", "offset", "tint", "held", "noise", "reference_noise",
+                           *(f"plate{bit}" for bit in range(11))])
         if not blocks["branch"] > 1e-7:
             raise ValueError(f"the comparator's pair carries {blocks['branch']:.3g} A in evaluation")
         plates = np.array([blocks[f"plate{bit}"] for bit in range(11)])
@@ -212,6 +230,7 @@ def main():
         reference=fit["final"],
         comparator_offset=blocks["offset"],
         comparator_noise=blocks["noise"],
+        reference_noise=blocks["reference_noise"],
         sampling_offset=step["sampling_offset"],
         leakage=step["leakage"],
         temperature=blocks["kelvin"],
@@ -232,6 +251,7 @@ def main():
     print(f"reference_error_mv = {(fit['final'] - vref) * 1e3:.4f}")
     print(f"comparator_offset_mv = {blocks['offset'] * 1e3:.4f}")
     print(f"comparator_noise_uv = {blocks['noise'] * 1e6:.2f}")
+    print(f"reference_noise_uv = {blocks['reference_noise'] * 1e6:.2f}")
     print(f"array_pf = {plates.sum() * 1e12:.4f}")
     print(f"x_total_pf = {step['total'] * 1e12:.4f}")
     print(f"y_held_pf = {blocks['held'] * 1e12:.4f}")

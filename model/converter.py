@@ -25,6 +25,7 @@ class Parameters:
     reference: float = 0.9  # REF settled, buffer error included
     comparator_offset: float = 0.0  # X - Y at which dec toggles
     comparator_noise: float = 0.0  # rms at the comparator's input, a draw at each decision
+    reference_noise: float = 0.0  # rms of REF, a draw at each decision
     sampling_offset: float = 0.0  # X - Y after sampling, apart from the signal
     leakage: float = 0.0  # drift of X - Y in a conversion, V/s
     temperature: float = 300.15  # kelvin, for kT/C of X and Y
@@ -68,7 +69,7 @@ def _bits(code):
 
 def convert(inputs, parameters, seed=1, noise=True):
     """Codes of the input voltages, converted one after another. Random draws (kT/C of X and Y at sampling,
-    comparator noise at each decision) come from the seed; noise=False leaves them out."""
+    comparator and REF noise at each decision) come from the seed; noise=False leaves them out."""
     inputs = np.atleast_1d(np.asarray(inputs, float))
     if not np.all(np.isfinite(inputs)):
         raise ValueError("an input is not a number")
@@ -78,6 +79,7 @@ def convert(inputs, parameters, seed=1, noise=True):
     rng = np.random.default_rng(seed)
     sampling_rms = p.sampling_noise if noise else 0.0
     comparator_rms = p.comparator_noise if noise else 0.0
+    reference_rms = p.reference_noise if noise else 0.0
 
     # REF's recovery at a strobe from each earlier switch, by how many bit cycles ago it switched
     recovery = step_error(np.arange(BITS) * p.bit_period + p.decision_delay, p.buffer_q, p.buffer_w0)
@@ -104,6 +106,8 @@ def convert(inputs, parameters, seed=1, noise=True):
 
             strobe = trial * p.bit_period + p.decision_delay
             ref = p.reference - float(droops[: trial + 1] @ recovery[trial::-1])
+            if reference_rms:
+                ref += reference_rms * rng.standard_normal()
             x = (ref * plates @ on - sampled_charge) / total + offset + p.leakage * strobe
             if comparator_rms:
                 x += comparator_rms * rng.standard_normal()

@@ -46,9 +46,21 @@ def test_the_offset_deck_repeats_every_instance_line_in_order(deck_text):
     circuit = adc.circuit(levels, 0.9)
     assert adc.deck(levels, 0.9, 1.2, 1.2).splitlines()[: len(circuit)] == circuit
     offset = adc.offset_deck(levels, 0.9).split(".control")[0].splitlines()
-    assert offset[: len(circuit)] == circuit
+    quiet = [line.replace("ctrl_rtl.spice", "ctrl_quiet.spice") for line in circuit]
+    assert offset[: len(circuit)] == quiet
     added = [line for line in offset[len(circuit):] if line and not line.startswith("*")]
-    assert added and all(line.startswith("v") for line in added)
+    assert added and all(line.startswith(("v", "r")) for line in added)
+
+
+def test_the_quiet_controller_keeps_every_kit_buffer_in_order():
+    boundary = (Path(__file__).resolve().parent.parent / "benches" / "lib" / "ctrl_rtl.spice").read_text()
+    quiet = adc.quiet_controller(boundary)
+    buffers = [line for line in boundary.splitlines() if line.startswith("x")]
+    assert [line for line in quiet.splitlines() if line.startswith("x")] == buffers
+    assert not [line for line in quiet.splitlines() if line.startswith(("a", ".model"))]
+    assert "vtie_trk_i trk_i 0 0" in quiet and "vtie_ready_i ready_i 0 0" in quiet
+    with pytest.raises(RuntimeError):
+        adc.quiet_controller(boundary.replace("abridge_out", "bbridge_out"))
 
 
 def test_plate_capacitance_lines_cover_every_unit_once():

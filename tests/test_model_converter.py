@@ -110,3 +110,13 @@ def test_bad_parameters_fail(changes):
 def test_an_input_that_is_no_number_fails():
     with pytest.raises(ValueError):
         model.convert([0.1, np.nan], model.ideal())
+
+
+def test_reference_noise_counts_with_the_plates_on_ref():
+    noisy = model.ideal(reference_noise=2e-3)
+    near_top = np.full(200, 900.5 * LSB)
+    near_bottom = np.full(200, 3.5 * LSB)
+    assert np.unique(model.convert(near_top, noisy, seed=7)).size > 1
+    assert np.unique(model.convert(near_bottom, noisy, seed=7)).size == 1
+    assert np.array_equal(model.convert(near_top, noisy, seed=7), model.convert(near_top, noisy, seed=7))
+    assert np.unique(model.convert(near_top, noisy, noise=False)).size == 1
