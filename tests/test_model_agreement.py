@@ -112,3 +112,76 @@ def test_the_deepest_droop_is_fitted(amplitudes, deepest):
 def test_echoed_values_must_be_one_number(name, text):
     with pytest.raises(ValueError):
         agreement.echoed(text, name)
+
+
+def strobe_log(inputs, decisions, vdd=1.2):
+    levels = {0: (vdd, 0.02), 1: (0.7, 0.7), 2: (0.02, vdd)}
+    return "\n".join(f"strobe {index} {value:.6e} {levels[state][0]} {levels[state][1]}"
+                     for index, (value, state) in enumerate(zip(inputs, decisions)))
+
+
+STEPS = (np.arange(8) - 3.5) * 0.3e-3 - 0.5e-3
+
+
+@pytest.mark.parametrize("turn", [1, 4, 7])
+def test_the_threshold_lies_where_the_decision_turns(turn):
+    decisions = [0] * turn + [2] * (8 - turn)
+    threshold = agreement.strobe_threshold(strobe_log(STEPS, decisions), 8, 1.2)
+    assert threshold == pytest.approx((STEPS[turn - 1] + STEPS[turn]) / 2, abs=1e-9)
+
+
+def test_an_undecided_strobe_at_the_turn_is_the_threshold():
+    threshold = agreement.strobe_threshold(strobe_log(STEPS, [0, 0, 0, 1, 2, 2, 2, 2]), 8, 1.2)
+    assert threshold == pytest.approx(STEPS[3], abs=1e-9)
+
+
+@pytest.mark.parametrize("decisions", [[0] * 8, [2] * 8, [2, 2, 2, 2, 0, 0, 0, 0], [0, 0, 2, 0, 2, 2, 2, 2],
+                                       [0, 1, 1, 2, 2, 2, 2, 2], [0, 0, 1, 0, 2, 2, 2, 2]])
+def test_decisions_that_do_not_turn_once_fail(decisions):
+    with pytest.raises(ValueError):
+        agreement.strobe_threshold(strobe_log(STEPS, decisions), 8, 1.2)
+
+
+@pytest.mark.parametrize("text", [
+    strobe_log(STEPS[:7], [0, 0, 0, 2, 2, 2, 2]),
+    strobe_log(STEPS[::-1], [0, 0, 0, 2, 2, 2, 2, 2]),
+    strobe_log(STEPS, [0, 0, 0, 2, 2, 2, 2, 2]).replace("strobe 5 ", "strobe 5 x"),
+])
+def test_garbled_strobe_lines_fail(text):
+    with pytest.raises(ValueError):
+        agreement.strobe_threshold(text, 8, 1.2)
+
+
+def latch(starts, delays, vdd=1.2):
+    time = np.arange(0, starts[-1] + 45e-9, 0.05e-9)
+    common = np.full(time.size, vdd)
+    for start, delay in zip(starts, delays):
+        falling = (time >= start) & (time < start + 35e-9)
+        common[falling] = vdd - 0.25 * vdd * (time[falling] - start) / delay
+    return {"out_p": (time, common), "out_n": (time, common)}
+
+
+@pytest.mark.parametrize("delays", [[8e-9, 9e-9, 8.5e-9], [16e-9, 17e-9, 18e-9]])
+def test_integration_time_is_the_median_fall_to_three_quarters(delays):
+    starts = 9e-9 + 45e-9 * np.arange(3)
+    assert agreement.integration_time(latch(starts, delays), starts, 1.2) == pytest.approx(np.median(delays), rel=1e-3)
+
+
+def test_a_strobe_whose_latch_never_starts_fails():
+    starts = 9e-9 + 45e-9 * np.arange(3)
+    with pytest.raises(ValueError):
+        agreement.integration_time(latch(starts, [8e-9, 1e-6, 8e-9]), starts, 1.2)
+
+
+@pytest.mark.parametrize("size", [-0.5e-3, 0.3e-3])
+def test_the_kick_at_the_integration_time_is_read_with_its_sign(size):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    strobes = np.array([0.5e-6, 1.0e-6, 1.5e-6])
+    x = np.full(time.size, 0.6)
+    for strobe in strobes:
+        after = time >= strobe
+        x[after] += size * np.exp(-(time[after] - strobe) / 4e-9) - size * np.exp(-(time[after] - strobe) / 4e-9) * (
+            time[after] > strobe + 100e-9)
+    record = {"x": (time, x), "y": (time, np.full(time.size, 0.6))}
+    assert agreement.kick(record, strobes, 8e-9) == pytest.approx(size * np.exp(-2), rel=1e-2)
+    assert agreement.kick(record, strobes, 4e-9) == pytest.approx(size * np.exp(-1), rel=1e-2)
