@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model bench: the model's parameters from block simulations at this corner, then the model on a coherent
--1 dBFS sine."""
+-1 dBFS sine, on a ramp for its DNL and INL, and on the records of the sine bench. Writes sine_codes.txt and
+linearity.txt for the datasheet's plots."""
 
 import os
 import subprocess
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
+import sine as sine_bench  # noqa: E402
 from analysis import model_inputs, waves  # noqa: E402
 from analysis.model_inputs import PERIOD, TRIALS  # noqa: E402
 
@@ -21,6 +23,7 @@ EDGE = 50e-12
 SAMPLES = 4096
 CYCLES = 1999
 SEED = 1
+RAMP_DENSITY = 64
 STEP_CODE = 437
 STEP_SAVED = ["ref", "x", "y", "vin", "vin_source", "cmp_clk", "trk"]
 
@@ -205,6 +208,13 @@ def simulate(folder, name, text):
     return log
 
 
+def short_record(parameters, vref, count, cycles):
+    """The model's codes of the transistor sine of the sine bench, sampled where trk falls in each conversion."""
+    middle, amplitude, frequency = sine_bench.tone(vref, count, cycles)
+    instants = sine_bench.adc.FIRST_START + np.arange(count) * sine_bench.adc.CONVERSION + 3 * PERIOD
+    return model.convert(middle + amplitude * np.sin(2 * np.pi * frequency * instants), parameters, seed=SEED)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref, vddd = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VDDD"])
@@ -242,7 +252,16 @@ def main():
         bit_period=PERIOD,
     )
     sine = model.coherent_sine(SAMPLES, CYCLES, vref / 2 * 10 ** (-1 / 20), vref / 2)
-    figures = model.spectral_figures(model.convert(sine, parameters, seed=SEED), CYCLES)
+    codes = model.convert(sine, parameters, seed=SEED)
+    figures = model.spectral_figures(codes, CYCLES)
+    (folder / "sine_codes.txt").write_text(f"cycles = {CYCLES}\n" + "\n".join(map(str, codes)) + "\n")
+
+    # static linearity of the same draw, from a ramp of RAMP_DENSITY samples a code without noise
+    ramp = (np.arange(-2 * RAMP_DENSITY, (1024 + 2) * RAMP_DENSITY) + 0.5) / RAMP_DENSITY * vref / 1024
+    dnl = model.dnl(model.convert(ramp, parameters, seed=SEED, noise=False))
+    inl = model.inl(dnl)
+    rows = [f"{code} {dnl[code]:.4f} {inl[code]:.4f}" for code in range(1024)]
+    (folder / "linearity.txt").write_text("# code, DNL and INL in LSB, model with its mismatch draw\n" + "\n".join(rows) + "\n")
 
     print(f"buffer_q = {fit['q']:.4f}")
     print(f"buffer_w0 = {fit['w0']:.5g}")
@@ -263,6 +282,10 @@ def main():
     print(f"decision_delay_ns = {step['decision_delay'] * 1e9:.2f}")
     for name in ("sndr_db", "enob", "sfdr_db", "thd_db"):
         print(f"{name} = {figures[name]:.3f}")
+    for count, cycles in ((sine_bench.COUNT, sine_bench.CYCLES), (48, 11)):
+        print(f"sine{count}_sndr_db = {sine_bench.figures(short_record(parameters, vref, count, cycles), cycles)['sndr_db']:.3f}")
+    print(f"dnl_max_lsb = {np.max(np.abs(dnl)):.4f}")
+    print(f"inl_max_lsb = {np.max(np.abs(inl)):.4f}")
     return 0
 
 

@@ -66,3 +66,14 @@ def dnl(codes, bits=10):
     result = np.zeros(2**bits)
     result[1:-1] = inner / inner.mean() - 1
     return result
+
+
+def inl(dnl_lsb):
+    """Integral nonlinearity in LSB of each code: the running sum of the DNL up to the code before it, so that the
+    first and last inner codes sit on the line through the ends of the histogram."""
+    dnl_lsb = np.asarray(dnl_lsb, float)
+    if dnl_lsb.ndim != 1 or dnl_lsb.size < 3 or not np.all(np.isfinite(dnl_lsb)):
+        raise ValueError("a DNL of three or more finite values is needed")
+    result = np.zeros_like(dnl_lsb)
+    result[1:] = np.cumsum(dnl_lsb[:-1])
+    return result

@@ -105,3 +105,25 @@ def test_ideal_ramp_has_no_dnl():
 def test_garbled_ramps_fail(codes):
     with pytest.raises(ValueError):
         model.dnl(codes)
+
+
+def test_inl_sums_the_dnl_of_the_codes_below():
+    dnl = np.zeros(8)
+    dnl[3], dnl[5] = 0.5, -0.25
+    result = model.inl(dnl)
+    assert result.tolist() == [0, 0, 0, 0, 0.5, 0.5, 0.25, 0.25]
+
+
+def test_inl_of_a_wide_code_moves_every_later_code_the_same_way():
+    for sign in (1, -1):
+        dnl = np.zeros(1024)
+        dnl[200] = 0.4 * sign
+        result = model.inl(dnl)
+        assert result[200] == 0 and result[201] == pytest.approx(0.4 * sign) and result[-1] == pytest.approx(0.4 * sign)
+
+
+def test_inl_refuses_a_garbled_dnl():
+    with pytest.raises(ValueError):
+        model.inl([0.0, float("nan"), 0.0])
+    with pytest.raises(ValueError):
+        model.inl([0.0, 0.1])
