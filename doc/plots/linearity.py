@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import figures  # noqa: E402
+
 
 def read_linearity(path):
     """(codes, dnl, inl) from a file of code, DNL and INL columns; the codes must rise by one."""
@@ -48,11 +50,7 @@ def draw(codes, dnl, inl, title, output):
     bottom.set_xlabel("code")
     top.set_title(f"{title}: DNL {dnl.min():+.2f} to {dnl.max():+.2f} LSB, INL {inl.min():+.2f} to {inl.max():+.2f} LSB",
                   fontsize=8)
-    for axes in (top, bottom):
-        axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    figures.save(figure, (top, bottom), output)
 
 
 def main(argv):

@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -52,11 +54,7 @@ def draw(curves, output):
     bottom.set_ylabel("phase of T (deg)")
     bottom.set_xlabel("frequency (Hz)")
     top.legend(fontsize=6.5, loc="lower left")
-    for axes in (top, bottom):
-        axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    figures.save(figure, (top, bottom), output)
 
 
 def main(argv):

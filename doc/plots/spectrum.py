@@ -12,6 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -40,10 +42,7 @@ def draw(codes, cycles, title, output):
     axes.set_ylabel("power (dBFS)")
     axes.set_title(f"{title}: {len(codes)} codes, {cycles} cycles, SNDR {results['sndr_db']:.1f} dB, "
                    f"SFDR {results['sfdr_db']:.1f} dB", fontsize=8)
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    figures.save(figure, (axes,), output)
 
 
 def main(argv):

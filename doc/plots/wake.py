@@ -12,6 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+import figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -66,11 +68,7 @@ def draw(record, threshold, output):
                    ha="right", va="center", fontsize=7)
     logic.set_yticks([])
     logic.set_xlabel("time (us)")
-    for axes in (level, error, logic):
-        axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    figures.save(figure, (level, error, logic), output)
 
 
 def main(argv):
