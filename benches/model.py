@@ -24,6 +24,7 @@ SAMPLES = 4096
 CYCLES = 1999
 SEED = 1
 RAMP_DENSITY = 64
+RAMP_REACH = 16  # LSB beyond each end, past the offset at ff
 STEP_CODE = 437
 STEP_SAVED = ["ref", "x", "y", "vin", "vin_source", "cmp_clk", "trk"]
 
@@ -257,7 +258,7 @@ def main():
     (folder / "sine_codes.txt").write_text(f"cycles = {CYCLES}\n" + "\n".join(map(str, codes)) + "\n")
 
     # static linearity of the same draw, from a ramp of RAMP_DENSITY samples a code without noise
-    ramp = (np.arange(-2 * RAMP_DENSITY, (1024 + 2) * RAMP_DENSITY) + 0.5) / RAMP_DENSITY * vref / 1024
+    ramp = (np.arange(-RAMP_REACH * RAMP_DENSITY, (1024 + RAMP_REACH) * RAMP_DENSITY) + 0.5) / RAMP_DENSITY * vref / 1024
     dnl = model.dnl(model.convert(ramp, parameters, seed=SEED, noise=False))
     inl = model.inl(dnl)
     rows = [f"{code} {dnl[code]:.4f} {inl[code]:.4f}" for code in range(1024)]

@@ -247,8 +247,11 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        same way at 7.883 us. A band of 0.3 to 0.7 VDDD on the bridge of the controller's dec input did not move
        that stop. On the merged sampler sample 4 stops again, at 5.134 us. With all four pull-up stacks of the
        sampler reordered all five samples finished, but with the draws changed again (the controller's boundary
-       lost its unused kit buffers) sample 4 stops at 29.13 us. The cause is not found; the row stays open with
-       three recorded attempts (failure note on the stopped mismatch sample).
+       lost its unused kit buffers) sample 4 stops at 29.13 us. A short case of the same stop (the nominal deck
+       at ff with trtol 7, 35 s) stops at the same instant with other gmin, abstol or itl4 and with 1 TOhm shunts on
+       the comparator's nodes, and finishes with 0.01 fF more on one node, so the stop follows the exact trajectory
+       of the regeneration and no floating node or iteration limit. With trtol 3 (row 32) all five samples finish.
+       The cause inside the simulator is not found (failure note on the stopped mismatch sample).
      - dc_error_mismatch, offset_mismatch
    * - 27
      - At ff the loop, noise and cc benches reached their operating point only by ngspice's transient fallback,
@@ -289,3 +292,30 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        boundary and the wake bench without its 0.5 ns step shortened it; reltol 1e-3 in the adc bench moved
        codes at ff and was not taken. Still above the 30-minute aim, and open (failure note on the CI time).
      - the last line of ``.ci/run``
+   * - 32
+     - ngspice cuts trtol to 1 for any circuit with XSPICE devices, so the adc and wake benches integrate seven
+       times tighter than the analog benches. trtol 7 saved a third of the adc run, but at ff it took the
+       comparator's decisions at +0.41 and +0.13 mV the opposite ways to trtol 1, and with vntol 1e-7 against a
+       stop the endpoint error at ff read 1.71 LSB. A run at trtol 1 and reltol 1e-5 gave the codes of the
+       sign-off's setting.
+     - wrong codes at ff from a CI-time setting
+     - trtol 3 in the adc and wake benches: the same codes as trtol 1 at every corner and mismatch sample, X - Y
+       within 9 uV at every strobe, a fifth to a quarter less CPU time (failure note on trtol in the adc bench).
+     - dc_error, dc_error_mismatch (adc); the runs of the failure note
+   * - 33
+     - The model's agreement first took the sampled offset of X against Y at each level from the same adc run
+       that it is compared with, which reads the sampling bow and tracking memory back into the model level by
+       level.
+     - agreement shown by construction
+     - One sampling offset, the mean over the levels, measured from X - Y before the strobes; the spread between
+       levels (0.16 to 0.62 mV) is printed as model_sampling_spread_mv and left for model_diff_lsb to show.
+     - model_agreement (adc)
+   * - 34
+     - The buffer's Q fitted to REF's recovery after a DAC switch reads 1.22 to 1.25, against 0.56 to 0.67 from
+       the closed form. The recovery overshoots and ends in a slow tail, so a two-pole step fits it with a residual
+       of 5 to 6 % of its amplitude.
+     - the model's settling term is an effective one
+     - The model takes the fitted Q, w0 and the load that the droop implies, as its specification asks, and the
+       model bench prints the fit's residual. The closed-form Q stays the one that pole_q judges.
+     - buffer_q (model, stretch), pole_q (cc)
+

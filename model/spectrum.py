@@ -63,6 +63,9 @@ def dnl(codes, bits=10):
     inner = counts[1:-1]
     if not inner.sum() > 0:
         raise ValueError("the ramp reaches no inner code")
+    # an end code that holds less than a code's share was never overdriven, and the last inner codes may be cut
+    if counts[0] < inner.mean() or counts[-1] < inner.mean():
+        raise ValueError("the ramp does not overdrive both end codes")
     result = np.zeros(2**bits)
     result[1:-1] = inner / inner.mean() - 1
     return result

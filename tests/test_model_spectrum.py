@@ -127,3 +127,10 @@ def test_inl_refuses_a_garbled_dnl():
         model.inl([0.0, float("nan"), 0.0])
     with pytest.raises(ValueError):
         model.inl([0.0, 0.1])
+
+
+@pytest.mark.parametrize("shift", [3.0, -3.0])
+def test_dnl_refuses_a_ramp_that_an_offset_keeps_from_one_end(shift):
+    inputs = (np.linspace(-0.5, 1024.5, 1025 * 32) - shift) * 0.9 / 1024
+    with pytest.raises(ValueError):
+        model.dnl(model.convert(inputs, model.ideal(), noise=False))
