@@ -290,7 +290,9 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - Measured again on a clean clone with the drawn buffer in: 31 minutes, recorded in the README's CPU-time
        table. reltol 1e-3 in the power bench, kit buffers only on the analog nets of the controller's RTL
        boundary and the wake bench without its 0.5 ns step shortened it; reltol 1e-3 in the adc bench moved
-       codes at ff and was not taken. Still above the 30-minute aim, and open (failure note on the CI time).
+       codes at ff and was not taken. Later, trtol 3 in the adc and wake benches (row 32) and the planted
+       controller fault aimed at the logic bench took the clean-clone run to 16 minutes with the model bench, the
+       logic bench and the flow added (failure note on the CI time).
      - the last line of ``.ci/run``
    * - 32
      - ngspice cuts trtol to 1 for any circuit with XSPICE devices, so the adc and wake benches integrate seven

@@ -35,34 +35,39 @@ own.
 
 ## Results
 
-All figures come from one run: `.ci/run` on a clean clone of commit 640b767, 26 December 2026 (the **CI run**),
+All figures come from one run: `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026 (the **CI run**),
 which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`. In every bench the reference buffer is the one
 extracted from its drawn layout (Magic, capacitance only); the sampler, DAC and comparator are schematics with
-estimated wire loads. Rows marked (project) are the project's own budgets, the others the specification's; rows
-marked (not bound) are printed beside the specification's rows. Open rows are listed in `signoff/pending`.
+estimated wire loads. The model's rows come from the behavioural model with parameters measured on those
+transistors at the same corner. Rows marked (project) are the project's own budgets, the others the
+specification's; rows marked (not bound) are printed beside the specification's rows. Open rows are listed in
+`signoff/pending`.
 
 | Row | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C | Limit |
 |---|---|---|---|---|
 | dc_error: endpoint-fitted code error at 8 DC levels (dc_error_tt at tt) | 0.43 LSB | 0.57 LSB | 0.71 LSB | at most 1.5 LSB |
 | offset, untrimmed (not bound) | -1.10 LSB | -0.27 LSB | -2.90 LSB | none |
 | gain_error_pct, printed by the adc bench (not bound) | +0.31 % | +0.83 % | -0.31 % | none |
-| resettle: REF error at each decision | 0.0021 mV | 0.0516 mV | 0.0020 mV | at most 0.44 mV |
+| model_agreement: model codes against transistor codes at the 8 levels | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
+| resettle: REF error at each decision | 0.0021 mV | 0.0514 mV | 0.0021 mV | at most 0.44 mV |
 | active_power at 250 kS/s, analog and controller | 272.4 uW | | | at most 320 uW at tt |
 | phase_margin of the buffer in the macro, worse of MSB trial and tracking | 73.2 deg | 74.9 deg | 70.9 deg | at least 60 deg |
 | phase_margin of the buffer alone under the macro's load (refbuf configuration) | 74.0 deg | 75.6 deg | 71.7 deg | at least 60 deg |
 | pole_q, closed form with the right-half-plane zero | 0.624 | 0.561 | 0.674 | 0.5 to 0.707 |
-| bias_startup from PD falling | 156 ns | 174 ns | 162 ns | at most 500 ns |
+| bias_startup from PD falling | 156 ns | 174 ns | 161 ns | at most 500 ns |
 | noise, input-referred estimate | 120.9 uV | 110.9 uV | 134.2 uV | at most 160 uV |
 | comparator_noise (not bound) | 63.8 uV | 53.7 uV | 77.0 uV | none |
 | ready_clocks, conversion_clocks, track_clocks | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 |
-| ref_at_ready | 0.0002 mV | 0.0008 mV | 0.0023 mV | at most 0.44 mV |
+| ref_at_ready | 0.0009 mV | 0.0009 mV | 0.0015 mV | at most 0.44 mV |
 | first_code against a later code | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
 | ref_settle_stretch (stretch) | 0.37 us | 0.45 us | 0.36 us | at most 1 us |
-| VREF pin at wake-up, printed by the wake bench (not bound) | 1.09 mV | 0.85 mV | 1.52 mV | the plan's 10 mV |
+| VREF pin at wake-up, printed by the wake bench (not bound) | 1.09 mV | 0.85 mV | 1.51 mV | the plan's 10 mV |
 | VREF pin at power-down entry, printed by the wake bench (not bound) | 4.78 mV | 3.36 mV | 7.15 mV | the plan's 10 mV |
 | pd_current: analog supply in power-down, worst of VIN at 0 V, mid-scale and 0.9 V | 6.3 nA | 0.7 nA | 195.7 nA | at most 200 nA at ff |
 | pd_floating: nets left floating in power-down, from both rails | 0 | 0 | 0 | 0 |
 | logic_leakage (not bound) | 29.8 nA | 3.4 nA | 897 nA | none |
+| sndr: model, -1 dBFS coherent sine of 4096 samples (sndr_stretch alike) | 60.47 dB | 60.63 dB | 60.16 dB | at least 58 dB (stretch 59 dB) |
+| buffer_q: Q fitted to REF's recovery, as the model takes it (stretch) | 1.22 | 1.25 | 1.23 | none |
 | comparator_decision at 90 uV, worse sign (project) | 10.9 ns | 16.8 ns | 8.0 ns | at most 20 ns |
 | comparator_sign: wrong decisions (project) | 0 | 0 | 0 | 0 |
 | tracking_rise, tracking_fall after a full-scale step (project) | 0.0085, 0.0076 LSB | 0.033, 0.033 LSB | 0.0020, 0.0017 LSB | at most 0.1 LSB |
@@ -70,27 +75,40 @@ marked (not bound) are printed beside the specification's rows. Open rows are li
 | loop_operating_point: held state of the loop bench (project) | 0.051 mV | 0.005 mV | 0.70 mV | at most 10 mV |
 | noise_operating_point: held state of the noise bench (project) | 0.48 mV | 0.050 mV | 6.11 mV | at most 10 mV |
 
+The controller's rows have no corner of their own (same run):
+
+| Row | Figure | Limit |
+|---|---|---|
+| logic_bench: failed checks of the self-checking testbench in Icarus, of 67401 | 0 | 0 |
+| logic_reset: outputs x or z after the reset, PD high from time zero and after activity | 0 | 0 |
+| setup_slack, worst of the kit's slow and fast corners with a 5% derate (slow 0.519, fast 0.450) | 0.450 ns | at least 0 |
+| hold_slack, likewise (slow 0.379, fast 0.129) | 0.129 ns | at least 0 |
+| route_violations after detailed routing in the stock OpenROAD flow | 0 | 0 |
+
+The worst setup slack is the recovery of the reset synchroniser against PD's fall, timed as arriving 0.5 ns before
+a clock edge (the READY row of the pin table); every other setup path has over 100 ns.
+
 Mismatch, five samples at tt_1p20V_27C (the same run):
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Limit |
 |---|---|---|---|---|---|---|
-| dc_error_mismatch | 1.00 LSB | 0.00 LSB | 1.00 LSB | stopped, open | 0.86 LSB | at most 1.5 LSB |
-| offset (not bound) | -2.00 LSB | -2.00 LSB | -2.76 LSB | | -1.10 LSB | none |
-| gain_error_pct (not bound) | 0.00 % | 0.00 % | -0.73 % | | +0.31 % | none |
+| dc_error_mismatch | 1.00 LSB | 0.00 LSB | 1.00 LSB | 0.57 LSB | 0.86 LSB | at most 1.5 LSB |
+| offset (not bound) | -2.00 LSB | -2.00 LSB | -2.76 LSB | -1.20 LSB | -1.10 LSB | none |
+| gain_error_pct (not bound) | 0.00 % | 0.00 % | -0.73 % | +0.63 % | +0.31 % | none |
+| model_diff_lsb, printed (the model_agreement row judges the corners) | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB at the corners |
 
-Sample 4 stops in ngspice with "Timestep too small" 8 ns after a comparator strobe in the seventh conversion; the
-stop moves between samples as the draws change, and its cause is not found (failure note on the stopped mismatch
-sample). offset_mismatch, a stretch row over the five samples, is not measured for the same reason.
+offset_mismatch, a stretch row, spans -3.85 to +0.23 LSB (mean and 3 sigma of the five samples). The adc and wake
+benches run at trtol 3 in place of the 1 that ngspice sets for a circuit with XSPICE devices; it gives the same codes
+at every corner and sample, and sample 4, which stopped with "Timestep too small" at trtol 1, finishes (failure
+notes on trtol in the adc bench and on the stopped mismatch sample).
 
 The drawn buffer alone (refbuf configuration, same run): DRC clean, LVS match, area 14121 um², LU.b reach 5.34 um
 against 20 um, and wide-line spacing margins of 20, 1.56, 10.2 and 20 um on Metal1, Metal2 to 5 (wide), Metal2
 to 5 (very wide) and TopMetal2; 20 um is the script's search reach, read where no wide line has a neighbour nearer.
 
 The crossings of the ranges that the three corners leave out, and the sweep around the major carries, are in
-`doc/crossings.rst`.
-
-Not built yet, and on the list of open items: the behavioural model (model_agreement, sndr), the logic bench
-(logic_bench, logic_reset) and the controller's OpenROAD flow (setup_slack, hold_slack, route_violations).
+`doc/crossings.rst`. The datasheet (`doc/datasheet.md`) gives the electrical characteristics with the model's
+spectral figures and linearity, and a sine converted on transistors beside the model.
 
 ## Pins
 
@@ -175,26 +193,27 @@ Two longer runs are make targets outside CI, with their configurations in `sweep
 
 ## CPU time
 
-Minutes of one run of each bench in the CI run above (clean clone of commit 640b767 on this machine's 8 cores,
-one ngspice thread a run, eight runs at a time, nothing else running). The sign-off runs at reltol 1e-4, the power
-bench at 1e-3.
+Minutes of one run of each bench in the CI run above (clean clone of commit 669a2fd on this machine's 8 cores, one
+ngspice thread a run, eight runs at a time, nothing else running). The sign-off runs at reltol 1e-4, the power
+bench at 1e-3, and the adc and wake benches at trtol 3.
 
 | Bench | Runs in a whole sign-off | Minutes a run | Where the time goes |
 |---|---|---|---|
-| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 13.6 to 14.3 (11.9 for the stopped sample) | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim. Most of the time is in the PSP model of the 451 transistors (a profile put 57% in psp103.osdi and 16% in libm under it). The 1024 unit capacitors add 1025 nodes. |
-| power | 1, at tt | 7.8 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
-| pd | 3 | 7.4 to 8.4 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
-| wake | 3, and 3 more for the planted controller fault | 5.8 to 6.0 | Wake-up, two conversions and power-down entry with the controller's RTL. |
-| track | 3 | 3.1 to 3.5 | Five transients of the analog top level with the buffer and comparator. |
-| startup | 3, and 3 more for the planted circuit fault | 2.4 to 2.6 | 14 us of two copies of the analog top level. |
-| noise | 3 | 1.8 to 2.3 | .noise of the buffer and the comparator, and one short transient. |
-| sample | 3 | 1.8 to 2.1 | One sampling event at each of the eight levels. |
-| loop, cc | 3 each | 0.3 to 1.2 | AC analyses of the analog top level in two load states. |
-| comparator | 3 | 0.2 | |
+| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 5.7 to 5.9 | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim, then about 15 s for the model's parameters (a second deck that strobes the comparator). Most of the time is in the PSP model of the 451 transistors; the 1024 unit capacitors add 1025 nodes. |
+| power | 1, at tt | 4.7 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
+| pd | 3 | 3.8 to 4.4 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
+| wake | 3 | 2.3 to 2.4 | Wake-up, two conversions and power-down entry with the controller's RTL. |
+| model | 3, and 3 more for the planted DAC fault | 1.7 to 2.1 | The blocks' .noise, AC and a conversion on the analog top level, then the model on 4096 samples and a ramp. |
+| track | 3 | 1.5 to 1.7 | Five transients of the analog top level with the buffer and comparator. |
+| startup | 3, and 3 more for the planted circuit fault | 1.3 to 1.4 | 14 us of two copies of the analog top level. |
+| noise | 3 | 0.9 to 1.2 | .noise of the buffer and the comparator, and one short transient. |
+| sample | 3 | 1.0 | One sampling event at each of the eight levels. |
+| flow | 1 | 1.0 | The stock OpenROAD flow on sar_ctrl with two threads, and OpenSTA at the slow and fast corners. |
+| loop, cc | 3 each | 0.1 to 0.7 | AC analyses of the analog top level in two load states. |
+| comparator, logic | 3 and 1 (and 1 more for the planted controller fault) | 0.1 | |
 | refbuf configuration | 1 | about 1 | DRC, LVS and extraction, the loop bench at three corners, the rule measurements and the layout fault. |
 
-signoff starts the eight adc runs first, so they fill every slot for about 14 minutes, and the other 31 runs
-follow in the next 11. The CI run took 31 minutes in all: the build and the buffer's configuration about 1, the
-macro's spec group 25.0 and its faults group 5.3 (mostly the wake bench at three corners for the controller
-fault). That is above the 30-minute aim, which stays open (`signoff/pending`, failure note on the CI time). `.ci/run` prints its
-own time in minutes as its last line.
+signoff starts the eight adc runs first, so they fill every slot for about 6 minutes, and the other runs follow in
+the next 6. The CI run took 16 minutes in all: the build and the buffer's configuration about 1, the macro's spec
+group 12.2, its faults group 3.5 (the model bench and the startup bench at three corners each, and the logic bench)
+and the tests about 1. `.ci/run` prints its own time in minutes as its last line.

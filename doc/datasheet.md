@@ -103,11 +103,13 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | DNL at the major carries (32 to 768), in steps of 0.25 LSB | -0.25 | -0.25 to 0.00 | +0.25 | -0.25 to +0.25 | not swept | LSB | X, A and B |
 | Offset, untrimmed | -2.90 | -1.10 | -0.27 | -0.27 | -2.90 | LSB | X, CI |
 | Gain error | -0.31 | +0.31 | +0.83 | +0.83 | -0.31 | % FS | X, CI |
-| SNDR, -1 dBFS, coherent sine | | not measured yet | | not measured yet | not measured yet | dB | M |
-| ENOB | | not measured yet | | not measured yet | not measured yet | bit | M |
-| SFDR | | not measured yet | | not measured yet | not measured yet | dB | M |
-| THD | | not measured yet | | not measured yet | not measured yet | dB | M |
-| DNL and INL with mismatch | | not measured yet | | | | LSB | M |
+| SNDR, -1 dBFS, coherent sine of 4096 samples | 60.16 | 60.47 | 60.63 | 60.63 | 60.16 | dB | M, CI |
+| ENOB | 9.70 | 9.75 | 9.78 | 9.78 | 9.70 | bit | M, CI |
+| SFDR | 82.1 | 82.1 | 83.5 | 83.5 | 83.1 | dB | M, CI |
+| THD, harmonics 2 to 9 | -84.3 | -82.3 | -80.4 | -84.3 | -80.4 | dB | M, CI |
+| DNL with the model's mismatch draw, largest magnitude | 0.06 | 0.08 | 0.13 | 0.06 | 0.13 | LSB | M, CI |
+| INL with the model's mismatch draw, largest magnitude | 0.06 | 0.08 | 0.11 | 0.06 | 0.11 | LSB | M, CI |
+| Model codes against transistor codes at the 8 DC levels, largest difference | 1 | 1 | 1 | 1 | 1 | LSB | M and X, CI |
 | SNDR of 48 conversions on transistors, -1 dBFS | 59.45 | 59.45 | 61.42 | 61.42 | not run | dB | X, S48 and S48ss |
 | ENOB of 48 conversions on transistors | 9.58 | 9.58 | 9.91 | 9.91 | not run | bit | X, S48 and S48ss |
 | SFDR of 48 conversions on transistors | 65.48 | 65.48 | 70.02 | 70.02 | not run | dB | X, S48 and S48ss |
@@ -117,20 +119,22 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | Active power, analog and controller, 250 kS/s | 193.8 | 272.4 | 388.9 | 193.8 | 388.9 | uW | X, CI at tt, P2 at ss, P at ff |
 | Active power of the analog supply alone | 190.4 | 267.3 | 379.0 | 190.4 | 379.0 | uW | X, P, P2 |
 | Energy per conversion | 0.78 | 1.09 | 1.56 | 0.78 | 1.56 | nJ | from active power |
-| Walden figure of merit, P / (2^ENOB fs) | | 1.42 | | not run | not run | pJ/step | from active power and the ENOB of run S48 |
+| Walden figure of merit, P / (2^ENOB fs), with the model's ENOB | 0.88 | 1.26 | 1.87 | 0.88 | 1.87 | pJ/step | from active power (X) and the ENOB above (M) |
+| Walden figure of merit with the ENOB of 48 conversions on transistors | | 1.42 | | not run | not run | pJ/step | from active power and the ENOB of run S48 |
 | Analog supply current in power-down, worst of VIN = 0, 0.45 and 0.9 V | 0.7 | 6.3 | 195.7 | 0.7 | 195.7 | nA | X, CI |
 | Logic supply leakage in power-down | 3.4 | 29.8 | 897 | 3.4 | 897 | nA | X, CI |
 | Wake-up time, PD falling to READY | 1.75 | | 2.0 | | | us | D; 8 clocks measured, X, CI |
-| Bias start-up, PD falling | 156 | 156 | 174 | 174 | 162 | ns | X, CI |
+| Bias start-up, PD falling | 156 | 156 | 174 | 174 | 161 | ns | X, CI |
 | REF settled within 0.44 mV, from PD falling | 0.36 | 0.37 | 0.45 | 0.45 | 0.36 | us | X, CI |
-| REF error when READY rises | 0.0002 | 0.0002 | 0.0023 | 0.0008 | 0.0023 | mV | X, CI |
-| REF error at each comparator decision | 0.0020 | 0.0021 | 0.0516 | 0.0516 | 0.0020 | mV | X, CI |
-| VREF pin excursion at wake-up | 0.85 | 1.09 | 1.52 | 0.85 | 1.52 | mV | X, CI |
+| REF error when READY rises | 0.0009 | 0.0009 | 0.0015 | 0.0009 | 0.0015 | mV | X, CI |
+| REF error at each comparator decision | 0.0021 | 0.0021 | 0.0514 | 0.0514 | 0.0021 | mV | X, CI |
+| VREF pin excursion at wake-up | 0.85 | 1.09 | 1.51 | 0.85 | 1.51 | mV | X, CI |
 | VREF pin excursion at power-down entry | 3.36 | 4.78 | 7.15 | 3.36 | 7.15 | mV | X, CI |
 | Tracking error 750 ns after a full-scale step, worse of rising and falling | 0.0020 | 0.0085 | 0.033 | 0.033 | 0.0020 | LSB | X, CI |
 | Reference buffer phase margin in the macro, worse of MSB trial and tracking | 70.9 | 73.2 | 74.9 | 74.9 | 70.9 | deg | X, CI |
 | Reference buffer unity-gain frequency, MSB trial | 6.03 | 8.03 | 11.22 | 6.03 | 11.22 | MHz | X, L |
 | Reference buffer pole Q, closed form with the right-half-plane zero | 0.561 | 0.624 | 0.674 | 0.561 | 0.674 | | X, CI |
+| Reference buffer Q fitted to REF's recovery after a DAC switch, as the model takes it | 1.22 | 1.22 | 1.25 | 1.25 | 1.23 | | X, CI (model bench) |
 | Comparator decision time at 90 uV, worse sign | 8.0 | 10.9 | 16.8 | 16.8 | 8.0 | ns | S, CI |
 
 Sources:
@@ -146,7 +150,7 @@ Runs:
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit 640b767, 26 December 2026, the run of the results in the project's README (section Results) |
+| CI | `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026, the run of the results in the project's README (section Results); its model bench gives the M rows |
 | A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
 | L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
 | W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
@@ -165,8 +169,28 @@ the kit's cells. At ss_1p08V_0C and the deck's reltol of 1e-3 (run P) ngspice st
 3.63 us on node vref, so the ss figures come from the same deck at reltol 1e-4 (run P2), 8.4 minutes of CPU. The
 specification binds active power at the typical corner only.
 
-The model rows wait for the behavioural model and its bench. The specification binds SNDR on the model at 58 dB at
-the worst corner.
+The model rows come from the behavioural model (model/), run by the model bench at each corner. The bench first
+simulates the blocks at that corner: the comparator's offset and its noise from .noise, the noise of REF, the
+plate capacitances and the capacitance of Y from an AC analysis, and a conversion on the analog top level, from
+which it fits Q and w0 of REF's recovery after a DAC switch and reads the total capacitance of X, the sampled offset
+and drift of X against Y, and the tracking memory. The model then converts a coherent -1 dBFS sine of 4096 samples
+(1999 cycles) with kT/C noise of X and Y, comparator and REF noise at each decision, and a seeded draw of the
+kit's unit mismatch on the plates, and a ramp of 64 samples a code for DNL and INL with the same draw. The
+specification binds SNDR on the model at 58 dB at the worst corner. The adc bench runs the model at its eight
+levels with parameters read from the same run and mismatch sample, and the largest difference of codes is 1 LSB at
+every corner and in every sample.
+
+### The model's spectrum and linearity
+
+![Output spectrum of the model](plots/model_spectrum.png)
+
+*Spectrum of the model's 4096 codes of a -1 dBFS sine at tt_1p20V_27C, from the model bench in run CI. Drawn by
+doc/plots/spectrum.py (`make model_plots`).*
+
+![DNL and INL of the model with mismatch](plots/model_linearity.png)
+
+*DNL and INL of the model with its seeded draw of the unit mismatch at tt_1p20V_27C, from a ramp of 64 samples a
+code without noise, model bench in run CI. Drawn by doc/plots/linearity.py (`make model_plots`).*
 
 ### SNDR on transistors
 
@@ -177,11 +201,17 @@ cycles in 32 conversions (54.6875 kHz), and `signoff sim sweeps/sine.toml sine48
 (57.2917 kHz). Both are kept out of the sign-off because of their run time, and their figures stand beside the
 model's.
 
-| Record, at tt_1p20V_27C unless named | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run |
-|---|---|---|---|---|---|---|
-| 32 conversions, 7 cycles | 60.34 dB | 9.73 bit | 66.59 dB | -65.37 dB | 59.32 to 64.29 dB | S |
-| 48 conversions, 11 cycles | 59.45 dB | 9.58 bit | 65.48 dB | -64.62 dB | 60.61 to 61.94 dB | S48 |
-| 48 conversions, 11 cycles, ss_1p08V_0C | 61.42 dB | 9.91 bit | 70.02 dB | -67.85 dB | 60.61 to 61.94 dB | S48ss |
+| Record, at tt_1p20V_27C unless named | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run | Model, same samples (run CI) |
+|---|---|---|---|---|---|---|---|
+| 32 conversions, 7 cycles | 60.34 dB | 9.73 bit | 66.59 dB | -65.37 dB | 59.32 to 64.29 dB | S | 60.60 dB |
+| 48 conversions, 11 cycles | 59.45 dB | 9.58 bit | 65.48 dB | -64.62 dB | 60.61 to 61.94 dB | S48 | 60.55 dB |
+| 48 conversions, 11 cycles, ss_1p08V_0C | 61.42 dB | 9.91 bit | 70.02 dB | -67.85 dB | 60.61 to 61.94 dB | S48ss | 60.10 dB |
+
+The model's column converts the same sine, sampled where trk falls in each conversion, with the parameters of
+the model bench at that corner in run CI (figures sine32_sndr_db and sine48_sndr_db). The model draws its noise,
+while ngspice's devices make none in a transient, so on these short records the two columns differ by about as
+much as the spread of the ideal quantiser. The transistor runs S, S48 and S48ss were made at trtol 1, before the
+adc bench moved to trtol 3, which gives the same codes.
 
 A short record resolves SNDR only roughly, because its quantisation error depends on where the samples fall on the
 sine. The last column gives the SNDR of an ideal quantiser on the same record over 720 phases of the sine, as the

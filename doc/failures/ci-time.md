@@ -37,6 +37,9 @@ machine, printed `ci: 31 minutes`: spec group 25.0 minutes (the adc runs 13.6 to
 to end), faults group 5.3.
 
 ## Status
-Open at 31 minutes. Under 30 needs about 2 minutes off the adc runs or the pd and wake benches, for example fewer
-transistors in the DAC's bit logic (170 of the 451 left in the adc deck) or a wake bench without its third,
-interrupted conversion; neither was tried.
+Closed. Clean-clone runs of `.ci/run` on commits ff669ff and 669a2fd (26 December 2026, 8 cores, nothing else
+running), with the model bench, the logic bench and the flow added, printed `ci: 16 minutes`: the spec group about
+12 minutes, with the eight adc runs at 5.6 to 5.9 minutes each at trtol 3, and the faults group about 3 minutes.
+The adc runs at trtol 1 took 13.6 to 14.3 minutes in the run of 640b767, which was made in an earlier session on a machine of the
+same kind, so the saving of trtol 3 and the one of the machine are not told apart by these runs; the hand runs of
+the failure note on trtol in the adc bench put trtol 3 at a fifth to a quarter less CPU time on one machine.
