@@ -6,7 +6,8 @@
 * In power-down every gate driver is a nor with pd, which opens the nmos halves
 * and leaves the pmos halves on: the plates rest at vin and x, y and vx at ref,
 * and no wide nmos gate tunnels over its channel. The pd device of each stack
-* sits at the output, so that the stack node is held at vdda in power-down.
+* sits at the supply end, so its stack node rests at vdda while the macro
+* runs, and a minimum nmos holds that node on vssa in power-down.
 XMT1 trk_b trk vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the 18 um reset driver
 XMT2 trk_b trk vdda vdda sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off in power-down, 0.2 um leaks a third as much
 XMRN1 reset_gate_n trk_b vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 0.4 pF of switch gates in under 100 ps
