@@ -29,7 +29,6 @@ STROBE_PERIOD = 45e-9
 STROBE_DELAY = 9e-9
 STROBE_HIGH = 35e-9
 STROBE_READ = STROBE_DELAY + STROBE_HIGH - 1e-9
-STROBE_NET = "cmp_clk_i"  # input of the boundary's cmp_clk buffer
 
 
 def circuit(levels, vref_volts):
@@ -92,8 +91,8 @@ def deck(levels, vref_volts, vdd, vddd):
 
 
 def offset_deck(levels, vref_volts):
-    """The adc deck's circuit with cmp_clk, X and Y driven, after every drawn instance, and the controller's
-    co-simulation left out. A DC sweep with the outputs held at VDDA finds the input difference
+    """The adc deck's circuit with the comparator's clock node and X and Y driven, after every drawn instance, and
+    the controller's co-simulation left out. A DC sweep with the outputs held at VDDA finds the input difference
     at which the two branch currents are equal; strobes at steps around it then find where the decision turns."""
     common = 2 * vref_volts / 3
     points = ["0 0"]
@@ -109,14 +108,12 @@ def offset_deck(levels, vref_volts):
             f"meas tran input{index} find difference at={at:.4e}",
             f'echo "strobe {index} $&input{index} $&plus{index} $&minus{index}"',
         ]
-    # PD held low, so the comparator runs as in a conversion; sources draw no mismatch
     circuit_lines = [line.replace("ctrl_rtl.spice", "ctrl_quiet.spice") for line in circuit(levels, vref_volts)]
-    circuit_lines = ["vpd pd_source 0 0" if line.startswith("vpd ") else line for line in circuit_lines]
     return "\n".join([
         *circuit_lines,
         "",
-        "* cmp_clk through the controller's own output buffer, the outputs through 1 Ohm to VDDA for the sweep, X and Y",
-        f"vstrobe xctrl.{STROBE_NET} 0 dc {{vddd}} pulse(0 {{vddd}} {STROBE_DELAY:.3e} 50p 50p "
+        "* the comparator's clock node, its outputs through 1 Ohm to VDDA for the sweep, X and Y",
+        f"vforce_eval xadc.xcomparator.eval 0 dc {{vdd}} pulse(0 {{vdd}} {STROBE_DELAY:.3e} 50p 50p "
         f"{STROBE_HIGH:.3e} {STROBE_PERIOD:.3e})",
         "vhold hold 0 {vdd}",
         "vsense_p hold sense_p 0",
@@ -152,8 +149,8 @@ def offset_deck(levels, vref_volts):
 
 
 def quiet_controller(text):
-    """The controller's boundary without its XSPICE devices, the output buffers' inputs tied low but the one of
-    cmp_clk, which the offset deck drives. XSPICE devices draw no mismatch, so the kit buffers keep their draws."""
+    """The controller's boundary without its XSPICE devices, the output buffers' inputs tied low. XSPICE devices
+    draw no mismatch, so the kit buffers keep their draws."""
     outputs = re.search(r"^abridge_out \[.*?\] \[(.*?)\]", text, re.M)
     if not outputs:
         raise RuntimeError("the controller's boundary has no output bridge")
@@ -162,7 +159,7 @@ def quiet_controller(text):
         if line.startswith(("abridge", "actrl", ".model")):
             continue
         if line.startswith(".ends"):
-            lines += [f"vtie_{net} {net} 0 0" for net in outputs.group(1).split() if net != STROBE_NET]
+            lines += [f"vtie_{net} {net} 0 0" for net in outputs.group(1).split()]
         lines.append(line)
     return "\n".join(lines) + "\n"
 

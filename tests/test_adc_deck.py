@@ -47,15 +47,7 @@ def test_the_offset_deck_repeats_every_instance_line_in_order(deck_text):
     assert adc.deck(levels, 0.9, 1.2, 1.2).splitlines()[: len(circuit)] == circuit
     offset = adc.offset_deck(levels, 0.9).split(".control")[0].splitlines()
     quiet = [line.replace("ctrl_rtl.spice", "ctrl_quiet.spice") for line in circuit]
-
-    # instances and includes draw the mismatch, in this order; only a source may differ
-    def drawing(lines):
-        return [line for line in lines if line.lower().startswith(("x", "+", ".include"))]
-
-    assert drawing(offset[: len(circuit)]) == drawing(quiet)
-    assert len(offset) > len(circuit) and all(
-        a == b or a.lower().startswith("v") for a, b in zip(offset[: len(circuit)], quiet))
-    assert "vpd pd_source 0 0" in offset
+    assert offset[: len(circuit)] == quiet
     added = [line for line in offset[len(circuit):] if line and not line.startswith("*")]
     assert added and all(line.startswith(("v", "r")) for line in added)
 
