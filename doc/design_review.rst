@@ -320,4 +320,15 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - The model takes the fitted Q, w0 and the load that the droop implies, as its specification asks, and the
        model bench prints the fit's residual. The closed-form Q stays the one that pole_q judges.
      - buffer_q (model, stretch), pole_q (cc)
+   * - 35
+     - The model's comparator threshold is strobed in the adc bench's second deck with the comparator's clock node
+       driven by a source and the macro's PD high, not through cmp_clk, its buffer and the comparator's own
+       clock gate as in a conversion.
+     - the threshold may differ from the clocked path by the edge's shape
+     - Tried: cmp_clk driven through the controller's output buffer with PD low. At ff two of the eight strobes
+       around the threshold were still undecided at the read, and the offset deck of mismatch sample 4 stopped in
+       ngspice, so the driven clock node stays. The threshold less the kick of the run's own strobes puts the
+       model within 1 LSB of the transistor codes at every corner and sample.
+     - model_agreement (adc); `signoff sim signoff/rodwakesar.toml adc` at the three corners and five samples
+       with the other deck, commit bd4276c
 
