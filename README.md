@@ -36,7 +36,8 @@ own.
 ## Results
 
 All figures come from one run: `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026 (the **CI run**),
-which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`. In every bench the reference buffer is the one
+which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`. A clean-clone run of commit 007c182, the same
+code but for a comment, gave the same figures in every row. In every bench the reference buffer is the one
 extracted from its drawn layout (Magic, capacitance only); the sampler, DAC and comparator are schematics with
 estimated wire loads. The model's rows come from the behavioural model with parameters measured on those
 transistors at the same corner. Rows marked (project) are the project's own budgets, the others the
@@ -216,4 +217,5 @@ bench at 1e-3, and the adc and wake benches at trtol 3.
 signoff starts the eight adc runs first, so they fill every slot for about 6 minutes, and the other runs follow in
 the next 6. The CI run took 16 minutes in all: the build and the buffer's configuration about 1, the macro's spec
 group 12.2, its faults group 3.5 (the model bench and the startup bench at three corners each, and the logic bench)
-and the tests about 1. `.ci/run` prints its own time in minutes as its last line.
+and the tests about 1. The run of commit 007c182 took 18 minutes (spec group 13.2, faults group 3.9).
+`.ci/run` prints its own time in minutes as its last line.
