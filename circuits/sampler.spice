@@ -92,7 +92,6 @@ XMOK off_mid pd_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 * reset switches' nmos gates tunnelled about 50 nA at ff, 70 C.
 XMVI divider_on divider_off vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum
 XMVJ divider_on divider_off vdda vdda sg13_lv_pmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, long to cut its power-down leakage
-XCVX vx vssa cap_cmim w=36u l=36u ; 2 pF holds vx while the reset switches open, so their charge splits less with the input
 XRT ref vx vssa rppd w=1u l=10.75u b=0
 XRB vx divider_bottom vssa rppd w=1u l=21.5u b=0
 XMVS divider_bottom divider_on vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; about 100 Ohm, counted in the lower leg

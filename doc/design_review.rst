@@ -225,8 +225,11 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        0.17 LSB. The reset switches keep their size, since quarter-size switches would lengthen the tracking slow
        mode at ss, which is at its budget.
        With the hold state's pull-ups in series the sampling edge slowed and the spread rose to 0.46 LSB; the pd
-       devices moved to the supply end of the pull-ups bring it to 0.334 LSB at ff, still above the project's 0.3
-       (failure note on the hold state's sampling edge).
+       devices moved to the supply end of the pull-ups bring it to 0.334 LSB at ff, still above the project's 0.3.
+       The plan's 2 pF decap on VX, missing from the circuit, brings it to 0.296 LSB, but it also loads REF
+       through the divider and raised the buffer's pole Q at ff from 0.674 to 0.695 (0.711 with C1), so it waits
+       for a Cc derived again with it, which is a change of the drawn buffer (failure note on the hold state's
+       sampling edge).
      - dc_error, dc_error_mismatch; sampling_bow (sample bench, every corner), open
    * - 24
      - pd_current was 213 nA at ff against 200 nA.

@@ -28,11 +28,21 @@ converge directly, where before they needed ngspice's transient fallback.
 2. pd device at the supply end of all four pull-ups, with keepers on the stack nodes: 0.334 LSB (kept).
 3. The same with the pd devices 0.2 um long instead of 0.3 um: 0.324 LSB. Not taken: their off current in
    power-down adds to pd_current, which is 198.2 nA at ff_1p32V_70C against 200 nA.
+4. The 2 pF decap on VX that the plan's area budget holds and the circuit leaves out (cap_cmim, 36 um square):
+   0.296 LSB at ff_1p32V_70C, 0.104 LSB at tt and 0.101 LSB at ss (`signoff sim signoff/rodwakesar.toml sample`
+   on a clone of commit 007c182 with the decap added). The part of the reset switches' charge that splits with
+   the input was the one that a 2 pF capacitor on VX had cut from 0.19 to 0.15 LSB in the first look at the bow
+   (failure note on the bow at ff). Not taken: the decap loads REF through the divider's upper resistor, and the
+   cc bench read the buffer's pole Q at ff as 0.695 against 0.674 (0.711 with C1 counted, against the
+   specification's 0.707), with the phase margin at ff down from 70.9 to 70.3 deg. With the decap the loop bench
+   at ss also lost its operating point (its transient fallback ran past 14 minutes in a clean-clone CI run, which
+   was stopped); nodesets on every plate brought it back, but the same nodesets on the circuit without the decap
+   sent the ss run into the fallback in turn, so they were not kept either.
 
-The row stays open with 0.334 LSB. A faster edge needs wider or shorter pull-ups in series with the pd devices, and
-each of those leaks into the power-down current. The rest of the spread is the reset switches' input-dependent
-charge split (see the failure note on the reset injection split), which smaller reset switches would cut at the
-cost of a longer tracking slow mode at ss.
+The row stays open with 0.334 LSB. The decap can come back with Cc derived again for it, which changes the drawn
+buffer. More margin otherwise needs a faster sampling edge, that is wider or shorter pull-ups in series with the
+pd devices, each of which leaks into the power-down current, or smaller reset switches (see the failure note on the
+reset injection split), which lengthen the tracking slow mode at ss.
 
 ## Runs
 `signoff sim signoff/rodwakesar.toml sample --corner ff_1p32V_70C` on the merged tree, on a copy with the sampler
