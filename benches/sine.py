@@ -12,10 +12,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))  # ahead of benches/, whose model bench shares its name with the model package
 
 import adc  # noqa: E402
+import model  # noqa: E402
 from analysis import endpoint  # noqa: E402
 
 COUNT = 32
@@ -42,49 +43,9 @@ def sine_deck(vref, vdd, vddd, count=COUNT, cycles=CYCLES):
     return text
 
 
-def spectrum(codes, cycles):
-    """One-sided power of each bin from 0 to Nyquist, in code units squared, of a record without a window."""
-    codes = np.asarray(codes, float)
-    if codes.ndim != 1 or codes.size < 8:
-        raise ValueError(f"a spectrum needs a record of 8 or more codes, got {codes.size}")
-    if not np.all(np.isfinite(codes)):
-        raise ValueError("a code is not a number")
-    if int(cycles) != cycles or not 0 < cycles < codes.size / 2:
-        raise ValueError(f"{cycles} cycles do not fit a record of {codes.size} codes")
-    if math.gcd(int(cycles), codes.size) != 1:
-        raise ValueError(f"{cycles} cycles in {codes.size} codes is not coherent: they share a factor")
-    power = np.abs(np.fft.rfft(codes)) ** 2 / codes.size**2
-    power[1:] *= 2
-    if codes.size % 2 == 0:
-        power[-1] /= 2
-    return power
-
-
-def harmonic_bins(cycles, size, count=HARMONICS):
-    """Bins of harmonics 2 to count, folded into 0 to Nyquist."""
-    bins = []
-    for order in range(2, count + 1):
-        folded = order * cycles % size
-        bins.append(min(folded, size - folded))
-    return bins
-
-
 def figures(codes, cycles):
-    """SNDR, ENOB, SFDR and THD of a coherent record, in dB and bits."""
-    power = spectrum(codes, cycles)
-    signal = power[int(cycles)]
-    rest = np.delete(power, [0, int(cycles)])
-    if signal <= 0 or rest.sum() <= 0:
-        raise ValueError("the record holds no signal or no noise; it cannot be a converted sine")
-    sndr = 10 * np.log10(signal / rest.sum())
-    harmonics = sum(power[index] for index in set(harmonic_bins(int(cycles), len(codes))) if index != 0)
-    thd = 10 * np.log10(harmonics / signal) if harmonics > 0 else -np.inf
-    return {
-        "sndr_db": sndr,
-        "enob": (sndr - 1.76) / 6.02,
-        "sfdr_db": 10 * np.log10(signal / rest.max()),
-        "thd_db": thd,
-    }
+    """SNDR, ENOB, SFDR and THD (harmonics 2 to HARMONICS) of a coherent record, in dB and bits."""
+    return model.spectral_figures(codes, cycles, harmonics=HARMONICS - 1)
 
 
 def write_codes(path, codes, cycles):

@@ -14,38 +14,52 @@ def coherent_sine(samples, cycles, amplitude, centre):
     return centre + amplitude * np.sin(phase)
 
 
-def _bin(harmonic, cycles, samples):
-    folded = (harmonic * cycles) % samples
-    return min(folded, samples - folded)
+def power_spectrum(codes, cycles):
+    """One-sided power of each bin from 0 to Nyquist, in code units squared, of a coherent record without a
+    window."""
+    codes = np.asarray(codes, float)
+    if codes.ndim != 1 or codes.size < 8:
+        raise ValueError(f"a spectrum needs one record of 8 or more codes, got shape {codes.shape}")
+    if not np.all(np.isfinite(codes)):
+        raise ValueError("a code is not a number")
+    if int(cycles) != cycles or not 0 < cycles < codes.size / 2:
+        raise ValueError(f"{cycles} cycles do not fit a record of {codes.size} codes")
+    if math.gcd(int(cycles), codes.size) != 1:
+        raise ValueError(f"{cycles} cycles in {codes.size} codes is not coherent: they share a factor")
+    power = np.abs(np.fft.rfft(codes)) ** 2 / codes.size**2
+    power[1:] *= 2
+    if codes.size % 2 == 0:
+        power[-1] /= 2
+    return power
+
+
+def harmonic_bins(cycles, size, highest):
+    """Bins of harmonics 2 to highest, folded into 0 to Nyquist."""
+    bins = []
+    for order in range(2, highest + 1):
+        folded = order * cycles % size
+        bins.append(min(folded, size - folded))
+    return bins
 
 
 def spectral_figures(codes, cycles, harmonics=9):
     """SNDR, ENOB, SFDR and THD in dB (THD negative, relative to the fundamental) of a record with cycles
-    periods of a sine, without a window. DC is left out."""
-    codes = np.asarray(codes, float)
-    samples = codes.size
-    if codes.ndim != 1 or samples < 64:
-        raise ValueError(f"a spectrum needs 64 or more codes in one record, got shape {codes.shape}")
-    if not np.all(np.isfinite(codes)):
-        raise ValueError("a code is not a number")
-    if math.gcd(int(cycles), samples) != 1 or not 0 < cycles < samples / 2:
-        raise ValueError(f"{cycles} cycles in {samples} samples is not a coherent record")
-
-    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    power[0] = 0.0
-    fundamental = power[cycles]
-    if not fundamental > 0:
-        raise ValueError("the record holds no fundamental")
-    rest = power.copy()
-    rest[cycles] = 0.0
-    harmonic_bins = {_bin(order, cycles, samples) for order in range(2, harmonics + 2)} - {0, cycles}
-    distortion = sum(power[index] for index in harmonic_bins)
-    sndr = 10 * np.log10(fundamental / rest.sum())
+    periods of a sine, without a window, THD over the given number of harmonics from the second. DC is left
+    out."""
+    power = power_spectrum(codes, cycles)
+    cycles = int(cycles)
+    signal = power[cycles]
+    rest = np.delete(power, [0, cycles])
+    if not signal > 0 or not rest.sum() > 0:
+        raise ValueError("the record holds no signal or no noise; it cannot be a converted sine")
+    orders = set(harmonic_bins(cycles, np.asarray(codes).size, harmonics + 1)) - {0, cycles}
+    distortion = sum(power[index] for index in orders)
+    sndr = 10 * np.log10(signal / rest.sum())
     return {
         "sndr_db": float(sndr),
         "enob": float((sndr - 1.76) / 6.02),
-        "sfdr_db": float(10 * np.log10(fundamental / rest.max())),
-        "thd_db": float(10 * np.log10(max(distortion, 1e-300) / fundamental)),
+        "sfdr_db": float(10 * np.log10(signal / rest.max())),
+        "thd_db": float(10 * np.log10(distortion / signal)) if distortion > 0 else float("-inf"),
     }
 
 

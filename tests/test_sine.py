@@ -51,7 +51,7 @@ def test_thd_counts_harmonics_only():
 
 
 def test_harmonics_fold_into_the_first_nyquist_zone():
-    assert sine.harmonic_bins(7, 32, 5) == [14, 11, 4, 3]
+    assert sine.model.harmonic_bins(7, 32, 5) == [14, 11, 4, 3]
 
 
 def test_ideal_quantiser_case():

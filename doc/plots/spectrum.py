@@ -25,7 +25,7 @@ RATE = 250e3
 
 def dbfs(codes, cycles):
     """(frequency in Hz, power in dBFS) of each bin from DC to Nyquist."""
-    power = sine.spectrum(codes, cycles)
+    power = sine.model.power_spectrum(codes, cycles)
     frequency = np.arange(power.size) * RATE / len(codes)
     return frequency, 10 * np.log10(np.maximum(power, 1e-20) / FULL_SCALE_POWER)
 
