@@ -302,7 +302,7 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        times tighter than the analog benches. trtol 7 saved a third of the adc run, but at ff it took the
        comparator's decisions at +0.41 and +0.13 mV the opposite ways to trtol 1, and with vntol 1e-7 against a
        stop the endpoint error at ff read 1.71 LSB. A run at trtol 1 and reltol 1e-5 gave the codes of the
-       sign-off's setting.
+       sign-off's setting (runs of the failure note on trtol in the adc bench, buffer extracted).
      - wrong codes at ff from a CI-time setting
      - trtol 3 in the adc and wake benches: the same codes as trtol 1 at every corner and mismatch sample, X - Y
        within 9 uV at every strobe, a fifth to a quarter less CPU time (failure note on trtol in the adc bench).
@@ -313,11 +313,11 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        level.
      - agreement shown by construction
      - One sampling offset, the mean over the levels, measured from X - Y before the strobes; the spread between
-       levels (0.16 to 0.62 mV) is printed as model_sampling_spread_mv and left for model_diff_lsb to show.
+       levels (0.16 to 0.62 mV in the CI run of 669a2fd, buffer extracted) is printed as model_sampling_spread_mv and left for model_diff_lsb to show.
      - model_agreement (adc)
    * - 34
      - The buffer's Q fitted to REF's recovery after a DAC switch reads 1.22 to 1.25, against 0.56 to 0.67 from
-       the closed form. The recovery overshoots and ends in a slow tail, so a two-pole step fits it with a residual
+       the closed form (CI run of 669a2fd, buffer extracted, other blocks schematic). The recovery overshoots and ends in a slow tail, so a two-pole step fits it with a residual
        of 5 to 6 % of its amplitude.
      - the model's settling term is an effective one
      - The model takes the fitted Q, w0 and the load that the droop implies, as its specification asks, and the

@@ -36,8 +36,10 @@ own.
 ## Results
 
 All figures come from one run: `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026 (the **CI run**),
-which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`. A clean-clone run of commit 007c182, the same
-code but for a comment, gave the same figures in every row. In every bench the reference buffer is the one
+which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`. Clean-clone runs of commits 007c182 and fc88fd9, the same
+code but for a comment, gave the same figures in every row. The last, of commit e1036f5, in which one spectral
+measurement serves the model and the sine bench, read the same figures but the model's SNDR, 60.48, 60.63 and
+60.16 dB (failure note on the Nyquist bin), and printed `ci: 18 minutes`. In every bench the reference buffer is the one
 extracted from its drawn layout (Magic, capacitance only); the sampler, DAC and comparator are schematics with
 estimated wire loads. The model's rows come from the behavioural model with parameters measured on those
 transistors at the same corner. Rows marked (project) are the project's own budgets, the others the

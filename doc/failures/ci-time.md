@@ -38,8 +38,8 @@ to end), faults group 5.3.
 
 ## Status
 Closed. Clean-clone runs of `.ci/run` on commits ff669ff and 669a2fd (26 December 2026, 8 cores, nothing else
-running), with the model bench, the logic bench and the flow added, printed `ci: 16 minutes`, and one on commit
-007c182 printed `ci: 18 minutes`. In the run of 669a2fd: the spec group about
+running), with the model bench, the logic bench and the flow added, printed `ci: 16 minutes`, and those on commits
+007c182 and e1036f5 printed `ci: 18 minutes` (fc88fd9: 16). In the run of 669a2fd: the spec group about
 12 minutes, with the eight adc runs at 5.6 to 5.9 minutes each at trtol 3, and the faults group about 3 minutes.
 The adc runs at trtol 1 took 13.6 to 14.3 minutes in the run of 640b767, which was made in an earlier session on a machine of the
 same kind, so the saving of trtol 3 and the one of the machine are not told apart by these runs; the hand runs of
