@@ -13,6 +13,26 @@ def level_codes(count=8, first=32, step=137):
     return first + step * np.arange(count)
 
 
+def drawn_levels(seed, count=8, lowest=20, highest=1003):
+    """count distinct code centres drawn evenly from lowest to highest, both included, with a fixed seed, rising."""
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise ValueError(f"seed {seed!r} is not a whole number of zero or more")
+    if not 0 < count <= highest - lowest + 1:
+        raise ValueError(f"{count} distinct levels do not fit between codes {lowest} and {highest}")
+    draw = np.random.default_rng(int(seed)).choice(np.arange(lowest, highest + 1), size=count, replace=False)
+    return np.sort(draw)
+
+
+def levels_from_arguments(arguments):
+    """The levels a command line asks for: none gives level_codes(), --level-seed N the drawn_levels of seed N."""
+    arguments = list(arguments)
+    if not arguments:
+        return level_codes()
+    if len(arguments) == 2 and arguments[0] == "--level-seed" and arguments[1].isascii() and arguments[1].isdigit():
+        return drawn_levels(int(arguments[1]))
+    raise ValueError(f"not a level argument: {' '.join(arguments)!r}; give nothing or --level-seed N")
+
+
 def level_volts(codes, vref):
     """Input at the centre of each code: code c spans c to c + 1 LSB."""
     return (np.asarray(codes, float) + 0.5) * vref / FULL_SCALE

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """adc bench: wake-up, then eight back-to-back conversions of DC levels on transistors, with the controller's RTL
 in Icarus. Prints error_lsb, offset_lsb, gain_error_pct, resettle_mv and the codes, then the behavioural model's
-codes at the same levels with parameters measured in the same run, and model_diff_lsb, the largest difference."""
+codes at the same levels with parameters measured in the same run, and model_diff_lsb, the largest difference.
+With --level-seed N the eight levels are drawn from codes 20 to 1003 with seed N instead."""
 
 import os
 import re
@@ -276,10 +277,14 @@ def model_codes(folder, record, codes, levels, vref_volts, vddd):
     return np.array(results), figures
 
 
-def main():
+def main(arguments):
+    try:
+        levels = endpoint.levels_from_arguments(arguments)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref_volts, vddd = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VDDD"])
-    levels = endpoint.level_codes()
     try:
         record, codes = convert(folder, levels)
         modelled, model_figures = model_codes(folder, record, codes, levels, vref_volts, vddd)
@@ -308,4 +313,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -69,3 +69,9 @@ def test_plate_capacitance_lines_cover_every_unit_once():
     assert len(units) == 1024
     assert len(set(units)) == 1024
     assert sum(f"xc9_" in line for line in units) == 512
+
+
+@pytest.mark.parametrize("arguments", [["--level-seed", "x"], ["--level-seed"], ["extra"]])
+def test_the_bench_refuses_garbled_level_arguments(arguments, capsys):
+    assert adc.main(arguments) == 2
+    assert "level" in capsys.readouterr().err

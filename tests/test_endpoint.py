@@ -18,6 +18,47 @@ def test_levels_are_code_centres():
     assert endpoint.level_volts([0], VREF)[0] == pytest.approx(0.5 * LSB)
 
 
+def test_seed_one_draws_known_levels():
+    assert list(endpoint.drawn_levels(1)) == [54, 161, 482, 520, 759, 828, 951, 953]
+    assert list(endpoint.drawn_levels(1)) == list(endpoint.drawn_levels(1))
+    assert list(endpoint.drawn_levels(2)) != list(endpoint.drawn_levels(1))
+
+
+@pytest.mark.parametrize("seed", range(200))
+def test_drawn_levels_are_eight_distinct_rising_codes_in_range(seed):
+    levels = endpoint.drawn_levels(seed)
+    assert levels.size == 8
+    assert np.all(np.diff(levels) > 0)
+    assert levels.min() >= 20 and levels.max() <= 1003
+
+
+def test_draws_reach_both_ends_of_the_range():
+    drawn = np.concatenate([endpoint.drawn_levels(seed) for seed in range(300)])
+    assert drawn.min() == 20 and drawn.max() == 1003
+
+
+@pytest.mark.parametrize("seed", [-1, 1.5, "1", None, True])
+def test_bad_seeds_fail(seed):
+    with pytest.raises(ValueError):
+        endpoint.drawn_levels(seed)
+
+
+def test_no_arguments_keep_the_default_levels():
+    assert list(endpoint.levels_from_arguments([])) == list(endpoint.level_codes())
+
+
+def test_level_seed_argument_draws_its_levels():
+    assert list(endpoint.levels_from_arguments(["--level-seed", "1"])) == [54, 161, 482, 520, 759, 828, 951, 953]
+
+
+@pytest.mark.parametrize("arguments", [["--level-seed"], ["--level-seed", "x"], ["--level-seed", "-3"],
+                                       ["--level-seed", "1.5"], ["--level-seed", "1", "2"], ["--seed", "1"],
+                                       ["1"], ["--level-seed", "١"]])
+def test_garbled_level_arguments_fail(arguments):
+    with pytest.raises(ValueError):
+        endpoint.levels_from_arguments(arguments)
+
+
 def test_ideal_codes_fit_with_no_error():
     volts, codes = ideal()
     errors, offset = endpoint.endpoint_fit(volts, codes, VREF)
