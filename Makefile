@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_27C
 
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all deps rtl netlists layout layout_picture signoff convert crossings carries sine plots model_plots logic flow test clean
+.PHONY: all deps rtl netlists layout layout_picture signoff convert crossings carries levels mismatch sine plots model_plots logic flow test clean
 
 all: rtl netlists layout
 
@@ -51,6 +51,11 @@ crossings: layout
 carries: rtl layout
 	signoff run sweeps/carries.toml
 
+levels: rtl layout
+	signoff run sweeps/levels.toml
+
+mismatch: rtl layout
+	signoff run sweeps/mismatch.toml
 
 
 logic:

@@ -161,14 +161,16 @@ corners, and on `signoff/refbuf.toml`, the drawn buffer alone. The last line of 
 `signoff/pending`. CI (`.ci/run`) builds everything from source, runs both sign-offs, prints `signoff/pending` and
 runs `make test`.
 
-Two longer runs are make targets outside CI, with their configurations in `sweeps/`, and their results are kept in
-`doc/crossings.rst`:
+Longer runs are make targets outside CI, with their configurations in `sweeps/`; the results of the first two are
+kept in `doc/crossings.rst`:
 
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the three corners leave out |
 | `make carries` | a staircase of inputs in quarter-LSB steps around codes 32, 64, 128, 256, 512 and 768 at tt and ss |
 | `make sine` | a coherent -1 dBFS sine of 32 conversions on transistors at tt (results in `doc/datasheet.md`) |
+| `make levels` | the adc bench at tt, ss and ff on a second set of eight DC levels, drawn from codes 20 to 1003 with seed 1 |
+| `make mismatch` | the adc bench in 50 mismatch samples at tt: mean, sigma and worst case of dc_error, offset and gain error |
 
 `make logic` and `make flow` run the controller's testbench and its OpenROAD flow by hand, and `make plots` and
 `make model_plots` draw the datasheet's plots again from the run folders under `build/signoff/`.
@@ -186,7 +188,7 @@ Two longer runs are make targets outside CI, with their configurations in `sweep
 | scripts/ | the Cc script, the DAC array generator, synthesis and the netlist writer |
 | signoff/ | the sign-off configurations (the macro and the drawn buffer), the locked limits and the list of open items |
 | layout/ | the buffer's layout script, the rule measurements (LU.b, wide-line spacing) and the picture script |
-| sweeps/ | configurations of the runs outside CI: crossings of the ranges and the sweep around the carries |
+| sweeps/ | configurations of the runs outside CI: crossings of the ranges, the sweep around the carries, the sines, the second set of levels and the 50 mismatch samples |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults |
 | doc/ | the datasheet and its plots (doc/plots, with the scripts that draw them), the design review, the crossings and the notes on design failures |
 
