@@ -254,7 +254,9 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        at ff with trtol 7, 35 s) stops at the same instant with other gmin, abstol or itl4 and with 1 TOhm shunts on
        the comparator's nodes, and finishes with 0.01 fF more on one node, so the stop follows the exact trajectory
        of the regeneration and no floating node or iteration limit. With trtol 3 (row 32) all five samples finish.
-       The cause inside the simulator is not found (failure note on the stopped mismatch sample).
+       The cause lies in ngspice: a retry after a rejected step starts the OSDI transistors from the rejected
+       solution, the Newton iteration runs away to NaN and no later retry leaves it (failure note on the retried
+       step that starts from a rejected solution).
      - dc_error_mismatch, offset_mismatch
    * - 27
      - At ff the loop, noise and cc benches reached their operating point only by ngspice's transient fallback,

@@ -185,7 +185,7 @@ kept in `doc/crossings.rst`:
 | model/ | the behavioural model of the converter |
 | flow/ | config.mk and constraints of the controller's OpenROAD flow |
 | analysis/ | the project's measurements: endpoint fit, wake-up sequence, loop gain, floating nodes, model parameters, flow and logic reports |
-| scripts/ | the Cc script, the DAC array generator, synthesis and the netlist writer |
+| scripts/ | the Cc script, the DAC array generator, synthesis, the netlist writer and a Newton trace of the OSDI transistors for simulator stops |
 | signoff/ | the sign-off configurations (the macro and the drawn buffer), the locked limits and the list of open items |
 | layout/ | the buffer's layout script, the rule measurements (LU.b, wide-line spacing) and the picture script |
 | sweeps/ | configurations of the runs outside CI: crossings of the ranges, the sweep around the carries, the sines, the second set of levels and the 50 mismatch samples |

@@ -95,3 +95,13 @@ Sample 4's deck alone, seeded as in its run folder (.option seed=4, mos_tt_misma
 of the run folder of `signoff sim signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5`, schematic: as
 found, with method=trap, with 2 fF on groups of comparator nodes, and with the keepers. The five samples on the
 final circuit are in the results of the same command.
+
+## Cause found
+The stop lies in ngspice, not in the circuit (failure note "The stop in the comparator's regeneration: a retried
+step that starts from a rejected solution"). In the short case a step longer than the latch's time constant gives
+a solution that holds the opposite decision, the truncation error rejects it, and the retry starts from it, because
+the kit's OSDI transistors evaluate at the simulator's last iterate instead of a prediction. At that point the
+latch's growth rate equals the retry's Gear coefficient, the first Newton update puts out_p near 10 kV, and a few
+iterations later the model returns NaN, from which every further retry starts. The keepers, the band on the bridge,
+trtol and the shunts above changed only the trajectory. Started from the last accepted solution instead, the same
+retry converges in three iterations and the short case runs to its end.

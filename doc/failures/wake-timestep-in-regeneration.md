@@ -28,3 +28,9 @@ the stop itself is not explained and stays open beside the adc bench's.
 ## Runs
 `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the schematic, and its deck run again to 5.6 us
 from the run folder with a maximum step of 1 ns (stopped) and 0.5 ns (passed).
+
+## Cause found
+The stop lies in ngspice (failure note "The stop in the comparator's regeneration: a retried step that starts from
+a rejected solution"): after a rejected step during the regeneration, the retry starts the kit's OSDI transistors
+from the rejected solution, whose latch decision has the wrong sign, the Newton iteration runs away to NaN, and no
+later retry leaves it. The 0.5 ns step and the later circuit changes moved the trajectory past such a retry.
