@@ -2,7 +2,11 @@
  *   gcc -O1 -fPIC -shared -o build/osdi_probe.so scripts/osdi_probe.c -ldl -lm
  *   OSDI_PROBE_MODEL=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi LD_PRELOAD=$PWD/build/osdi_probe.so ngspice -b deck.sp
  * Reports go to stderr. Optional settings: OSDI_PROBE_AFTER (s), OSDI_PROBE_WATCH (part of an instance name),
- * OSDI_PROBE_JUMP (V), OSDI_PROBE_RESTART (s). */
+ * OSDI_PROBE_JUMP (V), OSDI_PROBE_RESTART (s), and for a record of each retry and excursion OSDI_PROBE_GROUP (part of
+ * the instance names of a block), OSDI_PROBE_LATCH (an instance whose drain less gate is the decision) and
+ * OSDI_PROBE_EXCURSION (V). OSDI_PROBE_DUMP or OSDI_PROBE_FORCE (a file) write out, or impose, every node of the
+ * model's instances at Newton iteration OSDI_PROBE_ITERATION of the first retry at or after OSDI_PROBE_AT (s); a
+ * forced iterate reaches the other devices one iteration later. */
 #define _GNU_SOURCE
 #include <dlfcn.h>
 #include <math.h>
@@ -61,8 +65,28 @@ static bool input_reported;
 
 static void *slot_instance[SLOTS];
 static double slot_time[SLOTS], slot_volts[SLOTS][4];
+static bool slot_remembered[SLOTS];
 
 static double attempt_time = -1, last_jump_time = -1;
+static const char *group, *latch;
+static double excursion_limit = INFINITY;
+
+/* instances in order of first evaluation, for the dump and the forced iterate */
+static void **instances;
+static const char **instance_names;
+static int instance_count, instance_room;
+static const char *dump_path, *force_path;
+static double iterate_at = INFINITY;
+static int iterate_number = 2, iteration;
+static bool iterate_done, iterate_armed;
+static void *leader;
+
+/* one attempt at a time point, reported once the next attempt shows whether it was accepted */
+static struct {
+  bool retry, finite, started;
+  int iterations;
+  double first, largest, start_decision, end_decision, accepted_decision;
+} attempt;
 static unsigned char *known;
 static double *accepted;
 static uint32_t known_size;
@@ -105,11 +129,34 @@ static void mark_nodes(void *instance) {
   }
 }
 
+static void report_attempt(double next_time) {
+  if (!group || attempt_time < after || attempt_time < 0) return;
+  bool accepted = next_time > attempt_time;
+  if (attempt.retry || attempt.largest > excursion_limit || !attempt.finite)
+    fprintf(stderr,
+            "ATTEMPT %.12e s %s iterations %d largest %.4g V first update %.4g V %s decision start %+.5f end %+.5f "
+            "accepted before %+.5f %s\n",
+            attempt_time, attempt.retry ? "retry" : "new", attempt.iterations, attempt.largest, attempt.first,
+            attempt.finite ? "finite" : "nan", attempt.start_decision, attempt.end_decision, attempt.accepted_decision,
+            accepted ? "accepted" : "rejected");
+  if (accepted) attempt.accepted_decision = attempt.end_decision;
+}
+
 /* A new time means a new attempt: later than the last one, that one was accepted; earlier, it was rejected, and
    the retry may start from the accepted solution instead of the rejected one. */
 static void attempt_boundary(Information *information) {
   double time = information->time;
   if (time == attempt_time) return;
+  report_attempt(time);
+  attempt.retry = time < attempt_time;
+  iteration = 0;
+  leader = NULL;
+  iterate_armed = !iterate_done && attempt.retry && time >= iterate_at;
+  attempt.finite = true;
+  attempt.started = false;
+  attempt.iterations = 0;
+  attempt.largest = 0;
+  attempt.first = 0;
   if (time > attempt_time) {
     for (uint32_t index = 1; index < known_size; index++)
       if (known[index]) accepted[index] = information->solution[index];
@@ -122,6 +169,71 @@ static void attempt_boundary(Information *information) {
               restarts, time, attempt_time);
   }
   attempt_time = time;
+}
+
+static void remember_instance(void *instance, const char *name) {
+  int slot = slot_of(instance);
+  if (slot < 0 || slot_remembered[slot]) return;
+  slot_remembered[slot] = true;
+  if (instance_count == instance_room) {
+    instance_room = instance_room ? 2 * instance_room : 1024;
+    instances = realloc(instances, instance_room * sizeof(void *));
+    instance_names = realloc(instance_names, instance_room * sizeof(char *));
+  }
+  instances[instance_count] = instance;
+  instance_names[instance_count++] = name;
+}
+
+static void dump_iterate(const Information *information) {
+  FILE *file = fopen(dump_path, "w");
+  if (!file) {
+    fprintf(stderr, "osdi_probe: cannot write %s\n", dump_path);
+    exit(3);
+  }
+  for (int k = 0; k < instance_count; k++) {
+    uint32_t *map = mapping(instances[k]);
+    for (uint32_t node = 0; node < descriptor->node_count; node++)
+      fprintf(file, "%s %u %.17g\n", instance_names[k], node, information->solution[map[node]]);
+  }
+  fclose(file);
+  fprintf(stderr, "DUMP iteration %d of the retry at %.12e s to %s\n", iteration, information->time, dump_path);
+}
+
+static void force_iterate(Information *information) {
+  FILE *file = fopen(force_path, "r");
+  if (!file) {
+    fprintf(stderr, "osdi_probe: cannot read %s\n", force_path);
+    exit(3);
+  }
+  char name[512];
+  unsigned node;
+  double volts;
+  int written = 0, missing = 0;
+  while (fscanf(file, "%511s %u %lf", name, &node, &volts) == 3) {
+    int k = 0;
+    while (k < instance_count && strcmp(instance_names[k], name) != 0) k++;
+    if (k == instance_count || node >= descriptor->node_count) {
+      missing++;
+      continue;
+    }
+    information->solution[mapping(instances[k])[node]] = volts;
+    written++;
+  }
+  fclose(file);
+  fprintf(stderr, "FORCE iteration %d of the retry at %.12e s: %d values from %s, %d not matched\n", iteration,
+          information->time, written, force_path, missing);
+}
+
+/* a new iteration starts whenever the first instance of the attempt is evaluated again */
+static void iterate_hooks(void *instance, Information *information) {
+  if (!leader) leader = instance;
+  if (instance != leader) return;
+  iteration++;
+  if (!(dump_path || force_path) || !iterate_armed || iteration != iterate_number) return;
+  iterate_armed = false;
+  iterate_done = true;
+  if (dump_path) dump_iterate(information);
+  if (force_path) force_iterate(information);
 }
 
 static void check_jump(void *instance, const char *name, const Information *information) {
@@ -142,13 +254,35 @@ static void check_jump(void *instance, const char *name, const Information *info
   }
 }
 
+static void record_attempt(void *instance, const char *name, const Information *information) {
+  uint32_t *map = mapping(instance);
+  if (strstr(name, group)) {
+    for (int terminal = 0; terminal < 4; terminal++) {
+      double volts = information->solution[map[terminal]];
+      if (!isfinite(volts)) attempt.finite = false;
+      else attempt.largest = fmax(attempt.largest, fabs(volts));
+      if (iteration == 2 && isfinite(volts)) attempt.first = fmax(attempt.first, fabs(volts));
+    }
+  }
+  if (latch && strstr(name, latch)) {
+    double decision = information->solution[map[0]] - information->solution[map[1]];
+    if (!attempt.started) attempt.start_decision = decision;
+    attempt.started = true;
+    attempt.end_decision = decision;
+    attempt.iterations++;
+  }
+}
+
 static uint32_t probed_evaluate(void *handle, void *instance, void *model, Information *information) {
   const char *name = ((Handle *)handle)->name;
   bool transient = (information->flags & ANALYSIS_TRAN) && !(information->flags & ANALYSIS_DC);
   mark_nodes(instance);
+  remember_instance(instance, name);
   if (transient) {
     attempt_boundary(information);
+    iterate_hooks(instance, information);
     if (information->time > 0) check_jump(instance, name, information);
+    if (group) record_attempt(instance, name, information);
   }
   if (!transient || information->time < after) return model_evaluate(handle, instance, model, information);
 
@@ -222,5 +356,12 @@ __attribute__((constructor)) static void install(void) {
   jump_limit = setting("OSDI_PROBE_JUMP", INFINITY);
   restart_after = setting("OSDI_PROBE_RESTART", INFINITY);
   watched = getenv("OSDI_PROBE_WATCH");
+  group = getenv("OSDI_PROBE_GROUP");
+  latch = getenv("OSDI_PROBE_LATCH");
+  excursion_limit = setting("OSDI_PROBE_EXCURSION", INFINITY);
+  dump_path = getenv("OSDI_PROBE_DUMP");
+  force_path = getenv("OSDI_PROBE_FORCE");
+  iterate_at = setting("OSDI_PROBE_AT", INFINITY);
+  iterate_number = (int)setting("OSDI_PROBE_ITERATION", 2);
   fprintf(stderr, "osdi_probe: %s, %u nodes, on %s\n", descriptor->name, descriptor->node_count, path);
 }
