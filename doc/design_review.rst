@@ -256,7 +256,10 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        of the regeneration and no floating node or iteration limit. With trtol 3 (row 32) all five samples finish.
        The cause lies in ngspice: a retry after a rejected step starts the OSDI transistors from the rejected
        solution, the Newton iteration runs away to NaN and no later retry leaves it (failure note on the retried
-       step that starts from a rejected solution).
+       step that starts from a rejected solution). Minimum antenna diodes on the latch's outputs, whose built-in
+       model limits its junction voltage, were tried as a circuit mend. A kilovolt iterate imposed on the same
+       retry still ran to NaN with them, and a dantenna stopped the simulation on its own (failure note on the
+       dantenna's current step), so none was taken.
      - dc_error_mismatch, offset_mismatch
    * - 27
      - At ff the loop, noise and cc benches reached their operating point only by ngspice's transient fallback,

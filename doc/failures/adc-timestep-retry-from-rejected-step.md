@@ -72,10 +72,59 @@ that bias; a change moves the trajectory, and with it which runs stop, as the 0.
 cause lies in how ngspice retries a step with OSDI devices. It goes away where a retried step starts from the last
 accepted solution (shown above with the probe), or from a prediction as the built-in models do, or where the compiled
 model limits its terminal voltages. A maximum step below the latch's time constant during the decisions (0.41 ns
-at ff) would remove the first link, but it is a step limit and not counted as a mend.
+at ff) would remove the first link, but it is a step limit and not counted as a mend. Limiting diodes of the kit
+on the latch's nodes were tried and do not bound the iterate (attempt below).
 
-Status: open. The second set of eight levels (`make levels`, seed 1) converts without a stop on the present circuit
-at ss_1p08V_0C and ff_1p32V_70C.
+Status: open. No change of the circuit was found that bounds the iterate. The first update is a linear solve at the
+retry's start, where every clamp is off, and from a kilovolt iterate the transistors' own evaluation sets the next
+one. The second set of eight levels (`make levels`, seed 1) converts without a stop on the present circuit at
+ss_1p08V_0C and ff_1p32V_70C.
+
+## Attempts
+1. Antenna diodes as limiting devices, not taken. The kit's dantenna and dpantenna are ngspice's built-in diode
+   model, which limits its junction voltage from one Newton iteration to the next (pnjlim), while the compiled
+   transistors limit nothing. A minimum dpantenna (0.48 um by 0.48 um) from out_p and from out_n to VDDA is
+   reverse-biased in every normal state and adds about 0.26 fF to each node. It was tested in two ways on the short
+   case.
+
+   The forced start. The probe wrote out every transistor node at the second iteration of the fatal retry, where
+   out_p is at 9732 V and out_n at -8425 V, and imposed that iterate on the first retry after 4.8817 us of other
+   runs. That retry belongs to the same event in each of them (the seventh decision, started from a solution of the
+   opposite decision). The largest iterate is the largest voltage on a comparator node over the retry.
+
+   | Comparator | VIN shift | Largest iterate of that retry alone | With the iterate imposed |
+   |---|---|---|---|
+   | as drawn | 0 (the short case) | NaN | NaN, stop at 4.88119 us |
+   | as drawn | -9 uV | 333 V, converged | NaN, stop at 4.88119 us |
+   | dpantenna 0.48 um on out_p and out_n | 0 | 4.6 V, converged | NaN, stop at 4.88118 us |
+   | dpantenna 0.48 um on out_p and out_n | 273 uV | 38 V, converged | NaN, stop at 4.88118 us |
+   | dpantenna 3 um and 10 um square, on out_p and out_n | 0 | not run | NaN, stop |
+   | dpantenna 0.48 um and 10 um square, on out_p, out_n, int_p, int_n and tail | 0 | not run | NaN, stop |
+
+   With the minimum diodes the third iterate equals that of the short case without them to four digits, and the
+   sixth is NaN in both. The probe imposes the iterate on the transistors, so the diodes see it one iteration later. The
+   diode model limits its own junction voltage and not the node's. From reverse bias pnjlim raises it by only about
+   nVt ln(V/nVt) an iteration (some 0.4 V forward, 3.5 V into breakdown), so the diodes carry little current during
+   the iterations in which the transistors, evaluated at kilovolts, drive the iterate to NaN.
+
+   The population. VIN's source was shifted by a DC source in series, the same in every arm.
+
+   | Variants | As drawn | dpantenna on out_p and out_n | dpantenna and dantenna on out_p and out_n |
+   |---|---|---|---|
+   | 24 shifts from 0 to 460 uV in 20 uV steps, run to 10 us | 1 stop (0 uV) | no stop | 24 stops at 3.398 us |
+   | 25 shifts in 0.5 uV steps, run to 5.5 us | 7 stops in -9 to +3 uV, at -2.0 to +1.0 uV | 1 stop in 273 to 285 uV, at 279.5 uV | not run |
+
+   The shift moves the fatal retry's step through the latch's growth rate. Without the diodes the first update of
+   that retry grows from 333 V at -9 uV to 1.0e4 V at +0.5 uV. Every retry whose first update passed 1.9 kV ran on
+   to NaN, and one of six between 1.0 and 1.5 kV did. The window of stops is about 3 uV wide, so the 20 uV steps meet
+   it only at the short case itself. The diodes' capacitance moves the same retry 35 to 53 ps earlier, with a step of
+   0.54 ns in place of 0.58 ns. Over 273 to 285 uV, where the largest iterate of the coarse population peaked (268 V
+   at 280 uV), its first update stayed at 4.5 V. The stop at 279.5 uV came after eleven iterations in which out_p
+   stayed between 1.2 and 4.5 V and out_n between -1.6 and 0.9 V without converging, when the NOR latch behind the
+   outputs, which carries no diode, ran away (dec at 1.8e4 V in the thirteenth iteration).
+
+   Neither test shows the diodes bounding the iterate, and a dantenna stops the simulation on its own (failure note
+   "The kit's dantenna steps its current at a small reverse bias"), so no diode was taken.
 
 ## Runs
 On commit b4edd3d (buffer extracted, the other blocks schematic): the deck of `signoff sim signoff/rodwakesar.toml
@@ -86,3 +135,10 @@ and OSDI_PROBE_AFTER=4.8811e-6, then with OSDI_PROBE_RESTART=4.8812e-6. The same
 and OSDI_PROBE_JUMP=0.5 for the large updates. The device sweeps and the growth rates from one-transistor and
 one-comparator decks on the run folder's header.spice and cells.spice (schematic), at ff_1p32V_70C. The levels:
 `signoff sim sweeps/levels.toml levels --corner ss_1p08V_0C` and `--corner ff_1p32V_70C` (`--samples 0 -j 1`).
+The attempt: the same deck, cut at 10 us for the coarse population and at 5.5 us for the fine scans and the imposed
+iterates, with the shift as a DC source in series with VIN's source and the diodes added to the comparator in the
+run folder's cells.spice (schematic). Every run was under the probe with OSDI_PROBE_GROUP=xcomparator.,
+OSDI_PROBE_LATCH=xcomparator.xm5., OSDI_PROBE_EXCURSION=3 and OSDI_PROBE_AFTER=3e-6, whose ATTEMPT lines give each
+retry's first update, largest iterate and outcome. The imposed iterate was written by OSDI_PROBE_DUMP on the short
+case and read by OSDI_PROBE_FORCE in the others, both with OSDI_PROBE_AT=4.8817e-6 and OSDI_PROBE_ITERATION=2, with
+OSDI_PROBE_WATCH=xcomparator.xm for the iterates.
