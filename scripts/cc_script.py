@@ -265,9 +265,9 @@ def internal_nodes(cell):
     return sorted({node for element in cell.elements for node in element.nodes} - set(cell.ports) - {"0"})
 
 
-def op_deck(lines, top_cell, buffer, cell, devices):
+def op_deck(lines, top_cell, buffer, cell, devices, states=tuple(STATES)):
     control = [".control", "op"]
-    for state in STATES:
+    for state in states:
         source, nets = stimulus(state, state, top_cell)
         lines += source + [f"x{state} {' '.join(nets)} {top_cell.name}"]
         for group in ("m1", "m4", "m5", "m6"):
@@ -298,11 +298,11 @@ def held(node, voltages, prefix, lines):
     return net
 
 
-def ac_deck(lines, top_cell, buffer, cell, devices, voltages):
+def ac_deck(lines, top_cell, buffer, cell, devices, voltages, states=tuple(STATES)):
     """Capacitances at the operating point: CL on ref, C1 on M5's gate, and Cc alone."""
     skipped = {element.name for element in devices.cc}
     control = [".control", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
-    for state in STATES:
+    for state in states:
         volts = voltages[state]
 
         # CL is measured, not summed from the netlist: the top level again, its buffer
@@ -395,8 +395,13 @@ def measure(folder, header, netlist, top_path, search):
     top_cell, buffer = buffer_instance(top_text)
     includes = resolve(top_text, netlist_text, search)
 
-    lines = base_deck("cc operating point", header, netlist, includes, top_path)
-    values = printed(run_ngspice(op_deck(lines, top_cell, buffer, cell, devices), folder / "cc_op.sp"))
+    # One deck a load state: at ss, 0 C the two copies of the top level in one matrix found no operating point,
+    # although each solved alone.
+    values = {}
+    for state in STATES:
+        lines = base_deck(f"cc operating point, {state}", header, netlist, includes, top_path)
+        deck = op_deck(lines, top_cell, buffer, cell, devices, [state])
+        values |= printed(run_ngspice(deck, folder / f"cc_op_{state}.sp"))
     sums, voltages = {}, {}
     for state in STATES:
         nets = stimulus(state, state, top_cell)[1]
@@ -408,8 +413,11 @@ def measure(folder, header, netlist, top_path, search):
             if (outer := outer_net(state, net, top_cell, nets)) not in ("0", "vdda"):
                 voltages[state][port] = value(values, f"v({outer})")
 
-    lines = base_deck("cc capacitances", header, netlist, includes, top_path)
-    caps = printed(run_ngspice(ac_deck(lines, top_cell, buffer, cell, devices, voltages), folder / "cc_ac.sp"))
+    caps = {}
+    for state in STATES:
+        lines = base_deck(f"cc capacitances, {state}", header, netlist, includes, top_path)
+        deck = ac_deck(lines, top_cell, buffer, cell, devices, voltages, [state])
+        caps |= printed(run_ngspice(deck, folder / f"cc_ac_{state}.sp"))
     results = {}
     for state in STATES:
         found = sums[state]

@@ -142,3 +142,21 @@ def test_netlist_without_buffer_exits_non_zero(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cc_script.main([]) == 1
+
+
+# decks
+
+TOP = """.subckt top vdda vssa vin vref ref fb vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec
+xrefbuf vdda vssa pd ref_en vref ref fb refbuf
+.ends top
+"""
+
+
+def test_operating_point_deck_holds_only_its_load_states():
+    cell = buffer("cc_refbuf_plain.spice")
+    top_cell, instance = cc_script.buffer_instance(TOP)
+    devices = cc_script.find_devices(cell)
+    copies = lambda deck: sorted(line.split()[0] for line in deck.splitlines() if line.endswith(" top"))
+    assert copies(cc_script.op_deck(["title"], top_cell, instance, cell, devices, ["msb"])) == ["xmsb"]
+    assert copies(cc_script.op_deck(["title"], top_cell, instance, cell, devices, ["track"])) == ["xtrack"]
+    assert copies(cc_script.op_deck(["title"], top_cell, instance, cell, devices)) == ["xmsb", "xtrack"]
