@@ -19,14 +19,14 @@ XMKA nand_mid en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 * en_b sits next to the output, so with d low both stack nodes are on vdda.
 XMPD nor_high d vdda vdda sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u ; three in series, wider to match the pull-down
 XMPE nor_mid pgate_b nor_high vdda sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u ; as XMPD
-XMPF ngate en_b nor_mid vdda sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u ; as XMPD
+XMPF ngate en_b nor_mid vdda sg13_lv_pmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; off in power-down with the supply across it, 0.2 um leaks a fifth as much
 XMND ngate d vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; light load, minimum
 XMNE ngate en_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMND
 XMNF ngate pgate_b vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMND
 
 * feedback inverters
 XMNG pgate_b pgate vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two gate loads, minimum
-XMPG pgate_b pgate vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the nmos for mobility
+XMPG pgate_b pgate vdda vdda sg13_lv_pmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; off in power-down, 0.2 um leaks a fifth as much
 XMNH ngate_b ngate vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; two gate loads, minimum
 XMPH ngate_b ngate vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the nmos for mobility
 
@@ -36,29 +36,31 @@ XMPH ngate_b ngate vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204
 
 * enable delay
 * The drivers must not move a bottom plate before the sampler's switches have
-* opened, so they are enabled only after this chain of long-channel inverters.
-* trk rising disables them through the nor at once.
+* opened, so they are enabled only after this chain of inverters, 2.4 ns at ff
+* and 3.9 ns at ss. The enabling edge rises through long pmos devices and falls
+* through short nmos devices, since each nmos is off in power-down and a long
+* nmos leaks most in this kit. trk rising disables them through the nor at once.
 XMND1 delay1 trk vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel for delay
-XMPD1 delay1 trk vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel for delay
-XMND2 delay2 delay1 vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel for delay
+XMPD1 delay1 trk vdda vdda sg13_lv_pmos w=0.6u l=1.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; carries the delay on the enabling edge, and a long pmos leaks little
+XMND2 delay2 delay1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short: off in power-down, where a 0.5 um nmos leaks seven times as much
 XMPD2 delay2 delay1 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel for delay
 XMND3 delay3 delay2 vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel for delay
-XMPD3 delay3 delay2 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel for delay
-XMND4 delay4 delay3 vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel for delay
+XMPD3 delay3 delay2 vdda vdda sg13_lv_pmos w=0.6u l=1.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; carries the delay on the enabling edge, and a long pmos leaks little
+XMND4 delay4 delay3 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short: off in power-down, where a 0.5 um nmos leaks seven times as much
 XMPD4 delay4 delay3 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel for delay
 XMND5 delay5 delay4 vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel for delay
-XMPD5 delay5 delay4 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel for delay
-XMND6 delay6 delay5 vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel for delay
+XMPD5 delay5 delay4 vdda vdda sg13_lv_pmos w=0.6u l=1.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; carries the delay on the enabling edge, and a long pmos leaks little
+XMND6 delay6 delay5 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short: off in power-down, where a 0.5 um nmos leaks seven times as much
 XMPD6 delay6 delay5 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel for delay
 XMND7 delay7 delay6 vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel for delay
-XMPD7 delay7 delay6 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel for delay
-XMND8 delay8 delay7 vssa vssa sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long channel for delay
+XMPD7 delay7 delay6 vdda vdda sg13_lv_pmos w=0.6u l=1.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; carries the delay on the enabling edge, and a long pmos leaks little
+XMND8 delay8 delay7 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; short: off in power-down, where a 0.5 um nmos leaks seven times as much
 XMPD8 delay8 delay7 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; long channel for delay
 
 * en = nor(trk, delay8)
 * The clamp holds the stack node low while trk is high, where both pmos are off.
-XMPE1 enable_mid trk vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series drive eleven gates
-XMPE2 en delay8 enable_mid vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as XMPE1
+XMPE1 enable_mid trk vdda vdda sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off in power-down, 0.2 um leaks a fifth as much
+XMPE2 en delay8 enable_mid vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two in series drive eleven gates
 XMNE1 en trk vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fast disable on trk rising
 XMNE2 en delay8 vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMNE1
 XMKE enable_mid trk vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; clamp only, minimum
