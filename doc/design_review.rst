@@ -227,10 +227,11 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        With the hold state's pull-ups in series the sampling edge slowed and the spread rose to 0.46 LSB; the pd
        devices moved to the supply end of the pull-ups bring it to 0.334 LSB at ff, still above the project's 0.3.
        The plan's 2 pF decap on VX, missing from the circuit, brings it to 0.296 LSB, but it also loads REF
-       through the divider and raised the buffer's pole Q at ff from 0.674 to 0.695 (0.711 with C1), so it waits
-       for a Cc derived again with it, which is a change of the drawn buffer (failure note on the hold state's
-       sampling edge).
-     - dc_error, dc_error_mismatch; sampling_bow (sample bench, every corner), open
+       through the divider and raised the buffer's pole Q at ff from 0.674 to 0.695 (0.711 with C1). Reset
+       switches at half size and NMOS track halves at 0.125 um a unit bring it to 0.125 LSB at ff, 0.037 at tt
+       and 0.052 at ss, without the decap, which then cut only 0.007 LSB more (failure notes on the hold state's
+       sampling edge and on the bow at ff).
+     - dc_error, dc_error_mismatch; sampling_bow (sample bench, every corner)
    * - 24
      - pd_current was 213 nA at ff against 200 nA.
      - blocks pd_current
@@ -334,4 +335,30 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        model within 1 LSB of the transistor codes at every corner and sample.
      - model_agreement (adc); `signoff sim signoff/rodwakesar.toml adc` at the three corners and five samples
        with the other deck, commit bd4276c
+   * - 36
+     - The adc bench at ff read the sampled offset of X against Y as 2.77 mV, and the conversion's offset moved
+       from -1.10 LSB at tt to -2.90 LSB at ff. With the comparator's balance capacitor Y holds about 8 pF, but its
+       reset switch was still 3/8 of X's, and VX swung by up to 215 mV while the switches' gates moved.
+     - offset, and the margin of dc_error at ff
+     - Reset switches at half size, still 8:3 with equal fingers. Equal switches gave 9.3 mV and the VX decap
+       4.1 mV at ff in the same sampling deck. The sampled offset reads -0.05, +0.18 and -0.05 mV at tt, ss and ff
+       (failure note on the reset injection split).
+     - model_sampling_offset_mv (adc), sampling_bow (sample)
+   * - 37
+     - pd_current read 195.7 nA at ff against 200 nA, and the drawn core may only add junctions and wells to it.
+       The pd bench's list of leakers names devices that only pass another device's leakage along.
+     - thin margin on pd_current
+     - A budget from the current into VDDA device by device: the DAC's enable chain and bit logic took 78 nA,
+       mostly through nmos devices 0.5 um long and pmos devices 0.13 um long that are off in power-down, since in
+       this kit a long nmos and a short pmos leak most. Those devices resized, and the sampler's pmos track gate
+       header halved: 148.1 nA at ff (failure note on the power-down current).
+     - pd_current, pd_floating (pd)
+   * - 38
+     - The conversion adds about 0.2 LSB to the bow at ff below mid-scale. X loses charge through the comparator's
+       input device while the comparator evaluates, steeply more when X sits high (0.2 fC a strobe with X 0.4 V
+       above VX), and inputs below mid-scale hold X high in most of their trials.
+     - limits SNDR on transistors at ff
+     - Open. The cure lies in the comparator, whose gate area and evaluation phase set the loss (failure
+       note on the bow at ff).
+     - the sampling deck with and without strobes; a transistor sine at ff outside CI
 

@@ -46,3 +46,45 @@ between M7 and its switch at ss (pd_floating of 1 in the whole run of commit 045
 the keepers on the sampler drivers' stack nodes add their own off devices. pd_current at ff_1p32V_70C rose to 198.2 nA
 (`signoff sim signoff/rodwakesar.toml pd --corner ff_1p32V_70C`, buffer extracted), inside the limit by 1%. M5's
 51 nA is the largest single share left, and a narrower M5 with a new Cc is the next step.
+
+## Budget toward 170 nA
+The plan's aim for the drawn core is 170 nA, since extracted junctions and wells can only add. The pd bench's list of
+leakers gives each device's channel current, which also counts devices that are on and only pass another device's
+leakage along (the buffer's tail keeper xmk7, 21 nA, carries the off current of M7, which the on pull-ups xmoff1 and
+xmoff2 supply) or that carry no supply current at all (the reset switches' pmos halves, which sit between X, Y and
+VX). The budget below is the current into each device's terminals on VDDA instead, read at the operating point of the
+pd bench's run at VIN of 0 V, the worst input. It sums to 198.5 nA against the 195.7 nA that the bench reads at the
+end of the run.
+
+Two facts of the kit at ff, 70 C and 1.32 V across the device set the savings. The nmos leaks most at 0.3 to 1 um
+(5.7 to 7.7 nA a micron) and least at 0.13 um (1.1 nA a micron), because the short device has the higher threshold.
+The pmos leaks less the longer it is: 2.5 nA a micron at 0.13 um, 0.56 at 0.2 um and 0.05 at 2 um.
+
+| Devices off across VDDA in power-down | Before | After | Change |
+|---|---|---|---|
+| DAC enable chain, even stages (xmnd2 to xmnd8, 0.3 um nmos) | 16.1 nA | 4.3 nA | 0.5 um long to 0.13 um; the odd stages' pmos go from 0.5 to 1.5 um to keep the delay |
+| DAC enable chain, odd stages (xmpd1 to xmpd7, pmos) | 0.5 nA | 0.2 nA | 1.5 um long |
+| DAC bit logic, nor stack (xmpf, ten bits) | 23.7 nA | 7.8 nA | 0.84 um by 0.13 um to 1.2 um by 0.2 um |
+| DAC bit logic, pgate_b inverter (xmpg, ten bits) | 17.2 nA | 4.0 nA | 0.13 um to 0.2 um long |
+| DAC enable pull-up xmpe1 | 3.5 nA | 1.0 nA | 1.5 um by 0.13 um to 2 um by 0.2 um |
+| sampler, pmos track gates' header xmgq2 | 5.6 nA | 2.8 nA | 24 um to 12 um |
+| sampler, nmos track gates' header xmgq1 | 1.0 nA | 0.5 nA | 4 um to 2 um |
+| all devices, by block: buffer, sampler, comparator, DAC | 80.1, 22.5, 18.0, 78.0 nA | 80.1, 19.0, 18.0, 34.3 nA | |
+
+No device was added, and every device that was changed stays off across VDDA in power-down with less leakage than
+before. The enable chain now takes 2.4 ns at ff and 3.9 ns at ss from trk falling to the drivers' enable, against
+1.2 and 1.8 ns before, so the drivers now wait until the pmos track gates have risen. The buffer's share (M5, 51 nA,
+and M7's 21 nA through its keeper) is left for the next change of the drawn buffer: With M7's switch placed between the
+tail and M7, the short switch and not the long M7 would hold the voltage; from the off currents above that would
+save about 17 nA, an estimate that no run has checked.
+
+| Run, final circuit | VIN 0 V | mid-scale | 0.9 V | pd_floating |
+|---|---|---|---|---|
+| pd at ff_1p32V_70C | 148.1 nA | 147.5 nA | 146.7 nA | 0 |
+| pd at ss_1p08V_0C | | | | 0 (0.73 nA at the worst input) |
+| pd at tt_1p20V_27C | | | | 0 (5.4 nA at the worst input) |
+
+Runs of this section: `signoff sim signoff/rodwakesar.toml pd --corner C --samples 0` before and after, buffer
+extracted; the budget from the operating point of the pd bench's VIN = 0 V deck, copied from its run folder with
+every MOS device's terminal currents printed and summed over the terminals on VDDA, run by hand in build/ and not
+kept in the tree.

@@ -39,13 +39,18 @@ converge directly, where before they needed ngspice's transient fallback.
    was stopped); nodesets on every plate brought it back, but the same nodesets on the circuit without the decap
    sent the ss run into the fallback in turn, so they were not kept either.
 
-The row stays open with 0.334 LSB. The decap can come back with Cc derived again for it, which changes the drawn
-buffer. More margin otherwise needs a faster sampling edge, that is wider or shorter pull-ups in series with the
-pd devices, each of which leaks into the power-down current, or smaller reset switches (see the failure note on the
-reset injection split), which lengthen the tracking slow mode at ss.
+5. Reset switches at half size, 8:3 as before, with their drivers unchanged, and the nmos track halves at 0.125 um
+   a unit (failure notes on the reset injection split and on the bow at ff): 0.125 LSB at ff_1p32V_70C, 0.037 LSB
+   at tt and 0.052 LSB at ss, with tracking_rise and tracking_fall at 0.038 and 0.039 LSB at ss. Taken.
+
+The row is met. The decap of attempt 4 was tried again with the half-size switches and cut the bow only from 0.215
+to 0.208 LSB, so it stays out, the buffer's load is unchanged and Cc keeps its value. The loop bench at ss, which
+lost its operating point with the decap, solves it on the final circuit by gmin stepping, without the transient
+fallback.
 
 ## Runs
 `signoff sim signoff/rodwakesar.toml sample --corner ff_1p32V_70C` on the merged tree, on a copy with the sampler
 of the track-bank change alone, on a copy with the buffer's schematic, and on the reordered stacks;
-`signoff sim signoff/rodwakesar.toml pd --corner ff_1p32V_70C` after the change. All schematic except the buffer,
-which is extracted.
+`signoff sim signoff/rodwakesar.toml pd --corner ff_1p32V_70C` after the change. Attempt 5: `signoff sim
+signoff/rodwakesar.toml sample|track|loop --corner C --samples 0` at the three corners on the final circuit. All
+schematic except the buffer, which is extracted.
