@@ -360,5 +360,6 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - limits SNDR on transistors at ff
      - Open. The cure lies in the comparator, whose gate area and evaluation phase set the loss (failure
        note on the bow at ff).
-     - the sampling deck with and without strobes; a transistor sine at ff outside CI
+     - the sampling deck with and without strobes; a sine of 48 conversions on transistors at ff outside CI
+       (60.21 dB after the rows 23 and 36, 57.73 dB before)
 

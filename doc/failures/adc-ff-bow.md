@@ -88,6 +88,11 @@ The charge into the comparator was read as the current through a zero-volt sourc
 | adc: offset_lsb | -0.14 | -0.31 | +1.10 |
 | adc: gain_error_pct | +0.42 | +0.94 | -0.31 |
 
+A coherent -1 dBFS sine of 48 conversions on transistors at ff, outside CI, gives an SNDR of 60.21 dB (SFDR
+65.4 dB, THD -64.0 dBc), against 57.73 dB before the rework and the specification's 58 dB on the model. It was run
+with `signoff sim build/sine_ff.toml sine48 --corner ff_1p32V_70C -j 1`, where build/sine_ff.toml is
+sweeps/sine.toml with the ff_1p32V_70C corner of the limits file added.
+
 The adc errors moved with the offset: the bow at ff now leaves the code at level 306 one below the line through
 the end codes (305 against 306.1), which reads as 1.14 LSB, and at tt the codes sit nearer the code boundaries than
 before.
