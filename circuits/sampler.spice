@@ -27,8 +27,8 @@ XMRH2 reset_gate_p pd vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.
 * like only about 1.5 pF, because its plates reach ground through the track
 * switches and the input node, so x hands most of its switch's charge to vx
 * while y keeps nearly all of its own. At 8:3 the two charges per farad meet
-* within 0.2 mV at every corner; equal switches leave 9 mV at ff.
-XMXN x reset_gate_n vx vssa sg13_lv_nmos w=60u l=0.13u ng=16 as=12.53p ad=11.4p ps=74.18u pd=66.08u ; with XMXP about 0.5 kOhm at vx, ss, 0 C; at twice this size its charge split twice as much with the input
+* within 0.2 mV at every corner; equal switches of the first size left 9 mV at ff.
+XMXN x reset_gate_n vx vssa sg13_lv_nmos w=60u l=0.13u ng=16 as=12.53p ad=11.4p ps=74.18u pd=66.08u ; with XMXP about 0.5 kOhm at vx, ss, 0 C; at twice this size its split charge bent the sampled input by 0.33 LSB at ff, now 0.05
 XMXP x reset_gate_p vx vdda sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u ; pmos is the stronger half at 0.6 V
 XMYN y reset_gate_n vx vssa sg13_lv_nmos w=22.5u l=0.13u ng=6 as=5.4p ad=4.275p ps=32.88u pd=24.78u ; 3/8 of XMXN, same fingers
 XMYP y reset_gate_p vx vdda sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; 3/8 of XMXP, same fingers
