@@ -87,6 +87,14 @@ the exact trajectory of the regeneration, and the smallest change of the circuit
 5. rshunt 1e12: the short case finishes, but the shunts drain X and Y, whose held charge sets each decision. X - Y
    at the last strobes of the tt run moved by about -200 uV (0.2 LSB) and three codes by one. Not taken.
 
+## With the sampler's half-size reset switches
+On the sampler with half-size reset switches and nmos track halves, and the DAC with its power-down devices resized
+(failure notes on the reset injection split and on the power-down current), samples 2 and 5 stop in the same way:
+sample 5 at 4.384 us, 7.7 ns after the fifth strobe (X 0.57 mV below Y), and sample 2 at 17.133 us, 7.0 ns after
+the 38th strobe (X 0.80 mV above Y). Samples 1, 3 and 4 finish with 0.00, 0.86 and 0.43 LSB, and the nominal run
+with 0.71 LSB. The changed circuit moved every regeneration's trajectory again, so dc_error_mismatch is listed as
+open until the stop's cause in the regeneration is found.
+
 ## Runs
 The short case and its variants: the nominal adc deck at ff_1p32V_70C from a run folder, with `set xtrtol=7` and the
 comparator's nodes saved, run by hand (26 December 2026). Attempts 4 and 5 on the decks of the run folders of
@@ -95,3 +103,5 @@ Sample 4's deck alone, seeded as in its run folder (.option seed=4, mos_tt_misma
 of the run folder of `signoff sim signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5`, schematic: as
 found, with method=trap, with 2 fF on groups of comparator nodes, and with the keepers. The five samples on the
 final circuit are in the results of the same command.
+The run of the last section: `signoff sim signoff/rodwakesar.toml adc --corner tt_1p20V_27C --samples 5 -j 1`
+on that circuit, buffer extracted, other blocks schematic.
