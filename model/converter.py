@@ -18,6 +18,32 @@ def binary_plates(unit=UNIT):
 
 
 @dataclass(frozen=True)
+class SampledError:
+    """Error of the sampled input at each of a set of input levels, and the lag of the sampled input behind an input
+    that moves, both input-referred: sampled = vin + error(vin) - lag(vin) * slope. Both are interpolated linearly
+    between the levels and held beyond the first and the last."""
+
+    levels: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.9]))
+    error: np.ndarray = field(default_factory=lambda: np.zeros(2))  # V
+    lag: np.ndarray = field(default_factory=lambda: np.zeros(2))  # s
+
+    def __post_init__(self):
+        columns = [np.asarray(column, float) for column in (self.levels, self.error, self.lag)]
+        if any(column.ndim != 1 or column.shape != columns[0].shape for column in columns) or columns[0].size < 2:
+            raise ValueError(f"levels, error and lag must be rows of equal length, two or more, got "
+                             f"{[np.shape(column) for column in (self.levels, self.error, self.lag)]}")
+        if not all(np.all(np.isfinite(column)) for column in columns):
+            raise ValueError("a level, error or lag of the sampled error is not a number")
+        if not np.all(np.diff(columns[0]) > 0):
+            raise ValueError(f"the levels of the sampled error must rise, got {columns[0]}")
+        for name, column in zip(("levels", "error", "lag"), columns):
+            object.__setattr__(self, name, column)
+
+    def at(self, vin, slope=0.0):
+        return np.interp(vin, self.levels, self.error) - np.interp(vin, self.levels, self.lag) * slope
+
+
+@dataclass(frozen=True)
 class Parameters:
     plate_capacitance: np.ndarray = field(default_factory=binary_plates)  # b0..b9, then b10
     parasitic_capacitance: float = 0.5e-12  # on X apart from the array
@@ -27,6 +53,7 @@ class Parameters:
     comparator_noise: float = 0.0  # rms at the comparator's input, a draw at each decision
     reference_noise: float = 0.0  # rms of REF, a draw at each decision
     sampling_offset: float = 0.0  # X - Y after sampling, apart from the signal
+    sampled_error: SampledError = field(default_factory=SampledError)
     leakage: float = 0.0  # drift of X - Y in a conversion, V/s
     temperature: float = 300.15  # kelvin, for kT/C of X and Y
     buffer_q: float = 0.6
@@ -42,6 +69,8 @@ class Parameters:
             raise ValueError(f"eleven plate capacitances, none negative, are needed, got {plates}")
         if not (self.reference > 0 and self.held_capacitance > 0 and self.parasitic_capacitance >= 0):
             raise ValueError("reference and capacitances must be positive")
+        if not isinstance(self.sampled_error, SampledError):
+            raise ValueError(f"the sampled error must be a SampledError, got {type(self.sampled_error).__name__}")
         object.__setattr__(self, "plate_capacitance", plates)
 
     @property
@@ -67,12 +96,16 @@ def _bits(code):
     return _PLATES_ON[code]
 
 
-def convert(inputs, parameters, seed=1, noise=True):
-    """Codes of the input voltages, converted one after another. Random draws (kT/C of X and Y at sampling,
-    comparator and REF noise at each decision) come from the seed; noise=False leaves them out."""
+def convert(inputs, parameters, seed=1, noise=True, slopes=None):
+    """Codes of the input voltages, converted one after another. slopes, where given, are the inputs' rates of
+    change at the sampling instant in V/s, one an input. Random draws (kT/C of X and Y at sampling, comparator and
+    REF noise at each decision) come from the seed; noise=False leaves them out."""
     inputs = np.atleast_1d(np.asarray(inputs, float))
     if not np.all(np.isfinite(inputs)):
         raise ValueError("an input is not a number")
+    slopes = np.zeros(inputs.shape) if slopes is None else np.atleast_1d(np.asarray(slopes, float))
+    if slopes.shape != inputs.shape or not np.all(np.isfinite(slopes)):
+        raise ValueError(f"one finite slope an input is needed, got {slopes.shape} for {inputs.shape}")
     p = parameters
     plates = p.plate_capacitance
     total = p.total_capacitance
@@ -86,9 +119,10 @@ def convert(inputs, parameters, seed=1, noise=True):
 
     codes = np.empty(inputs.size, int)
     previous = np.zeros(BITS + 1)
-    for index, vin in enumerate(inputs):
-        # sampling: X and Y open at VX with the plates at vin, less what tracking left of the last code
-        sampled = vin + p.memory * (previous - vin)
+    for index, (vin, slope) in enumerate(zip(inputs, slopes)):
+        # sampling: X and Y open at VX with the plates at vin and its sampled error, less what tracking left of the
+        # last code
+        sampled = vin + p.sampled_error.at(vin, slope) + p.memory * (previous - vin)
         sampled_charge = plates @ sampled
         offset = p.sampling_offset + sampling_rms * rng.standard_normal()
 

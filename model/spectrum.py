@@ -14,6 +14,16 @@ def coherent_sine(samples, cycles, amplitude, centre):
     return centre + amplitude * np.sin(phase)
 
 
+def coherent_slope(samples, cycles, amplitude, rate):
+    """Rate of change in V/s of coherent_sine's samples, taken at rate samples a second."""
+    if math.gcd(int(cycles), int(samples)) != 1 or not 0 < cycles < samples / 2:
+        raise ValueError(f"{cycles} cycles in {samples} samples is not a coherent record")
+    if not rate > 0:
+        raise ValueError(f"the sample rate must be positive, got {rate}")
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    return amplitude * 2 * np.pi * cycles / samples * rate * np.cos(phase)
+
+
 def power_spectrum(codes, cycles):
     """One-sided power of each bin from 0 to Nyquist, in code units squared, of a coherent record without a
     window."""
