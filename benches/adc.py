@@ -31,14 +31,19 @@ STROBE_HIGH = 35e-9
 STROBE_READ = STROBE_DELAY + STROBE_HIGH - 1e-9
 
 
-def circuit(levels, vref_volts):
-    """Instance lines of the adc deck, in its order, so that a second deck that repeats them draws the same
-    mismatch."""
+def stepped_source(levels, vref_volts):
+    """The input source's value: each level's voltage from just after the tracking of its conversion starts."""
     volts = endpoint.level_volts(levels, vref_volts)
     points = [f"0 {volts[0]:.6f}"]
     for index, level in enumerate(volts[1:], 1):
         change = FIRST_START + index * CONVERSION + 2e-9  # just after trk rises
         points += [f"{change:.4e} {volts[index - 1]:.6f}", f"{change + 5e-9:.4e} {level:.6f}"]
+    return f"pwl({' '.join(points)})"
+
+
+def circuit(levels, vref_volts, source=None):
+    """Instance lines of the adc deck, in its order, so that a second deck that repeats them draws the same
+    mismatch. source is the input source's value, the stepped levels unless given."""
     return [
         "* adc bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -50,7 +55,7 @@ def circuit(levels, vref_volts):
         "vddd vddd 0 {vddd}",
         "vvref vref_source 0 {vref}",
         "rvref vref_source vref 10k",
-        f"vvin vin_source 0 pwl({' '.join(points)})",
+        f"vvin vin_source 0 {source or stepped_source(levels, vref_volts)}",
         "rvin vin_source vin 5k",
         "vclk clk_source 0 pulse(0 {vddd} 0 0.5n 0.5n 124.5n 250n)",
         "rclk clk_source clk 100",
@@ -65,10 +70,11 @@ def circuit(levels, vref_volts):
     ]
 
 
-def deck(levels, vref_volts, vdd, vddd):
+def deck(levels, vref_volts, vdd, vddd, source=None):
+    """One conversion a level; source replaces the stepped input where given."""
     stop = FIRST_START + len(levels) * CONVERSION
     lines = [
-        *circuit(levels, vref_volts),
+        *circuit(levels, vref_volts, source),
         "",
         "* The operating point is solved before the controller's first evaluation, when its outputs read 0: trk low",
         "* leaves X and Y held only by off switches. They start at their power-down rest value, REF, instead.",
@@ -176,8 +182,9 @@ def capacitance_lines():
     return lines
 
 
-def convert(folder, levels):
-    """Wake-up and one conversion a level on transistors in folder; returns the saved waveforms and the codes."""
+def convert(folder, levels, source=None):
+    """Wake-up and one conversion a level on transistors in folder, of the stepped levels or of the input source
+    given; returns the saved waveforms and the codes."""
     vref_volts, vddd = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VDDD"])
 
     # ngspice lowers the case of sim_args paths, so the compiled controller is linked here
@@ -186,7 +193,7 @@ def convert(folder, levels):
     link.symlink_to(ROOT / "build" / "rtl" / "sar_ctrl.vvp")
     boundary = (ROOT / "benches" / "lib" / "ctrl_rtl.spice").read_text()
     (folder / "ctrl_rtl.spice").write_text(boundary.replace("$ROOT/build/rtl/sar_ctrl.vvp", "./sar_ctrl.vvp"))
-    (folder / "adc.sp").write_text(deck(levels, vref_volts, float(os.environ["SIGNOFF_VDD"]), vddd))
+    (folder / "adc.sp").write_text(deck(levels, vref_volts, float(os.environ["SIGNOFF_VDD"]), vddd, source))
 
     run = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "adc.log").write_text(run.stdout + run.stderr)

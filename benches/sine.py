@@ -23,7 +23,6 @@ COUNT = 32
 CYCLES = 7
 LEVEL_DBFS = -1.0
 HARMONICS = 5
-STEPPED_DECK = adc.deck
 
 
 def tone(vref, count=COUNT, cycles=CYCLES):
@@ -32,15 +31,10 @@ def tone(vref, count=COUNT, cycles=CYCLES):
     return vref / 2, amplitude, cycles / (count * adc.CONVERSION)
 
 
-def sine_deck(vref, vdd, vddd, count=COUNT, cycles=CYCLES):
-    """The adc bench's deck for count conversions, with its stepped input replaced by a continuous sine."""
-    text = STEPPED_DECK(np.zeros(count), vref, vdd, vddd).replace("* adc bench", "* sine bench", 1)
+def sine_source(vref, count=COUNT, cycles=CYCLES):
+    """The input source's value: a continuous sine in place of the adc bench's stepped levels."""
     middle, amplitude, frequency = tone(vref, count, cycles)
-    source = f"vvin vin_source 0 sin({middle:.6f} {amplitude:.6f} {frequency:.6e})"
-    text, replaced = re.subn(r"^vvin .*$", source, text, count=1, flags=re.MULTILINE)
-    if replaced != 1:
-        raise RuntimeError("the adc deck has no vvin line")
-    return text
+    return f"sin({middle:.6f} {amplitude:.6f} {frequency:.6e})"
 
 
 def figures(codes, cycles):
@@ -86,17 +80,12 @@ def main(argv):
         return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
 
-    # adc.convert writes its own deck, so the sine's deck is handed in through the module for this one call
-    adc.deck = lambda levels, vref_volts, vdd_volts, vddd_volts: sine_deck(vref_volts, vdd_volts, vddd_volts, count, cycles)
     try:
-        _, codes = adc.convert(folder, np.zeros(count))
+        _, codes = adc.convert(folder, np.zeros(count), sine_source(vref, count, cycles))
     except RuntimeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    finally:
-        adc.deck = STEPPED_DECK
 
     write_codes(folder / "sine_codes.txt", codes, cycles)
     _, amplitude, frequency = tone(vref, count, cycles)

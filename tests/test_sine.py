@@ -111,7 +111,7 @@ def test_a_missing_codes_file_fails(tmp_path):
 def test_deck_is_the_adc_deck_with_a_sine(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text = sine.sine_deck(0.9, 1.2, 1.2)
+    text = adc.deck(np.zeros(SIZE), 0.9, 1.2, 1.2, sine.sine_source(0.9))
     stepped = adc.deck(np.zeros(SIZE), 0.9, 1.2, 1.2)
     source = re.search(r"^vvin vin_source 0 sin\((\S+) (\S+) (\S+)\)$", text, re.MULTILINE)
     assert source is not None
@@ -120,8 +120,27 @@ def test_deck_is_the_adc_deck_with_a_sine(monkeypatch):
     assert amplitude == pytest.approx(0.45 * 10 ** (-1 / 20), rel=1e-5)
     assert frequency == pytest.approx(7 / (32 * 4e-6), rel=1e-6)
     differ = [(a, b) for a, b in zip(text.splitlines(), stepped.splitlines()) if a != b]
-    assert [b.split()[0] for _, b in differ] == ["*", "vvin"]
+    assert [b.split()[0] for _, b in differ] == ["vvin"]
+    assert "pwl(" in differ[0][1]
     assert "tran 2n 1.3050e-04" in text
+
+
+def test_the_stepped_source_is_the_default(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    levels = np.array([100, 600, 300])
+    text = adc.deck(levels, 0.9, 1.2, 1.2)
+    assert text == adc.deck(levels, 0.9, 1.2, 1.2, adc.stepped_source(levels, 0.9))
+    line = next(line for line in text.splitlines() if line.startswith("vvin"))
+    assert line == f"vvin vin_source 0 {adc.stepped_source(levels, 0.9)}"
+    assert line.startswith("vvin vin_source 0 pwl(0 0.088330 ")
+
+
+@pytest.mark.parametrize("count, cycles, frequency", [(32, 7, 54.6875e3), (48, 11, 57.2917e3)])
+def test_the_sine_source_of_each_record(count, cycles, frequency):
+    words = re.fullmatch(r"sin\((\S+) (\S+) (\S+)\)", sine.sine_source(0.9, count, cycles)).groups()
+    assert float(words[2]) == pytest.approx(frequency, rel=1e-5)
+    assert float(words[1]) == pytest.approx(401.1e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("count, cycles, low, high", [(32, 7, 59.32, 64.29), (48, 11, 60.61, 61.94)])
@@ -145,12 +164,11 @@ def test_a_failed_simulation_fails_the_bench(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
 
-    def stopped(folder, levels):
+    def stopped(folder, levels, source=None):
         raise RuntimeError("ngspice failed with exit code 1; see adc.log")
 
     monkeypatch.setattr(adc, "convert", stopped)
     assert sine.main([]) == 1
-    assert adc.deck is sine.STEPPED_DECK
     assert not (tmp_path / "sine_codes.txt").exists()
 
 
@@ -162,8 +180,8 @@ def test_the_bench_reads_its_figures_from_the_converted_codes(monkeypatch, tmp_p
     ideal, _ = sine.read_codes(CASES / "sine_codes_ideal.txt")
     decks = []
 
-    def converted(folder, levels):
-        decks.append(adc.deck(levels, 0.9, 1.2, 1.2))
+    def converted(folder, levels, source=None):
+        decks.append(adc.deck(levels, 0.9, 1.2, 1.2, source))
         return None, ideal
 
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
