@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_27C
 
 RTL := rtl/sar_ctrl.sv
 
-.PHONY: all deps rtl netlists layout layout_picture signoff convert crossings carries sine plots model_plots logic flow test clean
+.PHONY: all deps rtl netlists layout layout_picture signoff convert crossings carries sine sine48 plots model_plots logic flow test clean
 
 all: rtl netlists layout
 
@@ -61,6 +61,9 @@ flow:
 
 sine: rtl layout
 	signoff sim sweeps/sine.toml sine --corner tt_1p20V_27C
+
+sine48: rtl layout
+	signoff sim sweeps/sine.toml sine48 --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C
 
 LOOP_RUN ?= build/signoff/rodwakesar.sim.loop/spec/loop
 WAKE_RUN ?= build/signoff/rodwakesar.sim.wake/spec/wake/tt_1p20V_27C
