@@ -17,6 +17,19 @@ def binary_plates(unit=UNIT):
     return unit * np.array([*(2.0**bit for bit in range(BITS)), 1.0])
 
 
+def _columns(owner, names, values):
+    """The columns of a table as float rows of one length, two or more, finite, the first rising."""
+    columns = [np.asarray(value, float) for value in values]
+    if any(column.ndim != 1 or column.shape != columns[0].shape for column in columns) or columns[0].size < 2:
+        raise ValueError(f"{owner}: {', '.join(names)} must be rows of equal length, two or more, got "
+                         f"{[np.shape(value) for value in values]}")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise ValueError(f"{owner}: a value of {', '.join(names)} is not a number")
+    if not np.all(np.diff(columns[0]) > 0):
+        raise ValueError(f"{owner}: the {names[0]} must rise, got {columns[0]}")
+    return columns
+
+
 @dataclass(frozen=True)
 class SampledError:
     """Error of the sampled input at each of a set of input levels, and the lag of the sampled input behind an input
@@ -28,19 +41,30 @@ class SampledError:
     lag: np.ndarray = field(default_factory=lambda: np.zeros(2))  # s
 
     def __post_init__(self):
-        columns = [np.asarray(column, float) for column in (self.levels, self.error, self.lag)]
-        if any(column.ndim != 1 or column.shape != columns[0].shape for column in columns) or columns[0].size < 2:
-            raise ValueError(f"levels, error and lag must be rows of equal length, two or more, got "
-                             f"{[np.shape(column) for column in (self.levels, self.error, self.lag)]}")
-        if not all(np.all(np.isfinite(column)) for column in columns):
-            raise ValueError("a level, error or lag of the sampled error is not a number")
-        if not np.all(np.diff(columns[0]) > 0):
-            raise ValueError(f"the levels of the sampled error must rise, got {columns[0]}")
-        for name, column in zip(("levels", "error", "lag"), columns):
+        names = ("levels", "error", "lag")
+        for name, column in zip(names, _columns("sampled error", names, [self.levels, self.error, self.lag])):
             object.__setattr__(self, name, column)
 
     def at(self, vin, slope=0.0):
         return np.interp(vin, self.levels, self.error) - np.interp(vin, self.levels, self.lag) * slope
+
+
+@dataclass(frozen=True)
+class StrobeLoss:
+    """Change of X - Y across one strobe of the comparator at each of a set of values of X - Y before it, from the
+    input pair's gate current while it evaluates, which follows the level of X. Only the part that differs from its
+    value at X = Y counts, since that part is in the drift. Interpolated linearly and held beyond the ends."""
+
+    differences: np.ndarray = field(default_factory=lambda: np.array([-0.5, 0.5]))  # X - Y before the strobe, V
+    change: np.ndarray = field(default_factory=lambda: np.zeros(2))  # V
+
+    def __post_init__(self):
+        names = ("differences", "change")
+        for name, column in zip(names, _columns("strobe loss", names, [self.differences, self.change])):
+            object.__setattr__(self, name, column)
+
+    def at(self, difference):
+        return np.interp(difference, self.differences, self.change) - np.interp(0.0, self.differences, self.change)
 
 
 @dataclass(frozen=True)
@@ -55,6 +79,7 @@ class Parameters:
     sampling_offset: float = 0.0  # X - Y after sampling, apart from the signal
     sampled_error: SampledError = field(default_factory=SampledError)
     leakage: float = 0.0  # drift of X - Y in a conversion, V/s
+    strobe_loss: StrobeLoss = field(default_factory=StrobeLoss)
     temperature: float = 300.15  # kelvin, for kT/C of X and Y
     buffer_q: float = 0.6
     buffer_w0: float = 2 * np.pi * 15e6
@@ -71,6 +96,8 @@ class Parameters:
             raise ValueError("reference and capacitances must be positive")
         if not isinstance(self.sampled_error, SampledError):
             raise ValueError(f"the sampled error must be a SampledError, got {type(self.sampled_error).__name__}")
+        if not isinstance(self.strobe_loss, StrobeLoss):
+            raise ValueError(f"the strobe loss must be a StrobeLoss, got {type(self.strobe_loss).__name__}")
         object.__setattr__(self, "plate_capacitance", plates)
 
     @property
@@ -127,7 +154,7 @@ def convert(inputs, parameters, seed=1, noise=True, slopes=None):
         offset = p.sampling_offset + sampling_rms * rng.standard_normal()
 
         code = 0
-        plate_volts, x_before = sampled, 0.0
+        plate_volts, x_before, lost = sampled, 0.0, 0.0
         droops = np.zeros(BITS)
         for trial, bit in enumerate(range(BITS - 1, -1, -1)):
             trial_code = code | (1 << bit)
@@ -142,11 +169,13 @@ def convert(inputs, parameters, seed=1, noise=True, slopes=None):
             ref = p.reference - float(droops[: trial + 1] @ recovery[trial::-1])
             if reference_rms:
                 ref += reference_rms * rng.standard_normal()
-            x = (ref * plates @ on - sampled_charge) / total + offset + p.leakage * strobe
-            if comparator_rms:
-                x += comparator_rms * rng.standard_normal()
-            if x <= p.comparator_offset:
+            x = (ref * plates @ on - sampled_charge) / total + offset + p.leakage * strobe + lost
+            decided = x + comparator_rms * rng.standard_normal() if comparator_rms else x
+            if decided <= p.comparator_offset:
                 code = trial_code
+
+            # the input pair draws gate current from X at its level for the rest of the evaluation
+            lost += p.strobe_loss.at(x)
             plate_volts, x_before = on * p.reference, x_after
         codes[index] = code
         previous = _bits(code) * p.reference
