@@ -88,6 +88,32 @@ def step_parameters(record, plates, code, vddd):
     }
 
 
+def sampled_error(log, volts, codes, rate, plates, total):
+    """The sampled input's error and lag at each level, from the 'sampled INDEX X-Y REF' lines of the sampling deck:
+    two events a level, the input rising at rate and then falling at rate through the level as X and Y open, and X - Y
+    read with the DAC at the level's code. X - Y = (REF * plates on - plates * sampled) / total gives the sampled
+    input, and sampled = level + error - lag * slope gives error and lag from the two events."""
+    volts, codes = np.asarray(volts, float), np.asarray(codes, int)
+    if volts.ndim != 1 or volts.shape != codes.shape:
+        raise ValueError(f"{volts.size} levels for {codes.size} codes")
+    if not rate > 0:
+        raise ValueError(f"the input's rate must be positive, got {rate}")
+    rows = re.findall(r"^sampled (\d+) (\S+) (\S+)\s*$", log, re.M)
+    if [int(row[0]) for row in rows] != list(range(2 * volts.size)):
+        raise ValueError(f"sampling events {[row[0] for row in rows]} in the log, expected 0 to {2 * volts.size - 1}")
+    try:
+        difference, ref = (np.array([float(row[column]) for row in rows]).reshape(volts.size, 2) for column in (1, 2))
+    except ValueError:
+        raise ValueError("a sampling event holds a value that is not a number") from None
+    if not (np.all(np.isfinite(difference)) and np.all(ref > 0)):
+        raise ValueError("a sampling event's X - Y is not a number or its REF is not positive")
+
+    plates_on = ((codes[:, None] >> np.arange(10)) & 1) @ plates[:10]
+    sampled = (ref * plates_on[:, None] - difference * total) / plates.sum()
+    rising, falling = (sampled - volts[:, None]).T
+    return model.SampledError(levels=volts, error=(rising + falling) / 2, lag=(falling - rising) / (2 * rate))
+
+
 def mismatch(plates, seed):
     """The plates with a draw of the kit's unit mismatch, each unit drawn on its own."""
     rng = np.random.default_rng(seed)

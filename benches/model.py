@@ -6,6 +6,7 @@ linearity.txt for the datasheet's plots."""
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import model  # noqa: E402
 import sine as sine_bench  # noqa: E402
-from analysis import model_inputs, waves  # noqa: E402
+from analysis import endpoint, model_inputs, waves  # noqa: E402
 from analysis.model_inputs import PERIOD, TRIALS  # noqa: E402
 
 SAMPLE_TIME = 3 * PERIOD
@@ -27,6 +28,14 @@ RAMP_DENSITY = 64
 RAMP_REACH = 16  # LSB beyond each end, past the offset at ff
 STEP_CODE = 437
 STEP_SAVED = ["ref", "x", "y", "vin", "vin_source", "cmp_clk", "trk"]
+SAMPLING_CODES = endpoint.level_codes()
+SAMPLING_RATE = 2e5  # V/s, both signs at every level
+SAMPLING_LEAD = 400e-9  # tracking before the sampling edge
+SAMPLING_HOLD = 100e-9  # from the sampling edge to the read
+STROBE_DIFFERENCES = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)  # X - Y at the strobe, V
+# trk falls this long after the clock edge in the sine bench (the controller's co-simulation, its bridges and output
+# buffer, 1.45 ns at ff) and about 0.05 ns after its source in the sampling deck
+TRK_DELAY = 1.4e-9
 
 
 def pwl(points):
@@ -83,6 +92,107 @@ def step_deck(vin, code):
         f"save {' '.join(f'v({name})' for name in STEP_SAVED)}",
         f"tran 0.1n {stop:.5e} 0 1n",
         f"wrdata model_step.txt {' '.join(f'v({name})' for name in STEP_SAVED)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sampling_deck(volts, codes, rate, vddd):
+    """The analog top level tracking an input that passes through each level as trk falls, rising at rate in one
+    event and falling at rate in the next, with the DAC waiting at the level's code so that X returns to within a few
+    LSB of VX once the drivers connect. X - Y and REF are read SAMPLING_HOLD after the sampling edge. Each event
+    starts from the operating point of tracking at the ramp's first value."""
+    stop = SAMPLING_LEAD + SAMPLING_HOLD
+    events = []
+    for index, (level, code, slope) in enumerate((level, code, sign * rate) for level, code in zip(volts, codes)
+                                                 for sign in (1, -1)):
+        events += [
+            f"alter @vvin[pwl] = [ 0 {level - slope * SAMPLING_LEAD:.7f} {stop:.5e} {level + slope * SAMPLING_HOLD:.7f} ]",
+            *(f"alter vd{bit} dc = {vddd * ((int(code) >> bit) & 1):.4f}" for bit in range(10)),
+            f"tran 1n {stop:.5e} 0 5n",
+            "let last = length(time) - 1",
+            "let difference = v(x)[last] - v(y)[last]",
+            "let settled = v(ref)[last]",
+            f'echo "sampled {index} $&difference $&settled"',
+        ]
+    drivers = []
+    for bit in range(10):
+        drivers += [f"vd{bit} d{bit}_source 0 0", f"xbuf_d{bit} d{bit} d{bit}_source vddd 0 sg13g2_buf_1"]
+    lines = [
+        "* model bench: sampling events of the analog top level",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/circuits/sar_analog.spice",
+        "",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source vref 10k",
+        f"vvin vin_source 0 pwl(0 0 {stop:.5e} 0)",
+        "rvin vin_source vin 5k",
+        "vpd pd_source 0 0",
+        "rpd pd_source pd 100",
+        "vref_en ref_en_source 0 {vddd}",
+        "xbuf_ref_en ref_en ref_en_source vddd 0 sg13g2_buf_1",
+        f"vtrk trk_source 0 {pwl([(0, '{vddd}'), (SAMPLING_LEAD, '{vddd}'), (SAMPLING_LEAD + EDGE, 0)])}",
+        "xbuf_trk trk trk_source vddd 0 sg13g2_buf_1",
+        "vcmp_clk cmp_clk_source 0 0",
+        "xbuf_cmp_clk cmp_clk cmp_clk_source vddd 0 sg13g2_buf_1",
+        *drivers,
+        "xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog",
+        "",
+        ".control",
+        "* the sources are altered in place: alterparam would need a reset, which parses the circuit again each time",
+        "save x y ref",
+        *events,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def strobe_deck(differences, vx, x_capacitance, y_capacitance):
+    """The comparator alone, once for each value of X - Y, its inputs floating on the capacitances of X and Y and
+    its clock from a kit buffer, strobed once for half a bit period as in a conversion. X - Y is read before the
+    strobe and after the comparator has reset."""
+    stop = 1.5 * PERIOD
+    instances, readings = [], []
+    for index, difference in enumerate(differences):
+        instances += [
+            f"vx{index} x{index}_source 0 {vx + difference:.6f}",
+            f"rx{index} x{index}_source x{index} 10G",
+            f"cx{index} x{index} 0 {x_capacitance:.5e}",
+            f"ry{index} y_source y{index} 10G",
+            f"cy{index} y{index} 0 {y_capacitance:.5e}",
+            f"xcmp{index} vdda 0 low clk x{index} y{index} dec{index} comparator",
+        ]
+        readings += [
+            f"let difference{index} = v(x{index}) - v(y{index})",
+            f"meas tran before{index} find difference{index} at={PERIOD / 2 - 5e-9:.4e}",
+            f"meas tran after{index} find difference{index} at={stop - 5e-9:.4e}",
+            f"let change{index} = after{index} - before{index}",
+            f'echo "measured change{index} $&change{index}"',
+        ]
+    conditions = " ".join(f"v(x{index})={vx + difference:.6f} v(y{index})={vx:.6f}"
+                          for index, difference in enumerate(differences))
+    lines = [
+        "* model bench: the comparator's draw on X and Y in one strobe",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vlow low 0 0",
+        f"vclk clk_source 0 pulse(0 {{vddd}} {PERIOD / 2:.4e} {EDGE:.1e} {EDGE:.1e} {PERIOD / 2:.4e} {PERIOD:.4e})",
+        "xbuf_clk clk clk_source vddd 0 sg13g2_buf_1",
+        f"vy y_source 0 {vx:.6f}",
+        *instances,
+        f".ic {conditions}",
+        "",
+        ".control",
+        f"tran 0.1n {stop:.4e} 0 2n",
+        *readings,
         ".endc",
         ".end",
     ]
@@ -210,10 +320,13 @@ def simulate(folder, name, text):
 
 
 def short_record(parameters, vref, count, cycles):
-    """The model's codes of the transistor sine of the sine bench, sampled where trk falls in each conversion."""
+    """The model's codes of the transistor sine of the sine bench, sampled where trk falls in each conversion. The
+    transistors there have no mismatch and make no noise in a transient, so the model runs without either."""
     middle, amplitude, frequency = sine_bench.tone(vref, count, cycles)
-    instants = sine_bench.adc.FIRST_START + np.arange(count) * sine_bench.adc.CONVERSION + 3 * PERIOD
-    return model.convert(middle + amplitude * np.sin(2 * np.pi * frequency * instants), parameters, seed=SEED)
+    instants = sine_bench.adc.FIRST_START + np.arange(count) * sine_bench.adc.CONVERSION + 3 * PERIOD + TRK_DELAY
+    phase = 2 * np.pi * frequency * instants
+    return model.convert(middle + amplitude * np.sin(phase), parameters, noise=False,
+                         slopes=amplitude * 2 * np.pi * frequency * np.cos(phase))
 
 
 def main():
@@ -229,6 +342,13 @@ def main():
         simulate(folder, "model_step", step_deck((STEP_CODE + 0.5) * vref / 1024, STEP_CODE))
         record = waves.read_wrdata(folder / "model_step.txt", STEP_SAVED)
         step = model_inputs.step_parameters(record, plates, STEP_CODE, vddd)
+        levels = endpoint.level_volts(SAMPLING_CODES, vref)
+        log = simulate(folder, "model_sampling", sampling_deck(levels, SAMPLING_CODES, SAMPLING_RATE, vddd))
+        sampled = model_inputs.sampled_error(log, levels, SAMPLING_CODES, SAMPLING_RATE, plates, step["total"])
+        log = simulate(folder, "model_strobe", strobe_deck(STROBE_DIFFERENCES, 2 * step["fit"]["final"] / 3,
+                                                           step["total"], blocks["held"]))
+        changes = model_inputs.measured(log, [f"change{index}" for index in range(len(STROBE_DIFFERENCES))])
+        strobe_loss = model.StrobeLoss(np.array(STROBE_DIFFERENCES), np.array(list(changes.values())))
     except (RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -242,8 +362,9 @@ def main():
         comparator_offset=blocks["offset"],
         comparator_noise=blocks["noise"],
         reference_noise=blocks["reference_noise"],
-        sampling_offset=step["sampling_offset"],
+        sampled_error=sampled,
         leakage=step["leakage"],
+        strobe_loss=strobe_loss,
         temperature=blocks["kelvin"],
         buffer_q=fit["q"],
         buffer_w0=fit["w0"],
@@ -252,8 +373,10 @@ def main():
         memory=step["memory"],
         bit_period=PERIOD,
     )
-    sine = model.coherent_sine(SAMPLES, CYCLES, vref / 2 * 10 ** (-1 / 20), vref / 2)
-    codes = model.convert(sine, parameters, seed=SEED)
+    amplitude = vref / 2 * 10 ** (-1 / 20)
+    sine = model.coherent_sine(SAMPLES, CYCLES, amplitude, vref / 2)
+    slopes = model.coherent_slope(SAMPLES, CYCLES, amplitude, 1 / sine_bench.adc.CONVERSION)
+    codes = model.convert(sine, parameters, seed=SEED, slopes=slopes)
     figures = model.spectral_figures(codes, CYCLES)
     (folder / "sine_codes.txt").write_text(f"cycles = {CYCLES}\n" + "\n".join(map(str, codes)) + "\n")
 
@@ -277,14 +400,23 @@ def main():
     print(f"y_held_pf = {blocks['held'] * 1e12:.4f}")
     print(f"sampling_noise_uv = {parameters.sampling_noise * 1e6:.2f}")
     print(f"sampling_offset_mv = {step['sampling_offset'] * 1e3:.4f}")
+    lsb = vref / 1024
+    bow, _ = endpoint.endpoint_fit(levels, sampled.error / lsb, vref)
+    print(f"sampled_error_lsb = {np.mean(sampled.error) / lsb:.4f}")
+    print(f"sampled_bow_lsb = {np.ptp(bow):.4f}")
+    print(f"sampled_lag_ns = {np.mean(sampled.lag) * 1e9:.3f}")
+    print(f"sampled_lag_spread_ns = {np.ptp(sampled.lag) * 1e9:.4f}")
     print(f"drift_v_per_s = {step['leakage']:.3f}")
+    print(f"strobe_loss_high_uv = {strobe_loss.at(STROBE_DIFFERENCES[-1]) * 1e6:.2f}")
+    print(f"strobe_loss_low_uv = {strobe_loss.at(STROBE_DIFFERENCES[0]) * 1e6:.2f}")
     print(f"tracking_tau_ns = {step['tau'] * 1e9:.3f}")
     print(f"tracking_memory = {step['memory']:.3e}")
     print(f"decision_delay_ns = {step['decision_delay'] * 1e9:.2f}")
     for name in ("sndr_db", "enob", "sfdr_db", "thd_db"):
         print(f"{name} = {figures[name]:.3f}")
+    nominal = replace(parameters, plate_capacitance=plates)
     for count, cycles in ((sine_bench.COUNT, sine_bench.CYCLES), (48, 11)):
-        print(f"sine{count}_sndr_db = {sine_bench.figures(short_record(parameters, vref, count, cycles), cycles)['sndr_db']:.3f}")
+        print(f"sine{count}_sndr_db = {sine_bench.figures(short_record(nominal, vref, count, cycles), cycles)['sndr_db']:.3f}")
     print(f"dnl_max_lsb = {np.max(np.abs(dnl)):.4f}")
     print(f"inl_max_lsb = {np.max(np.abs(inl)):.4f}")
     return 0

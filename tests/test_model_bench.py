@@ -1,9 +1,14 @@
+import importlib.util
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import model
 from analysis import model_inputs
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = model_inputs.PERIOD
 VDDD = 1.2
 PLATES = model.binary_plates()
@@ -109,3 +114,100 @@ def test_mismatch_draws_repeat_and_scale_with_the_unit_count():
     spread = np.std([model_inputs.mismatch(PLATES, seed) / PLATES - 1 for seed in range(400)], axis=0)
     assert spread[0] == pytest.approx(model_inputs.UNIT_SIGMA, rel=0.15)
     assert spread[9] == pytest.approx(model_inputs.UNIT_SIGMA / np.sqrt(512), rel=0.15)
+
+
+LEVEL_CODES = np.array([32, 169, 306, 443, 580, 717, 854, 991])
+LEVELS = (LEVEL_CODES + 0.5) * 0.9 / 1024
+RATE = 2e5
+
+
+def sampling_log(error, lag, total=7.57e-12, reference=0.903, codes=LEVEL_CODES):
+    """The sampling deck's lines for a sampled input of level + error - lag * slope at each level, rising first."""
+    lines = ["Note: no compatibility mode selected"]
+    for level, (volts, code, error_at, lag_at) in enumerate(zip(LEVELS, codes, error, lag)):
+        plates_on = PLATES[:10] @ ((code >> np.arange(10)) & 1)
+        for sign in (0, 1):
+            sampled = volts + error_at - lag_at * RATE * (1 - 2 * sign)
+            difference = (reference * plates_on - PLATES.sum() * sampled) / total
+            lines.append(f"sampled {2 * level + sign} {difference:.9e} {reference}")
+    return "\n".join(lines) + "\n"
+
+
+BOW = -0.3e-3 * np.sin(np.pi * LEVELS / 0.9) - 2.9e-3
+LAG = 44e-9 + 1.6e-9 * LEVELS / 0.9
+
+
+@pytest.mark.parametrize("total", [7.57e-12, 15.1e-12])
+def test_the_sampled_error_and_lag_come_back(total):
+    table = model_inputs.sampled_error(sampling_log(BOW, LAG, total), LEVELS, LEVEL_CODES, RATE, PLATES, total)
+    assert table.levels == pytest.approx(LEVELS)
+    assert table.error == pytest.approx(BOW, abs=1e-8)
+    assert table.lag == pytest.approx(LAG, rel=1e-5)
+
+
+def test_a_lag_that_falls_with_the_input_comes_back_with_its_sign():
+    table = model_inputs.sampled_error(sampling_log(BOW, -LAG[::-1]), LEVELS, LEVEL_CODES, RATE, PLATES, 7.57e-12)
+    assert table.lag == pytest.approx(-LAG[::-1], rel=1e-5)
+    assert table.error == pytest.approx(BOW, abs=1e-8)
+
+
+GOOD = sampling_log(BOW, LAG)
+
+
+@pytest.mark.parametrize("log", [
+    GOOD.replace("sampled 7 ", "sampled 77 "),
+    "\n".join(line for line in GOOD.splitlines() if not line.startswith("sampled 15 ")),
+    GOOD + "sampled 15 1e-3 0.903\n",
+    GOOD.replace("sampled 3 ", "sampled 3 x"),
+    GOOD.replace("0.903\n", "nan\n", 1),
+    GOOD.replace("0.903\n", "-0.903\n", 1),
+    GOOD.replace("sampled 4 ", "sampled 4 1e-3 ", 1),
+    "",
+])
+def test_a_missing_or_garbled_sampling_log_fails(log):
+    with pytest.raises(ValueError):
+        model_inputs.sampled_error(log, LEVELS, LEVEL_CODES, RATE, PLATES, 7.57e-12)
+
+
+def test_levels_without_their_codes_or_rate_fail():
+    with pytest.raises(ValueError):
+        model_inputs.sampled_error(GOOD, LEVELS, LEVEL_CODES[:7], RATE, PLATES, 7.57e-12)
+    with pytest.raises(ValueError):
+        model_inputs.sampled_error(GOOD, LEVELS, LEVEL_CODES, 0.0, PLATES, 7.57e-12)
+
+
+@pytest.fixture
+def bench(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.syspath_prepend(str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_sampling_deck_passes_each_level_at_the_edge_both_ways(bench):
+    text = bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, 1.2)
+    lead, hold = bench.SAMPLING_LEAD, bench.SAMPLING_HOLD
+    ramps = [[float(word) for word in line.split("= [")[1].rstrip(" ]").split()]
+             for line in text.splitlines() if line.startswith("alter @vvin[pwl]")]
+    assert len(ramps) == 2 * LEVELS.size
+    for index, (start, first, stop, last) in enumerate(ramps):
+        level, sign = LEVELS[index // 2], 1 - 2 * (index % 2)
+        assert (start, stop) == (0.0, pytest.approx(lead + hold))
+        assert first + (last - first) * lead / (lead + hold) == pytest.approx(level, abs=1e-7)
+        assert (last - first) / (lead + hold) == pytest.approx(sign * RATE, rel=1e-5)
+    trk = re.search(r"^vtrk trk_source 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    assert float(trk[2]) == pytest.approx(lead)
+    assert re.findall(r'^echo "sampled (\d+) ', text, re.M) == [str(index) for index in range(2 * LEVELS.size)]
+
+
+def test_the_sampling_deck_waits_at_each_level_code(bench):
+    text = bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, 1.2)
+    events = text.split("alter @vvin[pwl]")[1:]
+    for index, event in enumerate(events):
+        drivers = dict(re.findall(r"^alter vd(\d) dc = (\S+)$", event, re.M))
+        code = sum(1 << int(bit) for bit, volts in drivers.items() if float(volts) == pytest.approx(1.2))
+        assert len(drivers) == 10 and code == LEVEL_CODES[index // 2]
+        assert all(float(volts) in (0.0, pytest.approx(1.2)) for volts in drivers.values())
