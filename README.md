@@ -161,14 +161,15 @@ corners, and on `signoff/refbuf.toml`, the drawn buffer alone. The last line of 
 `signoff/pending`. CI (`.ci/run`) builds everything from source, runs both sign-offs, prints `signoff/pending` and
 runs `make test`.
 
-Two longer runs are make targets outside CI, with their configurations in `sweeps/`, and their results are kept in
-`doc/crossings.rst`:
+Longer runs are make targets outside CI, with their configurations in `sweeps/`. The results of the first two are
+kept in `doc/crossings.rst` and those of the sines in `doc/datasheet.md`:
 
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the three corners leave out |
 | `make carries` | a staircase of inputs in quarter-LSB steps around codes 32, 64, 128, 256, 512 and 768 at tt and ss |
-| `make sine` | a coherent -1 dBFS sine of 32 conversions on transistors at tt (results in `doc/datasheet.md`) |
+| `make sine` | a coherent -1 dBFS sine of 32 conversions on transistors at tt |
+| `make sine48` | the same sine in 48 conversions at tt, ss and ff, beside the model's SNDR on the same samples |
 
 `make logic` and `make flow` run the controller's testbench and its OpenROAD flow by hand, and `make plots` and
 `make model_plots` draw the datasheet's plots again from the run folders under `build/signoff/`.
@@ -206,7 +207,7 @@ bench at 1e-3, and the adc and wake benches at trtol 3.
 | power | 1, at tt | 4.7 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
 | pd | 3 | 3.8 to 4.4 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
 | wake | 3 | 2.3 to 2.4 | Wake-up, two conversions and power-down entry with the controller's RTL. |
-| model | 3, and 3 more for the planted DAC fault | 1.7 to 2.1 | The blocks' .noise, AC and a conversion on the analog top level, then the model on 4096 samples and a ramp. |
+| model | 3, and 3 more for the planted DAC fault | 1.7 to 2.1 | The blocks' .noise, AC and a conversion on the analog top level, then the model on 4096 samples and a ramp. Since the CI run, 16 sampling events on the analog top level and one strobe of the comparator alone as well. |
 | track | 3 | 1.5 to 1.7 | Five transients of the analog top level with the buffer and comparator. |
 | startup | 3, and 3 more for the planted circuit fault | 1.3 to 1.4 | 14 us of two copies of the analog top level. |
 | noise | 3 | 0.9 to 1.2 | .noise of the buffer and the comparator, and one short transient. |
@@ -215,6 +216,11 @@ bench at 1e-3, and the adc and wake benches at trtol 3.
 | loop, cc | 3 each | 0.1 to 0.7 | AC analyses of the analog top level in two load states. |
 | comparator, logic | 3 and 1 (and 1 more for the planted controller fault) | 0.1 | |
 | refbuf configuration | 1 | about 1 | DRC, LVS and extraction, the loop bench at three corners, the rule measurements and the layout fault. |
+
+The sampling events and the strobe that the model bench gained after the CI run took 56 s and 2.4 s of CPU at tt
+when their decks were run by hand (commit f5bf5df, on a machine shared with other simulations, load about 4).
+Whole runs of the bench on that commit took 2.4 to 3.7 minutes on the same machine, and one run of the bench before
+them took 2.0 minutes at tt, so a quiet CI run should see about one minute more a run.
 
 signoff starts the eight adc runs first, so they fill every slot for about 6 minutes, and the other runs follow in
 the next 6. The CI run took 16 minutes in all: the build and the buffer's configuration about 1, the macro's spec

@@ -103,24 +103,24 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | DNL at the major carries (32 to 768), in steps of 0.25 LSB | -0.25 | -0.25 to 0.00 | +0.25 | -0.25 to +0.25 | not swept | LSB | X, A and B |
 | Offset, untrimmed | -2.90 | -1.10 | -0.27 | -0.27 | -2.90 | LSB | X, CI |
 | Gain error | -0.31 | +0.31 | +0.83 | +0.83 | -0.31 | % FS | X, CI |
-| SNDR, -1 dBFS, coherent sine of 4096 samples | 60.16 | 60.47 | 60.63 | 60.63 | 60.16 | dB | M, CI |
-| ENOB | 9.70 | 9.75 | 9.78 | 9.78 | 9.70 | bit | M, CI |
-| SFDR | 82.1 | 82.1 | 83.5 | 83.5 | 83.1 | dB | M, CI |
-| THD, harmonics 2 to 9 | -84.3 | -82.3 | -80.4 | -84.3 | -80.4 | dB | M, CI |
-| DNL with the model's mismatch draw, largest magnitude | 0.06 | 0.08 | 0.13 | 0.06 | 0.13 | LSB | M, CI |
-| INL with the model's mismatch draw, largest magnitude | 0.06 | 0.08 | 0.11 | 0.06 | 0.11 | LSB | M, CI |
+| SNDR, -1 dBFS, coherent sine of 4096 samples | 58.55 | 59.72 | 60.08 | 60.08 | 58.55 | dB | M, MB |
+| ENOB | 9.43 | 9.63 | 9.69 | 9.69 | 9.43 | bit | M, MB |
+| SFDR | 65.3 | 69.1 | 70.9 | 70.9 | 65.3 | dB | M, MB |
+| THD, harmonics 2 to 9 | -70.1 | -68.2 | -63.5 | -70.1 | -63.5 | dB | M, MB |
+| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.08 | 0.18 | 0.07 | 0.18 | LSB | M, MB |
+| INL with the model's mismatch draw, largest magnitude | 0.16 | 0.24 | 0.61 | 0.16 | 0.61 | LSB | M, MB |
 | Model codes against transistor codes at the 8 DC levels, largest difference | 1 | 1 | 1 | 1 | 1 | LSB | M and X, CI |
-| SNDR of 48 conversions on transistors, -1 dBFS | 59.45 | 59.45 | 61.42 | 61.42 | not run | dB | X, S48 and S48ss |
-| ENOB of 48 conversions on transistors | 9.58 | 9.58 | 9.91 | 9.91 | not run | bit | X, S48 and S48ss |
-| SFDR of 48 conversions on transistors | 65.48 | 65.48 | 70.02 | 70.02 | not run | dB | X, S48 and S48ss |
-| THD of 48 conversions on transistors, harmonics 2 to 5 | -67.85 | -64.62 | -64.62 | -67.85 | not run | dB | X, S48 and S48ss |
+| SNDR of 48 conversions on transistors, -1 dBFS | | stopped | | not run | 57.73 | dB | X, S48ff and S48tt |
+| ENOB of 48 conversions on transistors | | stopped | | not run | 9.30 | bit | X, S48ff and S48tt |
+| SFDR of 48 conversions on transistors | | stopped | | not run | 61.81 | dB | X, S48ff and S48tt |
+| THD of 48 conversions on transistors, harmonics 2 to 5 | | stopped | | not run | -60.85 | dB | X, S48ff and S48tt |
 | Input-referred noise, estimate | 110.9 | 120.9 | 134.2 | 110.9 | 134.2 | uV rms | X, CI |
 | Comparator input noise, estimate | 53.7 | 63.8 | 77.0 | 53.7 | 77.0 | uV rms | S, CI |
 | Active power, analog and controller, 250 kS/s | 193.8 | 272.4 | 388.9 | 193.8 | 388.9 | uW | X, CI at tt, P2 at ss, P at ff |
 | Active power of the analog supply alone | 190.4 | 267.3 | 379.0 | 190.4 | 379.0 | uW | X, P, P2 |
 | Energy per conversion | 0.78 | 1.09 | 1.56 | 0.78 | 1.56 | nJ | from active power |
-| Walden figure of merit, P / (2^ENOB fs), with the model's ENOB | 0.88 | 1.26 | 1.87 | 0.88 | 1.87 | pJ/step | from active power (X) and the ENOB above (M) |
-| Walden figure of merit with the ENOB of 48 conversions on transistors | | 1.42 | | not run | not run | pJ/step | from active power and the ENOB of run S48 |
+| Walden figure of merit, P / (2^ENOB fs), with the model's ENOB | 0.94 | 1.38 | 2.25 | 0.94 | 2.25 | pJ/step | from active power (X) and the ENOB above (M) |
+| Walden figure of merit with the ENOB of 48 conversions on transistors | | stopped | | not run | 2.47 | pJ/step | from active power (run P) and the ENOB of run S48ff |
 | Analog supply current in power-down, worst of VIN = 0, 0.45 and 0.9 V | 0.7 | 6.3 | 195.7 | 0.7 | 195.7 | nA | X, CI |
 | Logic supply leakage in power-down | 3.4 | 29.8 | 897 | 3.4 | 897 | nA | X, CI |
 | Wake-up time, PD falling to READY | 1.75 | | 2.0 | | | us | D; 8 clocks measured, X, CI |
@@ -150,7 +150,8 @@ Runs:
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026, the run of the results in the project's README (section Results); its model bench gives the M rows |
+| CI | `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026, the run of the results in the project's README (section Results) |
+| MB | `signoff sim signoff/rodwakesar.toml model --corner C -j 1` at each corner on commit f5bf5df, 26 December 2026, after the model gained the sampled error and the strobe loss; it gives the M rows |
 | A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
 | L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
 | W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
@@ -159,6 +160,8 @@ Runs:
 | S | `make sine` (`signoff sim sweeps/sine.toml sine`) on commit 3c88ead, 26 December 2026, 30 minutes of CPU |
 | S48 | `signoff sim sweeps/sine.toml sine48` on commit 88210dd, 26 December 2026, at tt_1p20V_27C, 41 minutes of CPU |
 | S48ss | `signoff sim sweeps/sine.toml sine48 --corner ss_1p08V_0C` on commit 30cd28f, 26 December 2026, 41 minutes of CPU |
+| S48ff | `signoff sim build/sine_ff.toml sine48 --corner ff_1p32V_70C -j 1` on commit b4edd3d, 26 December 2026, with build/sine_ff.toml the sine configuration with the fast corner added (the fast corner is in sweeps/sine.toml since), about 45 minutes on a shared machine |
+| S48tt | `signoff sim sweeps/sine.toml sine48 --corner tt_1p20V_27C -j 1` on the circuit of commit b4edd3d: stopped by ngspice at 28.883 us (failure note on the 48-conversion sine at tt) |
 
 The noise figures are estimates, because ngspice's devices make no noise in a transient. They add the .noise
 output of the buffer and of the comparator to the kT/C noise of the array and of Y. The 0.9 V input range is the
@@ -172,56 +175,81 @@ specification binds active power at the typical corner only.
 The model rows come from the behavioural model (model/), run by the model bench at each corner. The bench first
 simulates the blocks at that corner: the comparator's offset and its noise from .noise, the noise of REF, the
 plate capacitances and the capacitance of Y from an AC analysis, and a conversion on the analog top level, from
-which it fits Q and w0 of REF's recovery after a DAC switch and reads the total capacitance of X, the sampled offset
-and drift of X against Y, and the tracking memory. The model then converts a coherent -1 dBFS sine of 4096 samples
-(1999 cycles) with kT/C noise of X and Y, comparator and REF noise at each decision, and a seeded draw of the
-kit's unit mismatch on the plates, and a ramp of 64 samples a code for DNL and INL with the same draw. The
-specification binds SNDR on the model at 58 dB at the worst corner. The adc bench runs the model at its eight
-levels with parameters read from the same run and mismatch sample, and the largest difference of codes is 1 LSB at
-every corner and in every sample.
+which it fits Q and w0 of REF's recovery after a DAC switch and reads the total capacitance of X, the drift of X
+against Y and the tracking memory. Sixteen sampling events on the analog top level give the sampled input's error and
+its lag behind a moving input at the eight dc levels of the adc bench: the input ramps through each level at 2e5 V/s,
+rising and then falling, as trk falls, and X - Y is read once the DAC has settled at the level's code. The comparator
+alone, its inputs floating on the capacitances of X and Y, gives the change of X - Y that one strobe leaves at eight
+values of X - Y, which comes from the input pair's gate current while it evaluates. The model then converts a coherent
+-1 dBFS sine of 4096 samples (1999 cycles) with the sine's slope at each sample, kT/C noise of X and Y, comparator and
+REF noise at each decision, and a seeded draw of the kit's unit mismatch on the plates, and a ramp of 64 samples a
+code for DNL and INL with the same draw. The specification binds SNDR on the model at 58 dB at the worst corner.
+
+| Model bench, run MB | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C |
+|---|---|---|---|
+| sampled error, endpoint-fitted spread over the eight levels | 0.125 LSB | 0.100 LSB | 0.336 LSB |
+| lag of the sampled input, mean and spread over the levels | 48.6 ns, 1.20 ns | 54.1 ns, 0.93 ns | 44.8 ns, 1.60 ns |
+| change of X - Y from a strobe with X - Y at 0.45 V, against 0 V | -55 uV | -11 uV | -305 uV |
+| SNDR of the 4096 samples | 59.72 dB | 60.08 dB | 58.55 dB |
+
+The sampled error and the strobe loss put a bow into the codes below mid-scale, which sets the INL and the
+harmonics above, and the lag's spread adds distortion that grows with the input's frequency. At ss_1p08V_0C the
+sample bench, with the input held still, reads a spread of 0.152 LSB where the mean of the rising and falling events
+reads 0.100 LSB, because a dip at code 580 appears with the input still and not with it moving. The adc bench runs
+the model at its eight levels with parameters read from the same run and mismatch sample, and one sampled offset
+for every level, and the largest difference of codes is 1 LSB at every corner and in every sample (run CI).
 
 ### The model's spectrum and linearity
 
 ![Output spectrum of the model](plots/model_spectrum.png)
 
-*Spectrum of the model's 4096 codes of a -1 dBFS sine at tt_1p20V_27C, from the model bench in run CI. Drawn by
+*Spectrum of the model's 4096 codes of a -1 dBFS sine at tt_1p20V_27C, from the model bench in run MB. Drawn by
 doc/plots/spectrum.py (`make model_plots`).*
 
 ![DNL and INL of the model with mismatch](plots/model_linearity.png)
 
 *DNL and INL of the model with its seeded draw of the unit mismatch at tt_1p20V_27C, from a ramp of 64 samples a
-code without noise, model bench in run CI. Drawn by doc/plots/linearity.py (`make model_plots`).*
+code without noise, model bench in run MB. Drawn by doc/plots/linearity.py (`make model_plots`).*
 
 ### SNDR on transistors
 
 The sine bench converts a coherent -1 dBFS sine (401.1 mV amplitude around 0.45 V) on the same circuit and
 controller as the adc bench, after the same wake-up, and computes SNDR, ENOB, SFDR and THD from an FFT of the codes
 without a window. The input is a continuous sine, so the sampler tracks a moving input. `make sine` converts 7
-cycles in 32 conversions (54.6875 kHz), and `signoff sim sweeps/sine.toml sine48` converts 11 cycles in 48
-(57.2917 kHz). Both are kept out of the sign-off because of their run time, and their figures stand beside the
-model's.
+cycles in 32 conversions (54.6875 kHz) at tt_1p20V_27C, and `make sine48` converts 11 cycles in 48 (57.2917 kHz) at
+the three corners. Both are kept out of the sign-off because of their run time, and their figures stand beside the
+model's SNDR on the same samples, the model bench's sine48_sndr_db at the same corner.
 
-| Record, at tt_1p20V_27C unless named | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run | Model, same samples (run CI) |
+| 48 conversions, 11 cycles | SNDR | ENOB | SFDR | THD | Run | Model, same samples | Run |
 |---|---|---|---|---|---|---|---|
-| 32 conversions, 7 cycles | 60.34 dB | 9.73 bit | 66.59 dB | -65.37 dB | 59.32 to 64.29 dB | S | 60.60 dB |
-| 48 conversions, 11 cycles | 59.45 dB | 9.58 bit | 65.48 dB | -64.62 dB | 60.61 to 61.94 dB | S48 | 60.55 dB |
-| 48 conversions, 11 cycles, ss_1p08V_0C | 61.42 dB | 9.91 bit | 70.02 dB | -67.85 dB | 60.61 to 61.94 dB | S48ss | 60.10 dB |
+| tt_1p20V_27C | stopped | | | | S48tt | 60.76 dB | MB |
+| ss_1p08V_0C | not run | | | | | 60.99 dB | MB |
+| ff_1p32V_70C | 57.73 dB | 9.30 bit | 61.81 dB | -60.85 dB | S48ff | 59.51 dB | MB |
 
-The model's column converts the same sine, sampled where trk falls in each conversion, with the parameters of
-the model bench at that corner in run CI (figures sine32_sndr_db and sine48_sndr_db). The model draws its noise,
-while ngspice's devices make none in a transient, so on these short records the two columns differ by about as
-much as the spread of the ideal quantiser. The transistor runs S, S48 and S48ss were made at trtol 1, before the
-adc bench moved to trtol 3, which gives the same codes.
+The model's column converts the same sine, sampled where trk falls in each conversion of the sine bench (1.4 ns after
+the clock edge), with the parameters of the model bench at that corner, the plates as measured and no noise, because
+the transistor run has no mismatch and ngspice's devices make no noise in a transient. At ff_1p32V_70C the model
+reads 1.78 dB above the transistors. In the transistor run the comparator's threshold rises by 0.76 mV at X from no
+plates to all plates on REF, which the model leaves out, and on 48 samples such a shift decides which codes fall on
+either side of a transition. With that rise added to the model by hand its 48 codes read 58.36 dB (failure note on the
+model's sampled error and strobe loss). At tt_1p20V_27C the record stopped in ngspice (failure note on the
+48-conversion sine at tt).
 
 A short record resolves SNDR only roughly, because its quantisation error depends on where the samples fall on the
-sine. The last column gives the SNDR of an ideal quantiser on the same record over 720 phases of the sine, as the
-sine bench's tests compute it, against 60.96 dB for a long record at -1 dBFS. The 32-conversion record spreads by
-5 dB and the 48-conversion record by 1.3 dB, so the 48-conversion figures are the ones given in the table of
-electrical characteristics.
+sine. An ideal 10-bit quantiser on the 48-conversion record gives 60.61 to 61.94 dB over 720 phases of the sine, as
+the sine bench's tests compute it, and 60.2 to 62.7 dB at one phase as its offset moves by half an LSB either way,
+against 60.96 dB for a long record at -1 dBFS.
 
-At ss_1p08V_0C the 48 codes lie inside the ideal quantiser's spread. At tt_1p20V_27C they lie 1.2 dB below its
-lower end, and the largest spur is the second harmonic (bin 22) at -66.5 dBFS. What limits SNDR at tt was not run
-down. Both records meet 58 dB, the specification's limit for the model.
+Earlier records were made on earlier circuits at trtol 1, before the adc bench moved to trtol 3.
+
+| Record | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run | Model, same samples (run CI) |
+|---|---|---|---|---|---|---|---|
+| 32 conversions, 7 cycles, tt_1p20V_27C | 60.34 dB | 9.73 bit | 66.59 dB | -65.37 dB | 59.32 to 64.29 dB | S | 60.60 dB |
+| 48 conversions, 11 cycles, tt_1p20V_27C | 59.45 dB | 9.58 bit | 65.48 dB | -64.62 dB | 60.61 to 61.94 dB | S48 | 60.55 dB |
+| 48 conversions, 11 cycles, ss_1p08V_0C | 61.42 dB | 9.91 bit | 70.02 dB | -67.85 dB | 60.61 to 61.94 dB | S48ss | 60.10 dB |
+
+In run CI the model converted these records with its noise and mismatch draw, at the clock edge and without the
+sampled error or the strobe loss.
 
 ![Output spectrum of 48 conversions on transistors](plots/sine48_spectrum.png)
 

@@ -43,6 +43,11 @@ sits at its 75 ns budget. The sample bench now holds the sampled-input spread as
 Note that sampling_bow meets its budget at ff by only 0.004 LSB, and that the reset-switch part and the conversion
 part are still in it.
 
+## Since
+The part that the conversion adds is the comparator's input pair drawing gate current from X while it evaluates, which
+grows steeply with the level of X in the first trials of a low input (failure note on the model's sampled error and
+strobe loss). At ff a strobe with X 0.4 V above Y takes about 240 uV off X - Y.
+
 ## Runs
 Schematic throughout. The error before the fix is the adc bench at ff (`signoff sim signoff/rodwakesar.toml adc
 --corner ff_1p32V_70C`), and the X - Y readings come from the same deck with X, Y and VX saved, run by hand. The short
