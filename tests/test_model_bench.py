@@ -211,3 +211,19 @@ def test_the_sampling_deck_waits_at_each_level_code(bench):
         code = sum(1 << int(bit) for bit, volts in drivers.items() if float(volts) == pytest.approx(1.2))
         assert len(drivers) == 10 and code == LEVEL_CODES[index // 2]
         assert all(float(volts) in (0.0, pytest.approx(1.2)) for volts in drivers.values())
+
+
+def test_the_strobe_deck_reads_each_level_across_one_strobe(bench):
+    differences = (-0.45, 0.05, 0.3)
+    text = bench.strobe_deck(differences, 0.6, 7.5e-12, 7.2e-12)
+    levels = [float(value) for value in re.findall(r"^vx\d x\d_source 0 (\S+)$", text, re.M)]
+    assert levels == pytest.approx([0.15, 0.65, 0.9])
+    assert re.findall(r"^cx\d x\d 0 (\S+)$", text, re.M) == ["7.50000e-12"] * 3
+    assert re.findall(r"^cy\d y\d 0 (\S+)$", text, re.M) == ["7.20000e-12"] * 3
+    clock = re.search(r"^vclk clk_source 0 pulse\(0 \{vddd\} (\S+) \S+ \S+ (\S+) (\S+)\)$", text, re.M)
+    rise, high, period = map(float, clock.groups())
+    before = {float(value) for value in re.findall(r"^meas tran before\d find \S+ at=(\S+)$", text, re.M)}
+    after = {float(value) for value in re.findall(r"^meas tran after\d find \S+ at=(\S+)$", text, re.M)}
+    assert len(before) == len(after) == 1
+    assert before.pop() < rise and rise + high < after.pop() < rise + period
+    assert re.findall(r'^echo "measured change(\d) ', text, re.M) == ["0", "1", "2"]
