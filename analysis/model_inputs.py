@@ -114,6 +114,54 @@ def sampled_error(log, volts, codes, rate, plates, total):
     return model.SampledError(levels=volts, error=(rising + falling) / 2, lag=(falling - rising) / (2 * rate))
 
 
+def strobed_threshold(log, counts, vddd, tolerance):
+    """The comparator's threshold in each DAC state of the threshold deck, from its 'strobe STATE INDEX X-Y DEC'
+    lines: X - Y before each strobe and dec at the end of it. dec low keeps the trial bit, so the threshold lies
+    between the highest X - Y that kept it and the lowest that dropped it. Drift of X - Y between strobes may put
+    those two out of order by up to tolerance, and the midpoint is then taken as well. Returns the thresholds and
+    the width of each bracket, negative where the two crossed."""
+    rows = re.findall(r"^strobe (\d+) (\d+) (\S+) (\S+)\s*$", log, re.M)
+    expected = [(state, index) for state, count in enumerate(counts) for index in range(count)]
+    if [(int(row[0]), int(row[1])) for row in rows] != expected:
+        raise ValueError(f"{len(rows)} strobe lines in the log, expected {len(expected)} in the order of the deck")
+    try:
+        difference, dec = (np.array([float(row[column]) for row in rows]) for column in (2, 3))
+    except ValueError:
+        raise ValueError("a strobe line holds a value that is not a number") from None
+    if not (np.all(np.isfinite(difference)) and np.all(np.isfinite(dec))):
+        raise ValueError("a strobe line holds a value that is not finite")
+    if np.any(np.abs(dec - vddd / 2) < vddd / 4):
+        raise ValueError(f"dec sat between the rails at the end of a strobe: {dec}")
+
+    thresholds, widths = [], []
+    states = np.array([state for state, _ in expected])
+    for state in range(len(counts)):
+        inside = states == state
+        kept = difference[inside & (dec < vddd / 2)]
+        dropped = difference[inside & (dec > vddd / 2)]
+        if not (kept.size and dropped.size):
+            raise ValueError(f"the strobes of state {state} all went one way ({kept.size} kept, {dropped.size} dropped)")
+        if kept.max() - dropped.min() > tolerance:
+            raise ValueError(f"state {state} kept a bit at {kept.max():.4g} V and dropped one at {dropped.min():.4g} V")
+        thresholds.append((kept.max() + dropped.min()) / 2)
+        widths.append(dropped.min() - kept.max())
+    return np.array(thresholds), np.array(widths)
+
+
+def threshold_rise(codes, thresholds, plates):
+    """The comparator's offset (its threshold with no plate on REF) and the rise of its threshold with the share of
+    the array on REF, from the thresholds measured at the DAC states of codes."""
+    codes, thresholds = np.asarray(codes, int), np.asarray(thresholds, float)
+    if codes.ndim != 1 or codes.shape != thresholds.shape:
+        raise ValueError(f"{thresholds.size} thresholds for {codes.size} codes")
+    if not np.any(codes == 0):
+        raise ValueError(f"the codes {codes} hold no state with every plate off REF")
+    shares = ((codes[:, None] >> np.arange(10)) & 1) @ plates[:10] / plates.sum()
+    order = np.argsort(shares)
+    offset = float(thresholds[codes == 0][0])
+    return offset, model.ThresholdRise(shares[order], thresholds[order] - offset)
+
+
 def mismatch(plates, seed):
     """The plates with a draw of the kit's unit mismatch, each unit drawn on its own."""
     rng = np.random.default_rng(seed)

@@ -33,6 +33,10 @@ SAMPLING_RATE = 2e5  # V/s, both signs at every level
 SAMPLING_LEAD = 400e-9  # tracking before the sampling edge
 SAMPLING_HOLD = 100e-9  # from the sampling edge to the read
 STROBE_DIFFERENCES = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)  # X - Y at the strobe, V
+THRESHOLD_CODES = (0, 512, 511, 1023)  # no plate on REF, the MSB alone, every other bit, every bit
+THRESHOLD_STEPS = (0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3)  # moves of X between strobes, V
+THRESHOLD_FIRST_STEP = 0.8e-3  # the first state starts with no estimate
+THRESHOLD_LEAD = 20e-9  # from the tracking operating point to the sampling edge
 # trk falls this long after the clock edge in the sine bench (the controller's co-simulation, its bridges and output
 # buffer, 1.45 ns at ff) and about 0.05 ns after its source in the sampling deck
 TRK_DELAY = 1.4e-9
@@ -199,6 +203,118 @@ def strobe_deck(differences, vx, x_capacitance, y_capacitance):
     return "\n".join(lines) + "\n"
 
 
+def threshold_levels(codes, plates, reference, sampled):
+    """Inputs that leave X at Y once the DAC goes to each code after sampling: the sampled input, with its error,
+    equals REF times the share of the array on REF."""
+    shares = ((np.asarray(codes, int)[:, None] >> np.arange(10)) & 1) @ plates[:10] / plates.sum()
+    volts = reference * shares
+    for _ in range(5):
+        volts = reference * shares - sampled.at(volts)
+    return volts
+
+
+def threshold_strobes():
+    """Strobes of each state of the threshold deck."""
+    return [len(THRESHOLD_STEPS) + 2] + [len(THRESHOLD_STEPS) + 1] * (len(THRESHOLD_CODES) - 1)
+
+
+def threshold_deck(codes, volts, x_capacitance, unit, vddd):
+    """The analog top level sampling each level with the DAC waiting at its code, then strobed through cmp_clk at
+    the bit period. Between strobes a source moves X through one unit capacitor towards the threshold, up after a
+    kept bit (dec low) and down after a dropped one, by steps that halve. The first state starts at X = Y, and
+    each later state at the threshold that the earlier ones point to. X - Y before each strobe and dec at its end
+    are echoed."""
+    scale = (x_capacitance + unit) / unit
+    rises = [THRESHOLD_LEAD + PERIOD / 2 + index * PERIOD for index in range(len(THRESHOLD_STEPS) + 2)]
+    clock = [(0, 0)]
+    for rise in rises:
+        clock += [(rise, 0), (rise + EDGE, "{vddd}"), (rise + PERIOD / 2, "{vddd}"), (rise + PERIOD / 2 + EDGE, 0)]
+
+    control = []
+    for state, (code, level) in enumerate(zip(codes, volts)):
+        steps = (THRESHOLD_FIRST_STEP, *THRESHOLD_STEPS) if state == 0 else THRESHOLD_STEPS
+        if state == 0:
+            start = "0"
+        elif state == 1:
+            start = "$first"
+        else:
+            # straight on from the first state through the last one, by code
+            ratio = (code - codes[0]) / (codes[state - 1] - codes[0])
+            start = f"$first + ($previous - $first) * {ratio:.6f}"
+        times = rises[: len(steps) + 1]
+        control += [
+            f"alter vvin dc = {level:.7f}",
+            *(f"alter vd{bit} dc = {vddd * ((code >> bit) & 1):.4f}" for bit in range(10)),
+            "alter vnudge dc = 0",
+            "delete all",
+            f"stop when time = {THRESHOLD_LEAD + PERIOD / 4:.5e}",
+            *(f"stop when time = {rise + PERIOD / 2 + 5e-9:.5e}" for rise in times[:-1]),
+            f"tran 1n {times[-1] + PERIOD / 2 + 10e-9:.5e} 0 2n",
+            f"let shift = {start}",
+            "alter vnudge dc = $&shift",
+            "resume",
+        ]
+        for step in steps:
+            control += [
+                "let last = length(time) - 1",
+                f"if v(dec)[last] > {vddd / 2:.4f}",
+                f"  let shift = shift - {step * scale:.6f}",
+                "else",
+                f"  let shift = shift + {step * scale:.6f}",
+                "end",
+                "alter vnudge dc = $&shift",
+                "resume",
+            ]
+        control += ['set previous = "$&shift"', *(['set first = "$&shift"'] if state == 0 else []),
+                    "let difference = v(x) - v(y)"]
+        for index, rise in enumerate(times):
+            control += [
+                f"meas tran before_{state}_{index} find difference at={rise - 2e-9:.5e}",
+                f"meas tran dec_{state}_{index} find v(dec) at={rise + PERIOD / 2 - 1e-9:.5e}",
+                f'echo "strobe {state} {index} $&before_{state}_{index} $&dec_{state}_{index}"',
+            ]
+    drivers = []
+    for bit in range(10):
+        drivers += [f"vd{bit} d{bit}_source 0 0", f"xbuf_d{bit} d{bit} d{bit}_source vddd 0 sg13g2_buf_1"]
+    lines = [
+        "* model bench: the comparator's threshold on the analog top level",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/circuits/sar_analog.spice",
+        "",
+        "* At trtol 3 and above a strobe near the threshold at ff stayed balanced for its whole evaluation, because",
+        "* the steps grew faster than the latch's regeneration; see the failure note on the balanced comparator.",
+        ".options trtol=1",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source vref 10k",
+        "vvin vin_source 0 0",
+        "rvin vin_source vin 5k",
+        "vpd pd_source 0 0",
+        "rpd pd_source pd 100",
+        "vref_en ref_en_source 0 {vddd}",
+        "xbuf_ref_en ref_en ref_en_source vddd 0 sg13g2_buf_1",
+        f"vtrk trk_source 0 {pwl([(0, '{vddd}'), (THRESHOLD_LEAD, '{vddd}'), (THRESHOLD_LEAD + EDGE, 0)])}",
+        "xbuf_trk trk trk_source vddd 0 sg13g2_buf_1",
+        f"vcmp_clk cmp_clk_source 0 {pwl(clock)}",
+        "xbuf_cmp_clk cmp_clk cmp_clk_source vddd 0 sg13g2_buf_1",
+        *drivers,
+        "xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog",
+        "",
+        "* one unit on a source moves X without holding it",
+        "vnudge nudge 0 0",
+        "xnudge x nudge cap_cmim w=2.23u l=2.23u",
+        "",
+        ".control",
+        "save x y dec",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def blocks_deck(vref):
     """The noise on REF from the analog top level, the comparator's offset and noise, and the plates' and the held
     node's capacitance, each from a copy of its block. ngspice's devices are silent in transient, so both noise
@@ -349,6 +465,10 @@ def main():
                                                            step["total"], blocks["held"]))
         changes = model_inputs.measured(log, [f"change{index}" for index in range(len(STROBE_DIFFERENCES))])
         strobe_loss = model.StrobeLoss(np.array(STROBE_DIFFERENCES), np.array(list(changes.values())))
+        volts = threshold_levels(THRESHOLD_CODES, plates, step["fit"]["final"], sampled)
+        log = simulate(folder, "model_threshold", threshold_deck(THRESHOLD_CODES, volts, step["total"], plates[0], vddd))
+        thresholds, brackets = model_inputs.strobed_threshold(log, threshold_strobes(), vddd, THRESHOLD_STEPS[-1])
+        offset, rise = model_inputs.threshold_rise(THRESHOLD_CODES, thresholds, plates)
     except (RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -359,7 +479,8 @@ def main():
         parasitic_capacitance=step["total"] - plates.sum(),
         held_capacitance=blocks["held"],
         reference=fit["final"],
-        comparator_offset=blocks["offset"],
+        comparator_offset=offset,
+        threshold_rise=rise,
         comparator_noise=blocks["noise"],
         reference_noise=blocks["reference_noise"],
         sampled_error=sampled,
@@ -393,6 +514,9 @@ def main():
     print(f"buffer_load_pf = {step['load'] * 1e12:.3f}")
     print(f"reference_error_mv = {(fit['final'] - vref) * 1e3:.4f}")
     print(f"comparator_offset_mv = {blocks['offset'] * 1e3:.4f}")
+    for code, threshold in zip(THRESHOLD_CODES, thresholds):
+        print(f"comparator_threshold_{code}_mv = {threshold * 1e3:.4f}")
+    print(f"comparator_threshold_bracket_uv = {np.max(np.abs(brackets)) * 1e6:.1f}")
     print(f"comparator_noise_uv = {blocks['noise'] * 1e6:.2f}")
     print(f"reference_noise_uv = {blocks['reference_noise'] * 1e6:.2f}")
     print(f"array_pf = {plates.sum() * 1e12:.4f}")

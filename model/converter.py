@@ -68,12 +68,35 @@ class StrobeLoss:
 
 
 @dataclass(frozen=True)
+class ThresholdRise:
+    """Rise of the comparator's threshold with the share of the array's capacitance on REF, at each of a set of
+    shares from 0 to 1. The comparator's kick reaches X through the plates, and the plates on REF see REF's own
+    capacitance in series, so the kick on X grows with the share. Only the part that differs from its value at no
+    plate on REF counts, since that part is in the offset. Interpolated linearly and held beyond the ends."""
+
+    shares: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
+    rise: np.ndarray = field(default_factory=lambda: np.zeros(2))  # V at X
+
+    def __post_init__(self):
+        names = ("shares", "rise")
+        columns = _columns("threshold rise", names, [self.shares, self.rise])
+        if columns[0][0] < 0 or columns[0][-1] > 1:
+            raise ValueError(f"threshold rise: the shares must lie from 0 to 1, got {columns[0]}")
+        for name, column in zip(names, columns):
+            object.__setattr__(self, name, column)
+
+    def at(self, share):
+        return np.interp(share, self.shares, self.rise) - np.interp(0.0, self.shares, self.rise)
+
+
+@dataclass(frozen=True)
 class Parameters:
     plate_capacitance: np.ndarray = field(default_factory=binary_plates)  # b0..b9, then b10
     parasitic_capacitance: float = 0.5e-12  # on X apart from the array
     held_capacitance: float = 3.2e-12  # on Y
     reference: float = 0.9  # REF settled, buffer error included
-    comparator_offset: float = 0.0  # X - Y at which dec toggles
+    comparator_offset: float = 0.0  # X - Y at which dec toggles with no plate on REF
+    threshold_rise: ThresholdRise = field(default_factory=ThresholdRise)
     comparator_noise: float = 0.0  # rms at the comparator's input, a draw at each decision
     reference_noise: float = 0.0  # rms of REF, a draw at each decision
     sampling_offset: float = 0.0  # X - Y after sampling, apart from the signal
@@ -98,6 +121,8 @@ class Parameters:
             raise ValueError(f"the sampled error must be a SampledError, got {type(self.sampled_error).__name__}")
         if not isinstance(self.strobe_loss, StrobeLoss):
             raise ValueError(f"the strobe loss must be a StrobeLoss, got {type(self.strobe_loss).__name__}")
+        if not isinstance(self.threshold_rise, ThresholdRise):
+            raise ValueError(f"the threshold rise must be a ThresholdRise, got {type(self.threshold_rise).__name__}")
         object.__setattr__(self, "plate_capacitance", plates)
 
     @property
@@ -171,7 +196,8 @@ def convert(inputs, parameters, seed=1, noise=True, slopes=None):
                 ref += reference_rms * rng.standard_normal()
             x = (ref * plates @ on - sampled_charge) / total + offset + p.leakage * strobe + lost
             decided = x + comparator_rms * rng.standard_normal() if comparator_rms else x
-            if decided <= p.comparator_offset:
+            threshold = p.comparator_offset + p.threshold_rise.at(plates @ on / plates.sum())
+            if decided <= threshold:
                 code = trial_code
 
             # the input pair draws gate current from X at its level for the rest of the evaluation

@@ -227,3 +227,56 @@ def test_the_strobe_deck_reads_each_level_across_one_strobe(bench):
     assert len(before) == len(after) == 1
     assert before.pop() < rise and rise + high < after.pop() < rise + period
     assert re.findall(r'^echo "measured change(\d) ', text, re.M) == ["0", "1", "2"]
+
+
+THRESHOLD_CODES = (0, 512, 511, 1023)
+THRESHOLD_VOLTS = (0.003, 0.455, 0.454, 0.905)
+
+
+def test_threshold_levels_leave_x_at_y_with_the_sampled_error(bench):
+    flat = model.SampledError(np.array([0.0, 0.9]), np.full(2, -2.9e-3), np.zeros(2))
+    volts = bench.threshold_levels(THRESHOLD_CODES, PLATES, 0.9, flat)
+    assert volts == pytest.approx(np.array([0, 512, 511, 1023]) / 1024 * 0.9 + 2.9e-3, abs=1e-9)
+    assert bench.threshold_levels(THRESHOLD_CODES, PLATES, 0.9, model.SampledError()) == pytest.approx(
+        np.array([0, 512, 511, 1023]) / 1024 * 0.9)
+
+
+def threshold_states(text):
+    """The threshold deck's control lines, one list a state, each from its first alter of the input."""
+    control = text.split(".control")[1]
+    return [block.splitlines() for block in control.split("alter vvin dc = ")[1:]]
+
+
+def test_the_threshold_deck_waits_at_each_code_and_echoes_every_strobe(bench):
+    text = bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)
+    states = threshold_states(text)
+    assert [float(state[0]) for state in states] == pytest.approx(THRESHOLD_VOLTS)
+    for state, code in zip(states, THRESHOLD_CODES):
+        drivers = dict(re.findall(r"^alter vd(\d) dc = (\S+)$", "\n".join(state), re.M))
+        assert len(drivers) == 10
+        assert sum(1 << int(bit) for bit, volts in drivers.items() if float(volts) == pytest.approx(VDDD)) == code
+    echoed = re.findall(r'^echo "strobe (\d+) (\d+) ', text, re.M)
+    assert echoed == [(str(state), str(index)) for state, count in enumerate(bench.threshold_strobes())
+                      for index in range(count)]
+
+
+def test_the_threshold_deck_moves_x_up_after_a_kept_bit_by_halving_steps(bench):
+    text = bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)
+    scale = (7.5e-12 + 7.5e-15) / 7.5e-15
+    for state, lines in enumerate(threshold_states(text)):
+        decided = [index for index, line in enumerate(lines) if line.startswith("if v(dec)[last] > ")]
+        expected = (bench.THRESHOLD_FIRST_STEP, *bench.THRESHOLD_STEPS) if state == 0 else bench.THRESHOLD_STEPS
+        assert len(decided) == len(expected)
+        for index, step in zip(decided, expected):
+            assert float(lines[index].split("> ")[1]) == pytest.approx(VDDD / 2)
+            dropped, kept = lines[index + 1].split(), lines[index + 3].split()
+            assert dropped[:5] == ["let", "shift", "=", "shift", "-"] and kept[:5] == ["let", "shift", "=", "shift", "+"]
+            assert float(dropped[5]) == float(kept[5]) == pytest.approx(step * scale, rel=1e-5)
+        stops = [float(line.split("= ")[1]) for line in lines if line.startswith("stop when time = ")]
+        assert len(stops) == len(expected) + 1 and stops == sorted(stops)
+
+
+def test_the_threshold_deck_reaches_the_circuit_only_through_its_ports(bench):
+    text = bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)
+    assert "xadc." not in text.lower()
+    assert re.search(r"^\.options trtol=1$", text, re.M)
