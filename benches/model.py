@@ -33,6 +33,12 @@ SAMPLING_RATE = 2e5  # V/s, both signs at every level
 SAMPLING_LEAD = 400e-9  # tracking before the sampling edge
 SAMPLING_HOLD = 100e-9  # from the sampling edge to the read
 STROBE_DIFFERENCES = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)  # X - Y at the strobe, V
+# Each event starts from the operating point of tracking. At ss with the sampler's half-size reset switches one
+# event found none without these guesses. Where every event converged without them they moved no reading by 0.5 uV.
+TRACKING_NODESET = [
+    "* tracking state",
+    ".nodeset v(ref)={vref} v(vx)={2 * vref / 3} v(x)={2 * vref / 3} v(y)={2 * vref / 3}",
+]
 THRESHOLD_CODES = (0, 512, 511, 1023)  # no plate on REF, the MSB alone, every other bit, every bit
 THRESHOLD_STEPS = (0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3)  # moves of X between strobes, V
 THRESHOLD_FIRST_STEP = 0.8e-3  # the first state starts with no estimate
@@ -145,6 +151,8 @@ def sampling_deck(volts, codes, rate, vddd):
         "xbuf_cmp_clk cmp_clk cmp_clk_source vddd 0 sg13g2_buf_1",
         *drivers,
         "xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog",
+        "",
+        *TRACKING_NODESET,
         "",
         ".control",
         "* the sources are altered in place: alterparam would need a reset, which parses the circuit again each time",
@@ -305,6 +313,8 @@ def threshold_deck(codes, volts, x_capacitance, unit, vddd):
         "* one unit on a source moves X without holding it",
         "vnudge nudge 0 0",
         "xnudge x nudge cap_cmim w=2.23u l=2.23u",
+        "",
+        *TRACKING_NODESET,
         "",
         ".control",
         "save x y dec",

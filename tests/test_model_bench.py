@@ -280,3 +280,10 @@ def test_the_threshold_deck_reaches_the_circuit_only_through_its_ports(bench):
     text = bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)
     assert "xadc." not in text.lower()
     assert re.search(r"^\.options trtol=1$", text, re.M)
+
+
+def test_the_sampling_events_start_from_the_tracking_state(bench):
+    for text in (bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, VDDD),
+                 bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)):
+        guesses = dict(re.findall(r"v\((\w+)\)=(\{[^}]*\})", re.search(r"^\.nodeset .*$", text, re.M).group(0)))
+        assert guesses == {"ref": "{vref}", "vx": "{2 * vref / 3}", "x": "{2 * vref / 3}", "y": "{2 * vref / 3}"}
