@@ -34,7 +34,7 @@ SAMPLING_LEAD = 400e-9  # tracking before the sampling edge
 SAMPLING_HOLD = 100e-9  # from the sampling edge to the read
 STROBE_DIFFERENCES = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)  # X - Y at the strobe, V
 # Each event starts from the operating point of tracking. At ss with the sampler's half-size reset switches one
-# event found none without these guesses. Where every event converged without them they moved no reading by 0.5 uV.
+# event found none without these guesses. Where every event converged without them they moved X - Y by 1.2 uV at most.
 TRACKING_NODESET = [
     "* tracking state",
     ".nodeset v(ref)={vref} v(vx)={2 * vref / 3} v(x)={2 * vref / 3} v(y)={2 * vref / 3}",

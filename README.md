@@ -46,6 +46,10 @@ transistors at the same corner. Rows marked (project) are the project's own budg
 specification's; rows marked (not bound) are printed beside the specification's rows. Open rows are listed in
 `signoff/pending`.
 
+Since the CI run the model takes the comparator's threshold as the model bench measures it on the analog top level
+at four DAC states. The bench of commit 803a27a reads the model's SNDR as 59.43, 59.92 and 57.93 dB at tt, ss and ff,
+so the sndr row is missed at ff and stands in `signoff/pending` (failure note on SNDR with the threshold's rise).
+
 | Row | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C | Limit |
 |---|---|---|---|---|
 | dc_error: endpoint-fitted code error at 8 DC levels (dc_error_tt at tt) | 0.43 LSB | 0.57 LSB | 0.71 LSB | at most 1.5 LSB |
@@ -207,7 +211,7 @@ bench at 1e-3, and the adc and wake benches at trtol 3.
 | power | 1, at tt | 4.7 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
 | pd | 3 | 3.8 to 4.4 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
 | wake | 3 | 2.3 to 2.4 | Wake-up, two conversions and power-down entry with the controller's RTL. |
-| model | 3, and 3 more for the planted DAC fault | 1.7 to 2.1 | The blocks' .noise, AC and a conversion on the analog top level, then the model on 4096 samples and a ramp. Since the CI run, 16 sampling events on the analog top level and one strobe of the comparator alone as well. |
+| model | 3, and 3 more for the planted DAC fault | 1.7 to 2.1 | The blocks' .noise, AC and a conversion on the analog top level, then the model on 4096 samples and a ramp. Since the CI run, 16 sampling events on the analog top level, one strobe of the comparator alone and 21 strobes of the analog top level at four DAC states as well. |
 | track | 3 | 1.5 to 1.7 | Five transients of the analog top level with the buffer and comparator. |
 | startup | 3, and 3 more for the planted circuit fault | 1.3 to 1.4 | 14 us of two copies of the analog top level. |
 | noise | 3 | 0.9 to 1.2 | .noise of the buffer and the comparator, and one short transient. |
@@ -221,6 +225,9 @@ The sampling events and the strobe that the model bench gained after the CI run 
 when their decks were run by hand (commit f5bf5df, on a machine shared with other simulations, load about 4).
 Whole runs of the bench on that commit took 2.4 to 3.7 minutes on the same machine, and one run of the bench before
 them took 2.0 minutes at tt, so a quiet CI run should see about one minute more a run.
+The threshold deck that followed on commit 803a27a took 85 to 102 s at the three corners, and whole runs of the bench
+4.2 to 4.5 minutes, two at a time on a machine with a load of about 3, so a CI run should see about 1.5 minutes more
+a run again.
 
 signoff starts the eight adc runs first, so they fill every slot for about 6 minutes, and the other runs follow in
 the next 6. The CI run took 16 minutes in all: the build and the buffer's configuration about 1, the macro's spec

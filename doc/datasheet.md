@@ -103,12 +103,12 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | DNL at the major carries (32 to 768), in steps of 0.25 LSB | -0.25 | -0.25 to 0.00 | +0.25 | -0.25 to +0.25 | not swept | LSB | X, A and B |
 | Offset, untrimmed | -2.90 | -1.10 | -0.27 | -0.27 | -2.90 | LSB | X, CI |
 | Gain error | -0.31 | +0.31 | +0.83 | +0.83 | -0.31 | % FS | X, CI |
-| SNDR, -1 dBFS, coherent sine of 4096 samples | 58.55 | 59.72 | 60.08 | 60.08 | 58.55 | dB | M, MB |
-| ENOB | 9.43 | 9.63 | 9.69 | 9.69 | 9.43 | bit | M, MB |
-| SFDR | 65.3 | 69.1 | 70.9 | 70.9 | 65.3 | dB | M, MB |
-| THD, harmonics 2 to 9 | -70.1 | -68.2 | -63.5 | -70.1 | -63.5 | dB | M, MB |
-| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.08 | 0.18 | 0.07 | 0.18 | LSB | M, MB |
-| INL with the model's mismatch draw, largest magnitude | 0.16 | 0.24 | 0.61 | 0.16 | 0.61 | LSB | M, MB |
+| SNDR, -1 dBFS, coherent sine of 4096 samples | 57.93 | 59.43 | 59.92 | 59.92 | 57.93 | dB | M, MT |
+| ENOB | 9.33 | 9.58 | 9.66 | 9.66 | 9.33 | bit | M, MT |
+| SFDR | 63.1 | 67.2 | 69.0 | 69.0 | 63.1 | dB | M, MT |
+| THD, harmonics 2 to 9 | -68.4 | -66.4 | -61.9 | -68.4 | -61.9 | dB | M, MT |
+| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.08 | 0.19 | 0.07 | 0.19 | LSB | M, MT |
+| INL with the model's mismatch draw, largest magnitude | 0.26 | 0.43 | 0.82 | 0.26 | 0.82 | LSB | M, MT |
 | Model codes against transistor codes at the 8 DC levels, largest difference | 1 | 1 | 1 | 1 | 1 | LSB | M and X, CI |
 | SNDR of 48 conversions on transistors, -1 dBFS | | stopped | | not run | 57.73 | dB | X, S48ff and S48tt |
 | ENOB of 48 conversions on transistors | | stopped | | not run | 9.30 | bit | X, S48ff and S48tt |
@@ -119,7 +119,7 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | Active power, analog and controller, 250 kS/s | 193.8 | 272.4 | 388.9 | 193.8 | 388.9 | uW | X, CI at tt, P2 at ss, P at ff |
 | Active power of the analog supply alone | 190.4 | 267.3 | 379.0 | 190.4 | 379.0 | uW | X, P, P2 |
 | Energy per conversion | 0.78 | 1.09 | 1.56 | 0.78 | 1.56 | nJ | from active power |
-| Walden figure of merit, P / (2^ENOB fs), with the model's ENOB | 0.94 | 1.38 | 2.25 | 0.94 | 2.25 | pJ/step | from active power (X) and the ENOB above (M) |
+| Walden figure of merit, P / (2^ENOB fs), with the model's ENOB | 0.96 | 1.42 | 2.42 | 0.96 | 2.42 | pJ/step | from active power (X) and the ENOB above (M) |
 | Walden figure of merit with the ENOB of 48 conversions on transistors | | stopped | | not run | 2.47 | pJ/step | from active power (run P) and the ENOB of run S48ff |
 | Analog supply current in power-down, worst of VIN = 0, 0.45 and 0.9 V | 0.7 | 6.3 | 195.7 | 0.7 | 195.7 | nA | X, CI |
 | Logic supply leakage in power-down | 3.4 | 29.8 | 897 | 3.4 | 897 | nA | X, CI |
@@ -151,7 +151,7 @@ Runs:
 | Run | What was run |
 |---|---|
 | CI | `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026, the run of the results in the project's README (section Results) |
-| MB | `signoff sim signoff/rodwakesar.toml model --corner C -j 1` at each corner on commit f5bf5df, 26 December 2026, after the model gained the sampled error and the strobe loss; it gives the M rows |
+| MT | `signoff sim signoff/rodwakesar.toml model --corner C -j 1` at each corner on commit 803a27a, 26 December 2026, after the model gained the rise of the comparator's threshold with the share of the array on REF; it gives the M rows |
 | A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
 | L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
 | W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
@@ -180,36 +180,56 @@ against Y and the tracking memory. Sixteen sampling events on the analog top lev
 its lag behind a moving input at the eight dc levels of the adc bench: the input ramps through each level at 2e5 V/s,
 rising and then falling, as trk falls, and X - Y is read once the DAC has settled at the level's code. The comparator
 alone, its inputs floating on the capacitances of X and Y, gives the change of X - Y that one strobe leaves at eight
-values of X - Y, which comes from the input pair's gate current while it evaluates. The model then converts a coherent
--1 dBFS sine of 4096 samples (1999 cycles) with the sine's slope at each sample, kT/C noise of X and Y, comparator and
-REF noise at each decision, and a seeded draw of the kit's unit mismatch on the plates, and a ramp of 64 samples a
-code for DNL and INL with the same draw. The specification binds SNDR on the model at 58 dB at the worst corner.
+values of X - Y, which comes from the input pair's gate current while it evaluates.
 
-| Model bench, run MB | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C |
+The comparator's threshold is measured on the analog top level, where X keeps its real impedance. For each of four
+DAC states (codes 0, 512, 511 and 1023) the bench samples an input that leaves X near Y once the DAC has moved,
+then strobes the comparator through cmp_clk at the bit period, five or six times. Between strobes a source moves X
+through one unit capacitor, up after a kept bit and down after a dropped one, by steps that halve down to 50 uV. The
+threshold is the midpoint between the highest X - Y that kept its bit and the lowest that dropped it, read 2 ns
+before each strobe. The model takes the threshold with no plate on REF as the comparator's offset, and the rise above
+it as a table over the share of the array's capacitance on REF, interpolated linearly between the measured states.
+
+The model then converts a coherent -1 dBFS sine of 4096 samples (1999 cycles) with the sine's slope at each sample,
+kT/C noise of X and Y, comparator and REF noise at each decision, and a seeded draw of the kit's unit mismatch on the
+plates, and a ramp of 64 samples a code for DNL and INL with the same draw. The specification binds SNDR on the model
+at 58 dB at the worst corner.
+
+| Model bench, run MT | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C |
 |---|---|---|---|
-| sampled error, endpoint-fitted spread over the eight levels | 0.125 LSB | 0.100 LSB | 0.336 LSB |
-| lag of the sampled input, mean and spread over the levels | 48.6 ns, 1.20 ns | 54.1 ns, 0.93 ns | 44.8 ns, 1.60 ns |
+| sampled error, endpoint-fitted spread over the eight levels | 0.125 LSB | 0.100 LSB | 0.337 LSB |
+| lag of the sampled input, mean and spread over the levels | 48.6 ns, 1.20 ns | 54.1 ns, 0.93 ns | 44.8 ns, 1.61 ns |
 | change of X - Y from a strobe with X - Y at 0.45 V, against 0 V | -55 uV | -11 uV | -305 uV |
-| SNDR of the 4096 samples | 59.72 dB | 60.08 dB | 58.55 dB |
+| comparator threshold at X, no plate on REF | 0.110 mV | 0.066 mV | 0.136 mV |
+| comparator threshold, the MSB alone on REF | 0.249 mV | 0.182 mV | 0.355 mV |
+| comparator threshold, every bit but the MSB on REF | 0.245 mV | 0.196 mV | 0.346 mV |
+| comparator threshold, every bit on REF | 0.760 mV | 0.517 mV | 0.975 mV |
+| widest bracket of the four thresholds | 62 uV | 85 uV | 86 uV |
+| SNDR of the 4096 samples | 59.43 dB | 59.92 dB | 57.93 dB |
 
-The sampled error and the strobe loss put a bow into the codes below mid-scale, which sets the INL and the
-harmonics above, and the lag's spread adds distortion that grows with the input's frequency. At ss_1p08V_0C the
-sample bench, with the input held still, reads a spread of 0.152 LSB where the mean of the rising and falling events
-reads 0.100 LSB, because a dip at code 580 appears with the input still and not with it moving. The adc bench runs
-the model at its eight levels with parameters read from the same run and mismatch sample, and one sampled offset
-for every level, and the largest difference of codes is 1 LSB at every corner and in every sample (run CI).
+The sampled error and the strobe loss put a bow into the codes below mid-scale. The threshold rises by 0.45 to
+0.84 mV from no plate on REF to every plate, most of it in the upper half of the share, because at the speed of the
+comparator's kick REF is not ground. It bends the transfer curve further, and at ff_1p32V_70C the SNDR of 57.93 dB
+misses the specification's 58 dB (failure note on SNDR with the threshold's rise). The lag's spread adds distortion
+that grows with the input's frequency. At ss_1p08V_0C the sample bench, with the input held still, reads a spread of
+0.152 LSB where the mean of the rising and falling events reads 0.100 LSB. The difference is the part of the sampled
+error that grows with the square of the input's slope, which a rising and a falling event share. It is 0.09 LSB at
+code 580 and 0.03 LSB at code 443 at 2e5 V/s, and it moves the model's SNDR at ss by about 0.1 dB (failure note on
+the model's sampled error and strobe loss). The adc bench runs the model at its eight levels with parameters read
+from the same run and mismatch sample, and one sampled offset for every level, and the largest difference of codes
+is 1 LSB at every corner and in every sample (run CI).
 
 ### The model's spectrum and linearity
 
 ![Output spectrum of the model](plots/model_spectrum.png)
 
-*Spectrum of the model's 4096 codes of a -1 dBFS sine at tt_1p20V_27C, from the model bench in run MB. Drawn by
+*Spectrum of the model's 4096 codes of a -1 dBFS sine at tt_1p20V_27C, from the model bench in run MT. Drawn by
 doc/plots/spectrum.py (`make model_plots`).*
 
 ![DNL and INL of the model with mismatch](plots/model_linearity.png)
 
 *DNL and INL of the model with its seeded draw of the unit mismatch at tt_1p20V_27C, from a ramp of 64 samples a
-code without noise, model bench in run MB. Drawn by doc/plots/linearity.py (`make model_plots`).*
+code without noise, model bench in run MT. Drawn by doc/plots/linearity.py (`make model_plots`).*
 
 ### SNDR on transistors
 
@@ -222,18 +242,18 @@ model's SNDR on the same samples, the model bench's sine48_sndr_db at the same c
 
 | 48 conversions, 11 cycles | SNDR | ENOB | SFDR | THD | Run | Model, same samples | Run |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | stopped | | | | S48tt | 60.76 dB | MB |
-| ss_1p08V_0C | not run | | | | | 60.99 dB | MB |
-| ff_1p32V_70C | 57.73 dB | 9.30 bit | 61.81 dB | -60.85 dB | S48ff | 59.51 dB | MB |
+| tt_1p20V_27C | stopped | | | | S48tt | 60.46 dB | MT |
+| ss_1p08V_0C | not run | | | | | 61.36 dB | MT |
+| ff_1p32V_70C | 57.73 dB | 9.30 bit | 61.81 dB | -60.85 dB | S48ff | 58.28 dB | MT |
 
 The model's column converts the same sine, sampled where trk falls in each conversion of the sine bench (1.4 ns after
 the clock edge), with the parameters of the model bench at that corner, the plates as measured and no noise, because
 the transistor run has no mismatch and ngspice's devices make no noise in a transient. At ff_1p32V_70C the model
-reads 1.78 dB above the transistors. In the transistor run the comparator's threshold rises by 0.76 mV at X from no
-plates to all plates on REF, which the model leaves out, and on 48 samples such a shift decides which codes fall on
-either side of a transition. With that rise added to the model by hand its 48 codes read 58.36 dB (failure note on the
-model's sampled error and strobe loss). At tt_1p20V_27C the record stopped in ngspice (failure note on the
-48-conversion sine at tt).
+reads 0.55 dB above the transistors, and 10 of the 48 codes differ, each by 1. Most of them follow a difference of
+X - Y between the model and the transistors at the same trial that grows with the input, from +0.12 mV near 0.05 V
+to -0.145 mV near 0.85 V. One comes from a strobe that stayed balanced in the transistor run, which runs at trtol 3
+(failure note on the comparator left balanced in a transient). At tt_1p20V_27C the record stopped in ngspice
+(failure note on the 48-conversion sine at tt).
 
 A short record resolves SNDR only roughly, because its quantisation error depends on where the samples fall on the
 sine. An ideal 10-bit quantiser on the 48-conversion record gives 60.61 to 61.94 dB over 720 phases of the sine, as

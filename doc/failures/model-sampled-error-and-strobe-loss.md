@@ -1,4 +1,4 @@
-# The model missed the sampled input's bow and lag and the comparator's draw on X
+# The model missed the sampled input's bow and lag, the comparator's draw on X and its threshold's rise
 
 ## Seen
 At ff_1p32V_70C the sine bench's 48 conversions on transistors read an SNDR of 57.73 dB, while the model bench gave
@@ -61,14 +61,40 @@ the input held still read 0.154 LSB, as the sample bench does (0.152 LSB). The d
 | model bench: sndr_db at tt_1p20V_27C | 60.477 | 59.720 |
 | model bench: sndr_db at ss_1p08V_0C | | 60.083 |
 
-## Still open
-The threshold's rise with the share of the array on REF is not in the model, and the model's 48 codes at ff stay
-1.78 dB above the transistors'. Added by hand to the model with 0.76 mV at full share, it brings them to 58.36 dB,
-0.63 dB from the transistors. Measuring it in the model bench needs the comparator strobed on the analog top level near
-its threshold at two DAC states, because the kick depends on REF's impedance.
+## Since
+The threshold's rise is now measured by the model bench and taken by the model. A threshold deck samples an input on
+the analog top level with the DAC waiting at each of four codes (0, 512, 511 and 1023), so that X lands near Y, and
+strobes the comparator through cmp_clk at the bit period, five or six times. Between strobes a source steps X through
+one unit capacitor, up after a kept bit and down after a dropped one, by steps that halve from 0.4 mV (0.8 mV in the
+first state), and each state starts where the earlier ones point. The threshold is the midpoint between the highest
+X - Y read 2 ns before a strobe that kept its bit and the lowest that dropped it. The model takes the threshold with
+no plate on REF as its offset and the rise above it as a table over the share of the array on REF, interpolated
+linearly. At ff the rise is 0.84 mV, and the model's 48 codes read 58.28 dB against the transistors' 57.73 dB. The
+deck runs at trtol 1 (failure note on the comparator left balanced in a transient) and took 85 to 102 s a corner,
+two runs at a time on a machine with a load of about 3.
 
-The sndr row still holds at every corner, with 0.55 dB to spare at ff, and sndr_stretch is missed at ff
-(58.55 dB against 59 dB).
+| Figure, ff_1p32V_70C unless named | One threshold | Threshold with its rise |
+|---|---|---|
+| model bench: sine48_sndr_db, the transistors' 48 samples | 59.51 | 58.28 |
+| codes of those 48 that differ from the transistors' (all by 1) | 25 | 10 |
+| model bench: sndr_db, 4096 samples | 58.55 | 57.93 |
+| model bench: sndr_db at tt_1p20V_27C and ss_1p08V_0C | 59.72, 60.08 | 59.43, 59.92 |
+
+Most of the ten codes that still differ follow from X itself. At the same trial of the same conversion the
+model's X - Y differs from the transistors' by an amount that follows the input, from +0.12 mV near 0.05 V to
+-0.145 mV near 0.85 V, and not its slope. With that part taken out by hand, five codes differ. Three of them (342, 555
+and 436) decide within 35 uV of the table's threshold. The other two (906 and 836) decide at shares of 0.89 and 0.82,
+where the table's straight line from the share 0.5 to 1 stands about 0.1 mV above the states 768 and 896 measured by
+hand (0.571 and 0.715 mV), and code 836 also comes from a strobe that stayed balanced in the transistor run. The part
+that follows the input is not explained, and the SNDR at ff now misses 58 dB (failure note on SNDR with the
+threshold's rise).
+
+At ss_1p08V_0C the still input's dip at code 580 is the even part of the sampled error's dependence on the input's
+slope. The mean of a rising and a falling event at code 580 moves from -3.809 mV of X - Y at 2e5 V/s to -3.740,
+-3.734 and -3.733 mV at 6e4, 2e4 and 2e3 V/s, and the still input reads -3.733 mV, so it falls with the square of the
+slope (0.09 LSB of the input at 2e5 V/s). At code 443 the same part is 0.03 LSB. The model takes the table at 2e5
+V/s for every slope. Putting the square of the slope in by hand, with the two measured sizes, moved its SNDR at ss
+from 59.92 to 60.02 dB, and with 0.09 LSB at every level to 60.10 dB, so it does not bear on the sndr row.
 
 ## Runs
 All on the circuit of commit b4edd3d, the buffer extracted (Magic, capacitance only) and the other blocks schematic.
@@ -80,3 +106,8 @@ tt, so it still fails the sndr row. The short conversion decks were the model be
 with and without its strobes, and the comparator alone in evaluation; they were run by hand in build/ and are not in
 the tree. The X - Y fits, the threshold fit and the model with the threshold added by hand were computed from the
 transistor run's waveforms and are not in the tree.
+
+The threshold's rise: `signoff sim signoff/rodwakesar.toml model --corner C -j 1` at the three corners on commit
+803a27a, same circuit. The comparison code by code used that run's parameters at ff with the plates as measured and
+the codes of run S48ff. The slope sweep at ss was a copy of the sampling deck at codes 443 and 580 with the model
+bench's header and cells at ss_1p08V_0C, run by hand in build/.
