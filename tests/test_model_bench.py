@@ -1,9 +1,14 @@
+import importlib.util
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import model
 from analysis import model_inputs
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = model_inputs.PERIOD
 VDDD = 1.2
 PLATES = model.binary_plates()
@@ -109,3 +114,176 @@ def test_mismatch_draws_repeat_and_scale_with_the_unit_count():
     spread = np.std([model_inputs.mismatch(PLATES, seed) / PLATES - 1 for seed in range(400)], axis=0)
     assert spread[0] == pytest.approx(model_inputs.UNIT_SIGMA, rel=0.15)
     assert spread[9] == pytest.approx(model_inputs.UNIT_SIGMA / np.sqrt(512), rel=0.15)
+
+
+LEVEL_CODES = np.array([32, 169, 306, 443, 580, 717, 854, 991])
+LEVELS = (LEVEL_CODES + 0.5) * 0.9 / 1024
+RATE = 2e5
+
+
+def sampling_log(error, lag, total=7.57e-12, reference=0.903, codes=LEVEL_CODES):
+    """The sampling deck's lines for a sampled input of level + error - lag * slope at each level, rising first."""
+    lines = ["Note: no compatibility mode selected"]
+    for level, (volts, code, error_at, lag_at) in enumerate(zip(LEVELS, codes, error, lag)):
+        plates_on = PLATES[:10] @ ((code >> np.arange(10)) & 1)
+        for sign in (0, 1):
+            sampled = volts + error_at - lag_at * RATE * (1 - 2 * sign)
+            difference = (reference * plates_on - PLATES.sum() * sampled) / total
+            lines.append(f"sampled {2 * level + sign} {difference:.9e} {reference}")
+    return "\n".join(lines) + "\n"
+
+
+BOW = -0.3e-3 * np.sin(np.pi * LEVELS / 0.9) - 2.9e-3
+LAG = 44e-9 + 1.6e-9 * LEVELS / 0.9
+
+
+@pytest.mark.parametrize("total", [7.57e-12, 15.1e-12])
+def test_the_sampled_error_and_lag_come_back(total):
+    table = model_inputs.sampled_error(sampling_log(BOW, LAG, total), LEVELS, LEVEL_CODES, RATE, PLATES, total)
+    assert table.levels == pytest.approx(LEVELS)
+    assert table.error == pytest.approx(BOW, abs=1e-8)
+    assert table.lag == pytest.approx(LAG, rel=1e-5)
+
+
+def test_a_lag_that_falls_with_the_input_comes_back_with_its_sign():
+    table = model_inputs.sampled_error(sampling_log(BOW, -LAG[::-1]), LEVELS, LEVEL_CODES, RATE, PLATES, 7.57e-12)
+    assert table.lag == pytest.approx(-LAG[::-1], rel=1e-5)
+    assert table.error == pytest.approx(BOW, abs=1e-8)
+
+
+GOOD = sampling_log(BOW, LAG)
+
+
+@pytest.mark.parametrize("log", [
+    GOOD.replace("sampled 7 ", "sampled 77 "),
+    "\n".join(line for line in GOOD.splitlines() if not line.startswith("sampled 15 ")),
+    GOOD + "sampled 15 1e-3 0.903\n",
+    GOOD.replace("sampled 3 ", "sampled 3 x"),
+    GOOD.replace("0.903\n", "nan\n", 1),
+    GOOD.replace("0.903\n", "-0.903\n", 1),
+    GOOD.replace("sampled 4 ", "sampled 4 1e-3 ", 1),
+    "",
+])
+def test_a_missing_or_garbled_sampling_log_fails(log):
+    with pytest.raises(ValueError):
+        model_inputs.sampled_error(log, LEVELS, LEVEL_CODES, RATE, PLATES, 7.57e-12)
+
+
+def test_levels_without_their_codes_or_rate_fail():
+    with pytest.raises(ValueError):
+        model_inputs.sampled_error(GOOD, LEVELS, LEVEL_CODES[:7], RATE, PLATES, 7.57e-12)
+    with pytest.raises(ValueError):
+        model_inputs.sampled_error(GOOD, LEVELS, LEVEL_CODES, 0.0, PLATES, 7.57e-12)
+
+
+@pytest.fixture
+def bench(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.syspath_prepend(str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_sampling_deck_passes_each_level_at_the_edge_both_ways(bench):
+    text = bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, 1.2)
+    lead, hold = bench.SAMPLING_LEAD, bench.SAMPLING_HOLD
+    ramps = [[float(word) for word in line.split("= [")[1].rstrip(" ]").split()]
+             for line in text.splitlines() if line.startswith("alter @vvin[pwl]")]
+    assert len(ramps) == 2 * LEVELS.size
+    for index, (start, first, stop, last) in enumerate(ramps):
+        level, sign = LEVELS[index // 2], 1 - 2 * (index % 2)
+        assert (start, stop) == (0.0, pytest.approx(lead + hold))
+        assert first + (last - first) * lead / (lead + hold) == pytest.approx(level, abs=1e-7)
+        assert (last - first) / (lead + hold) == pytest.approx(sign * RATE, rel=1e-5)
+    trk = re.search(r"^vtrk trk_source 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    assert float(trk[2]) == pytest.approx(lead)
+    assert re.findall(r'^echo "sampled (\d+) ', text, re.M) == [str(index) for index in range(2 * LEVELS.size)]
+
+
+def test_the_sampling_deck_waits_at_each_level_code(bench):
+    text = bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, 1.2)
+    events = text.split("alter @vvin[pwl]")[1:]
+    for index, event in enumerate(events):
+        drivers = dict(re.findall(r"^alter vd(\d) dc = (\S+)$", event, re.M))
+        code = sum(1 << int(bit) for bit, volts in drivers.items() if float(volts) == pytest.approx(1.2))
+        assert len(drivers) == 10 and code == LEVEL_CODES[index // 2]
+        assert all(float(volts) in (0.0, pytest.approx(1.2)) for volts in drivers.values())
+
+
+def test_the_strobe_deck_reads_each_level_across_one_strobe(bench):
+    differences = (-0.45, 0.05, 0.3)
+    text = bench.strobe_deck(differences, 0.6, 7.5e-12, 7.2e-12)
+    levels = [float(value) for value in re.findall(r"^vx\d x\d_source 0 (\S+)$", text, re.M)]
+    assert levels == pytest.approx([0.15, 0.65, 0.9])
+    assert re.findall(r"^cx\d x\d 0 (\S+)$", text, re.M) == ["7.50000e-12"] * 3
+    assert re.findall(r"^cy\d y\d 0 (\S+)$", text, re.M) == ["7.20000e-12"] * 3
+    clock = re.search(r"^vclk clk_source 0 pulse\(0 \{vddd\} (\S+) \S+ \S+ (\S+) (\S+)\)$", text, re.M)
+    rise, high, period = map(float, clock.groups())
+    before = {float(value) for value in re.findall(r"^meas tran before\d find \S+ at=(\S+)$", text, re.M)}
+    after = {float(value) for value in re.findall(r"^meas tran after\d find \S+ at=(\S+)$", text, re.M)}
+    assert len(before) == len(after) == 1
+    assert before.pop() < rise and rise + high < after.pop() < rise + period
+    assert re.findall(r'^echo "measured change(\d) ', text, re.M) == ["0", "1", "2"]
+
+
+THRESHOLD_CODES = (0, 512, 511, 1023)
+THRESHOLD_VOLTS = (0.003, 0.455, 0.454, 0.905)
+
+
+def test_threshold_levels_leave_x_at_y_with_the_sampled_error(bench):
+    flat = model.SampledError(np.array([0.0, 0.9]), np.full(2, -2.9e-3), np.zeros(2))
+    volts = bench.threshold_levels(THRESHOLD_CODES, PLATES, 0.9, flat)
+    assert volts == pytest.approx(np.array([0, 512, 511, 1023]) / 1024 * 0.9 + 2.9e-3, abs=1e-9)
+    assert bench.threshold_levels(THRESHOLD_CODES, PLATES, 0.9, model.SampledError()) == pytest.approx(
+        np.array([0, 512, 511, 1023]) / 1024 * 0.9)
+
+
+def threshold_states(text):
+    """The threshold deck's control lines, one list a state, each from its first alter of the input."""
+    control = text.split(".control")[1]
+    return [block.splitlines() for block in control.split("alter vvin dc = ")[1:]]
+
+
+def test_the_threshold_deck_waits_at_each_code_and_echoes_every_strobe(bench):
+    text = bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)
+    states = threshold_states(text)
+    assert [float(state[0]) for state in states] == pytest.approx(THRESHOLD_VOLTS)
+    for state, code in zip(states, THRESHOLD_CODES):
+        drivers = dict(re.findall(r"^alter vd(\d) dc = (\S+)$", "\n".join(state), re.M))
+        assert len(drivers) == 10
+        assert sum(1 << int(bit) for bit, volts in drivers.items() if float(volts) == pytest.approx(VDDD)) == code
+    echoed = re.findall(r'^echo "strobe (\d+) (\d+) ', text, re.M)
+    assert echoed == [(str(state), str(index)) for state, count in enumerate(bench.threshold_strobes())
+                      for index in range(count)]
+
+
+def test_the_threshold_deck_moves_x_up_after_a_kept_bit_by_halving_steps(bench):
+    text = bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)
+    scale = (7.5e-12 + 7.5e-15) / 7.5e-15
+    for state, lines in enumerate(threshold_states(text)):
+        decided = [index for index, line in enumerate(lines) if line.startswith("if v(dec)[last] > ")]
+        expected = (bench.THRESHOLD_FIRST_STEP, *bench.THRESHOLD_STEPS) if state == 0 else bench.THRESHOLD_STEPS
+        assert len(decided) == len(expected)
+        for index, step in zip(decided, expected):
+            assert float(lines[index].split("> ")[1]) == pytest.approx(VDDD / 2)
+            dropped, kept = lines[index + 1].split(), lines[index + 3].split()
+            assert dropped[:5] == ["let", "shift", "=", "shift", "-"] and kept[:5] == ["let", "shift", "=", "shift", "+"]
+            assert float(dropped[5]) == float(kept[5]) == pytest.approx(step * scale, rel=1e-5)
+        stops = [float(line.split("= ")[1]) for line in lines if line.startswith("stop when time = ")]
+        assert len(stops) == len(expected) + 1 and stops == sorted(stops)
+
+
+def test_the_threshold_deck_reaches_the_circuit_only_through_its_ports(bench):
+    text = bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)
+    assert "xadc." not in text.lower()
+    assert re.search(r"^\.options trtol=1$", text, re.M)
+
+
+def test_the_sampling_events_start_from_the_tracking_state(bench):
+    for text in (bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, VDDD),
+                 bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)):
+        guesses = dict(re.findall(r"v\((\w+)\)=(\{[^}]*\})", re.search(r"^\.nodeset .*$", text, re.M).group(0)))
+        assert guesses == {"ref": "{vref}", "vx": "{2 * vref / 3}", "x": "{2 * vref / 3}", "y": "{2 * vref / 3}"}

@@ -46,6 +46,10 @@ transistors at the same corner. Rows marked (project) are the project's own budg
 specification's; rows marked (not bound) are printed beside the specification's rows. Open rows are listed in
 `signoff/pending`.
 
+Since the CI run the model takes the comparator's threshold as the model bench measures it on the analog top level
+at four DAC states. The bench of commit 803a27a reads the model's SNDR as 59.43, 59.92 and 57.93 dB at tt, ss and ff,
+so the sndr row is missed at ff and stands in `signoff/pending` (failure note on SNDR with the threshold's rise).
+
 | Row | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C | Limit |
 |---|---|---|---|---|
 | dc_error: endpoint-fitted code error at 8 DC levels (dc_error_tt at tt) | 0.43 LSB | 0.57 LSB | 0.71 LSB | at most 1.5 LSB |
@@ -161,14 +165,15 @@ corners, and on `signoff/refbuf.toml`, the drawn buffer alone. The last line of 
 `signoff/pending`. CI (`.ci/run`) builds everything from source, runs both sign-offs, prints `signoff/pending` and
 runs `make test`.
 
-Longer runs are make targets outside CI, with their configurations in `sweeps/`; the results of the first two are
-kept in `doc/crossings.rst`:
+Longer runs are make targets outside CI, with their configurations in `sweeps/`. The results of the sines are kept
+in `doc/datasheet.md` and those of the others in `doc/crossings.rst`:
 
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges that the three corners leave out |
 | `make carries` | a staircase of inputs in quarter-LSB steps around codes 32, 64, 128, 256, 512 and 768 at tt and ss |
-| `make sine` | a coherent -1 dBFS sine of 32 conversions on transistors at tt (results in `doc/datasheet.md`) |
+| `make sine` | a coherent -1 dBFS sine of 32 conversions on transistors at tt |
+| `make sine48` | the same sine in 48 conversions at tt, ss and ff, beside the model's SNDR on the same samples |
 | `make levels` | the adc bench at tt, ss and ff on a second set of eight DC levels, drawn from codes 20 to 1003 with seed 1 |
 | `make mismatch` | the adc bench in 50 mismatch samples at tt: mean, sigma and worst case of dc_error, offset and gain error |
 
@@ -208,7 +213,7 @@ bench at 1e-3, and the adc and wake benches at trtol 3.
 | power | 1, at tt | 4.7 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
 | pd | 3 | 3.8 to 4.4 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
 | wake | 3 | 2.3 to 2.4 | Wake-up, two conversions and power-down entry with the controller's RTL. |
-| model | 3, and 3 more for the planted DAC fault | 1.7 to 2.1 | The blocks' .noise, AC and a conversion on the analog top level, then the model on 4096 samples and a ramp. |
+| model | 3, and 3 more for the planted DAC fault | 1.7 to 2.1 | The blocks' .noise, AC and a conversion on the analog top level, then the model on 4096 samples and a ramp. Since the CI run, 16 sampling events on the analog top level, one strobe of the comparator alone and 21 strobes of the analog top level at four DAC states as well. |
 | track | 3 | 1.5 to 1.7 | Five transients of the analog top level with the buffer and comparator. |
 | startup | 3, and 3 more for the planted circuit fault | 1.3 to 1.4 | 14 us of two copies of the analog top level. |
 | noise | 3 | 0.9 to 1.2 | .noise of the buffer and the comparator, and one short transient. |
@@ -217,6 +222,14 @@ bench at 1e-3, and the adc and wake benches at trtol 3.
 | loop, cc | 3 each | 0.1 to 0.7 | AC analyses of the analog top level in two load states. |
 | comparator, logic | 3 and 1 (and 1 more for the planted controller fault) | 0.1 | |
 | refbuf configuration | 1 | about 1 | DRC, LVS and extraction, the loop bench at three corners, the rule measurements and the layout fault. |
+
+The sampling events and the strobe that the model bench gained after the CI run took 56 s and 2.4 s of CPU at tt
+when their decks were run by hand (commit f5bf5df, on a machine shared with other simulations, load about 4).
+Whole runs of the bench on that commit took 2.4 to 3.7 minutes on the same machine, and one run of the bench before
+them took 2.0 minutes at tt, so a quiet CI run should see about one minute more a run.
+The threshold deck that followed on commit 803a27a took 85 to 102 s at the three corners, and whole runs of the bench
+4.2 to 4.5 minutes, two at a time on a machine with a load of about 3, so a CI run should see about 1.5 minutes more
+a run again.
 
 signoff starts the eight adc runs first, so they fill every slot for about 6 minutes, and the other runs follow in
 the next 6. The CI run took 16 minutes in all: the build and the buffer's configuration about 1, the macro's spec
