@@ -35,6 +35,28 @@ def measured(log, names):
     return values
 
 
+def operating_point(log):
+    """{node: volts} of the 'NODE = VALUE' lines that ngspice's 'print all' writes after an operating point, without
+    its branch currents and the compiled devices' internal nodes (both named with '#'); at least one node, each once
+    and finite."""
+    voltages = {}
+    for match in re.finditer(r"^(\S+) = (\S+)\s*$", log, re.M):
+        name, value = match.groups()
+        if "#" in name:
+            continue
+        if name in voltages:
+            raise ValueError(f"the operating point gives {name} twice")
+        try:
+            voltages[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{name} = {value} is not a number") from None
+        if not np.isfinite(voltages[name]):
+            raise ValueError(f"{name} = {value} is not finite")
+    if not voltages:
+        raise ValueError("the log holds no operating point")
+    return voltages
+
+
 def tracking_memory(record, sampled_at, step_at=2e-9):
     """Share of an input step left on the plates at the sampling instant, from the exponential that the input
     node's lag behind its source follows; three points take out a static lag."""

@@ -4,6 +4,7 @@
 linearity.txt for the datasheet's plots."""
 
 import os
+import re
 import subprocess
 import sys
 from dataclasses import replace
@@ -33,12 +34,19 @@ SAMPLING_RATE = 2e5  # V/s, both signs at every level
 SAMPLING_LEAD = 400e-9  # tracking before the sampling edge
 SAMPLING_HOLD = 100e-9  # from the sampling edge to the read
 STROBE_DIFFERENCES = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)  # X - Y at the strobe, V
-# Each event starts from the operating point of tracking. At ss with the sampler's half-size reset switches one
-# event found none without these guesses. Where every event converged without them they moved X - Y by 1.2 uV at most.
+# The operating point of tracking starts from these guesses, and every sampling event and threshold state from that
+# operating point's node voltages. With these four guesses alone, two sampling events and one threshold state at ss
+# found no operating point in any of ngspice's methods (failure note on the sampling events' operating point). The
+# threshold deck takes the guesses of the DAC's nodes only: with every node guessed, its transient stopped with
+# "Timestep too small" where it resumed after the first pause, at every corner.
 TRACKING_NODESET = [
     "* tracking state",
     ".nodeset v(ref)={vref} v(vx)={2 * vref / 3} v(x)={2 * vref / 3} v(y)={2 * vref / 3}",
 ]
+# nodes that each event sets itself: the input, the plates that track it, the drivers' inputs and outputs, the sources
+EVENT_NODES = re.compile(r"vin|vdda|vddd|xadc\.b\d+|d\d|xbuf_d\d\..*|.*_source")
+EVERY_NODE = re.compile(r".*")
+DAC_NODES = re.compile(r"ref|vx|x|y|xadc\.xdac\..*")
 THRESHOLD_CODES = (0, 512, 511, 1023)  # no plate on REF, the MSB alone, every other bit, every bit
 THRESHOLD_STEPS = (0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3)  # moves of X between strobes, V
 THRESHOLD_FIRST_STEP = 0.8e-3  # the first state starts with no estimate
@@ -108,7 +116,20 @@ def step_deck(vin, code):
     return "\n".join(lines) + "\n"
 
 
-def sampling_deck(volts, codes, rate, vddd):
+def tracking_guesses(folder, name, deck, guessed=EVERY_NODE):
+    """.nodeset lines from the operating point of the deck's circuit with its sources at their values in the netlist,
+    for the nodes that match guessed, but those that an event sets itself."""
+    netlist = deck[:deck.index("\n.control\n")]
+    voltages = model_inputs.operating_point(
+        simulate(folder, name, f"{netlist}\n.control\nop\nset width=400\nprint all\n.endc\n.end\n"))
+    kept = [f"v({node})={value:.6g}" for node, value in voltages.items() if guessed.fullmatch(node) and not EVENT_NODES.fullmatch(node)]
+    if not kept:
+        raise ValueError(f"the operating point of {name} holds no node to guess")
+    return ["* the tracking state's operating point, see tracking_guesses"] + [
+        ("+ " if index else ".nodeset ") + " ".join(kept[index:index + 6]) for index in range(0, len(kept), 6)]
+
+
+def sampling_deck(volts, codes, rate, vddd, guesses=TRACKING_NODESET):
     """The analog top level tracking an input that passes through each level as trk falls, rising at rate in one
     event and falling at rate in the next, with the DAC waiting at the level's code so that X returns to within a few
     LSB of VX once the drivers connect. X - Y and REF are read SAMPLING_HOLD after the sampling edge. Each event
@@ -152,7 +173,7 @@ def sampling_deck(volts, codes, rate, vddd):
         *drivers,
         "xadc vdda 0 vin vref ref ref vx x y pd ref_en trk cmp_clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dec sar_analog",
         "",
-        *TRACKING_NODESET,
+        *guesses,
         "",
         ".control",
         "* the sources are altered in place: alterparam would need a reset, which parses the circuit again each time",
@@ -226,7 +247,7 @@ def threshold_strobes():
     return [len(THRESHOLD_STEPS) + 2] + [len(THRESHOLD_STEPS) + 1] * (len(THRESHOLD_CODES) - 1)
 
 
-def threshold_deck(codes, volts, x_capacitance, unit, vddd):
+def threshold_deck(codes, volts, x_capacitance, unit, vddd, guesses=TRACKING_NODESET):
     """The analog top level sampling each level with the DAC waiting at its code, then strobed through cmp_clk at
     the bit period. Between strobes a source moves X through one unit capacitor towards the threshold, up after a
     kept bit (dec low) and down after a dropped one, by steps that halve. The first state starts at X = Y, and
@@ -314,7 +335,7 @@ def threshold_deck(codes, volts, x_capacitance, unit, vddd):
         "vnudge nudge 0 0",
         "xnudge x nudge cap_cmim w=2.23u l=2.23u",
         "",
-        *TRACKING_NODESET,
+        *guesses,
         "",
         ".control",
         "save x y dec",
@@ -469,14 +490,19 @@ def main():
         record = waves.read_wrdata(folder / "model_step.txt", STEP_SAVED)
         step = model_inputs.step_parameters(record, plates, STEP_CODE, vddd)
         levels = endpoint.level_volts(SAMPLING_CODES, vref)
-        log = simulate(folder, "model_sampling", sampling_deck(levels, SAMPLING_CODES, SAMPLING_RATE, vddd))
+        deck = sampling_deck(levels, SAMPLING_CODES, SAMPLING_RATE, vddd)
+        guesses = tracking_guesses(folder, "model_sampling_op", deck)
+        log = simulate(folder, "model_sampling", sampling_deck(levels, SAMPLING_CODES, SAMPLING_RATE, vddd, guesses))
         sampled = model_inputs.sampled_error(log, levels, SAMPLING_CODES, SAMPLING_RATE, plates, step["total"])
         log = simulate(folder, "model_strobe", strobe_deck(STROBE_DIFFERENCES, 2 * step["fit"]["final"] / 3,
                                                            step["total"], blocks["held"]))
         changes = model_inputs.measured(log, [f"change{index}" for index in range(len(STROBE_DIFFERENCES))])
         strobe_loss = model.StrobeLoss(np.array(STROBE_DIFFERENCES), np.array(list(changes.values())))
         volts = threshold_levels(THRESHOLD_CODES, plates, step["fit"]["final"], sampled)
-        log = simulate(folder, "model_threshold", threshold_deck(THRESHOLD_CODES, volts, step["total"], plates[0], vddd))
+        deck = threshold_deck(THRESHOLD_CODES, volts, step["total"], plates[0], vddd)
+        guesses = tracking_guesses(folder, "model_threshold_op", deck, DAC_NODES)
+        log = simulate(folder, "model_threshold", threshold_deck(THRESHOLD_CODES, volts, step["total"], plates[0], vddd,
+                                                                 guesses))
         thresholds, brackets = model_inputs.strobed_threshold(log, threshold_strobes(), vddd, THRESHOLD_STEPS[-1])
         offset, rise = model_inputs.threshold_rise(THRESHOLD_CODES, thresholds, plates)
     except (RuntimeError, ValueError) as error:

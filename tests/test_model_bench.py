@@ -287,3 +287,68 @@ def test_the_sampling_events_start_from_the_tracking_state(bench):
                  bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)):
         guesses = dict(re.findall(r"v\((\w+)\)=(\{[^}]*\})", re.search(r"^\.nodeset .*$", text, re.M).group(0)))
         assert guesses == {"ref": "{vref}", "vx": "{2 * vref / 3}", "x": "{2 * vref / 3}", "y": "{2 * vref / 3}"}
+
+
+OPERATING_POINT = """Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+vdda = 1.080000e+00
+vin = -5.14323e-02
+vin_source = -5.14355e-02
+xadc.b9 = -5.14323e-02
+d5 = 1.080000e+00
+xbuf_d5.net1 = 3.1e-09
+x = 5.967978e-01
+ref = 8.923384e-01
+xadc.xsampler.delay1 = 1.079e+00
+vvin#branch = 6.4e-10
+n.xadc.xcomparator.xm1.nsg13_lv_nmos#gp = 0.599723
+"""
+
+
+def test_the_operating_point_is_read_without_branch_currents():
+    voltages = model_inputs.operating_point(OPERATING_POINT)
+    assert voltages["x"] == 0.5967978 and voltages["vin"] == -0.0514323
+    assert voltages["xadc.xsampler.delay1"] == 1.079
+    assert "vvin#branch" not in voltages and len(voltages) == 9
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "Transient solution failed -\n",
+    OPERATING_POINT.replace("5.967978e-01", "nan"),
+    OPERATING_POINT.replace("5.967978e-01", "-nan"),
+    OPERATING_POINT.replace("5.967978e-01", "0.59.7"),
+    OPERATING_POINT + "x = 5.9e-01\n",
+])
+def test_a_missing_or_garbled_operating_point_fails(log):
+    with pytest.raises(ValueError):
+        model_inputs.operating_point(log)
+
+
+def test_the_guesses_hold_the_tracking_state_but_what_each_event_sets(bench, monkeypatch, tmp_path):
+    sent = []
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: sent.append(text) or OPERATING_POINT)
+    deck = bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, VDDD)
+    guesses = bench.tracking_guesses(tmp_path, "model_sampling_op", deck)
+    assert sent[0].startswith(deck[:deck.index(".control")])
+    assert re.search(r"^op$", sent[0], re.M) and "tran" not in sent[0] and "alter" not in sent[0]
+    values = dict(re.findall(r"v\(([\w.#]+)\)=(\S+)", " ".join(guesses)))
+    assert values == {"x": "0.596798", "ref": "0.892338", "xadc.xsampler.delay1": "1.079"}
+    text = bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, VDDD, guesses)
+    assert "v(x)=0.596798" in text and "{2 * vref / 3}" not in text
+
+
+def test_an_operating_point_with_nothing_to_guess_fails(bench, monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: "vin = 0.1\nxadc.b3 = 0.1\nd0 = 0\n")
+    with pytest.raises(ValueError):
+        bench.tracking_guesses(tmp_path, "model_sampling_op", bench.sampling_deck(LEVELS, LEVEL_CODES, RATE, VDDD))
+
+
+def test_the_threshold_deck_guesses_only_the_dac_and_the_four_nodes(bench, monkeypatch, tmp_path):
+    log = OPERATING_POINT + "xadc.xdac.ngate3 = 1.2\nxadc.xsampler.trk_b = 0\nvx = 0.6\n"
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: log)
+    deck = bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD)
+    guesses = bench.tracking_guesses(tmp_path, "model_threshold_op", deck, bench.DAC_NODES)
+    values = dict(re.findall(r"v\(([\w.#]+)\)=(\S+)", " ".join(guesses)))
+    assert values == {"x": "0.596798", "ref": "0.892338", "xadc.xdac.ngate3": "1.2", "vx": "0.6"}
+    assert "xadc.xdac.ngate3" in bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD, guesses)
