@@ -231,3 +231,48 @@ No code is missing or doubled at any of the six carries, and every DNL that the 
 step of the staircase (0.25 LSB) of zero, inside the project's 0.5 LSB. The drift of the carry transitions from
 +0.9 LSB at 32 to -1.6 LSB at 768 at tt, and from +0.4 to -6.1 LSB at ss, is the converter's offset and gain error
 (the adc bench prints -1.10 LSB and +0.31 % at tt, -0.27 LSB and +0.83 % at ss), not a step at a carry.
+
+A second set of levels
+----------------------
+
+``make levels`` (``signoff run sweeps/levels.toml``) converts eight DC levels drawn from codes 20 to 1003 with seed 1
+(the adc bench's ``--level-seed 1``: codes 54, 161, 482, 520, 759, 828, 951 and 953) at the three sign-off corners,
+with the same rows as the adc bench. It checks that the converter converts levels other than the bench's eight, and
+that the transient does not stop on them (failure note on the retried step that starts from a rejected solution).
+
+Run of ``signoff run sweeps/levels.toml -j 2`` on commit b5dd239 (buffer extracted, sampler, DAC and comparator
+schematic), 26 December 2026, 767 s for the three corners. No run stopped.
+
+.. list-table:: The second set of levels
+   :header-rows: 1
+
+   * - Figure (adc bench)
+     - tt_1p20V_27C
+     - ss_1p08V_0C
+     - ff_1p32V_70C
+     - Limit
+   * - codes at 54, 161, 482, 520, 759, 828, 951, 953
+     - 55, 162, 484, 522, 762, 831, 954, 956
+     - 55, 163, 486, 525, 766, 835, 960, 962
+     - 54, 161, 481, 519, 757, 826, 949, 951
+     -
+   * - error_lsb, endpoint-fitted
+     - 0.65
+     - 0.75
+     - 0.43
+     - at most 1.5
+   * - offset_lsb (not bound)
+     - -0.18
+     - -0.55
+     - +0.12
+     - none
+   * - gain_error_pct (not bound)
+     - +0.33
+     - +1.00
+     - -0.22
+     - none
+   * - model_diff_lsb, the model's codes against the transistors'
+     - 1
+     - 1
+     - 1
+     - at most 1

@@ -367,4 +367,53 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        note on the bow at ff).
      - the sampling deck with and without strobes; a sine of 48 conversions on transistors at ff outside CI
        (60.21 dB after the rows 23 and 36, 57.73 dB before)
-
+   * - 39
+     - The model took one sampling offset for every level (row 33). It left out the sampled input's bow and lag,
+       which change with the input, and the comparator's draw on X while it evaluates, so at ff its SNDR on the 48
+       samples of the transistor sine read 60.34 dB against the transistors' 57.73 dB, and 60.16 dB on its long
+       record against the specification's 58 dB.
+     - the sndr row judged on an optimistic model
+     - The model takes the sampled error and lag as functions of the input, from sixteen sampling events of the
+       analog top level at its corner (eight levels, rising and falling), and the comparator's draw on X as a
+       function of X - Y, from the comparator alone (failure note on the model's sampled error and strobe loss).
+       Its short records convert the transistor sine at the instant where trk falls, without noise or mismatch,
+       as the transistor run does.
+     - sndr (model); the model bench's sine48_sndr_db beside ``make sine48`` in the datasheet
+   * - 40
+     - The comparator's threshold rises with the share of the array on REF, by 0.84 mV at X at ff from no plate to
+       every plate: at the speed of the comparator's kick REF is not ground, so the kick moves X further when more
+       plates sit on REF (model bench of commit 803a27a on the circuit of b4edd3d).
+     - bows the transfer curve at ff
+     - The model takes the threshold as a table over the share of the array on REF, measured on the analog top
+       level at four DAC states. With it the model's SNDR at ff read 57.93 dB on the circuit of b4edd3d, and reads
+       59.21, 59.45 and 58.24 dB at tt, ss and ff on the reworked sampler (model bench of commit b5dd239; failure
+       note on SNDR with the threshold's rise). The rise itself is left in the circuit with row 38.
+     - sndr (model)
+   * - 41
+     - The sine bench handed its deck to the adc bench by reassigning the adc bench's deck builder for one call, so
+       the adc bench's behaviour depended on a caller's state.
+     - a bench that another can change
+     - The adc bench's deck builder takes the input source as an argument, stepped levels by default, and the sine
+       bench passes its sine.
+     - tests of the sine bench's deck and of the stepped default
+   * - 42
+     - On the reworked sampler two sampling events and one threshold state of the model bench at ss found no
+       operating point: ngspice's gmin and source stepping each ended in NaN, which the compiled transistors reach
+       in a Newton iteration that starts far from the solution. The clean-clone CI run of cf00cf4 failed there.
+     - a sign-off bench that cannot run
+     - Every sampling event starts from the node voltages of the tracking state's operating point, and every
+       threshold state from those of REF, VX, X, Y and the DAC (failure note on the sampling events' operating
+       point).
+     - sndr (model) at the three corners
+   * - 43
+     - sampling_bow read 0.334 LSB at ff against the project's 0.3. The plan's 2 pF decap on VX met it at
+       0.296 LSB but raised pole_q at ff to 0.695, against the plan's band of 0.58 to 0.66.
+     - thin margin on dc_error and SNDR at ff
+     - The bow cut at its sources in the sampler (rows 23 and 36): 0.125 LSB at ff on the sample bench. The decap
+       was not taken, since with the half-size reset switches it moved the bow only from 0.215 to 0.208 LSB and
+       raised the offset of X against Y to 1.2 mV, so Cc and the drawn buffer stay as they were. pole_q reads 0.621,
+       0.556 and 0.672 at tt, ss and ff and 0.682 at ff with VDD at 1.08 V (cc bench; failure note on the cc bench at
+       ss), inside the specification's 0.5 to 0.707 and outside the plan's band at ss and ff. Cc alone cannot put
+       every corner in the band: ss sits below it and ff above it, and a change of Cc moves Q the same way at
+       every corner.
+     - sampling_bow (sample), pole_q and q_c1 (cc), phase_margin (loop)

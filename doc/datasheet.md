@@ -103,12 +103,12 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | DNL at the major carries (32 to 768), in steps of 0.25 LSB | -0.25 | -0.25 to 0.00 | +0.25 | -0.25 to +0.25 | not swept | LSB | X, A and B |
 | Offset, untrimmed | -2.90 | -1.10 | -0.27 | -0.27 | -2.90 | LSB | X, CI |
 | Gain error | -0.31 | +0.31 | +0.83 | +0.83 | -0.31 | % FS | X, CI |
-| SNDR, -1 dBFS, coherent sine of 4096 samples | 57.93 | 59.43 | 59.92 | 59.92 | 57.93 | dB | M, MT |
-| ENOB | 9.33 | 9.58 | 9.66 | 9.66 | 9.33 | bit | M, MT |
-| SFDR | 63.1 | 67.2 | 69.0 | 69.0 | 63.1 | dB | M, MT |
-| THD, harmonics 2 to 9 | -68.4 | -66.4 | -61.9 | -68.4 | -61.9 | dB | M, MT |
-| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.08 | 0.19 | 0.07 | 0.19 | LSB | M, MT |
-| INL with the model's mismatch draw, largest magnitude | 0.26 | 0.43 | 0.82 | 0.26 | 0.82 | LSB | M, MT |
+| SNDR, -1 dBFS, coherent sine of 4096 samples | 58.24 | 59.21 | 59.45 | 59.45 | 58.24 | dB | M, MT |
+| ENOB | 9.38 | 9.54 | 9.58 | 9.58 | 9.38 | bit | M, MT |
+| SFDR | 63.3 | 65.9 | 66.8 | 66.8 | 63.3 | dB | M, MT |
+| THD, harmonics 2 to 9 | -65.9 | -65.4 | -62.8 | -65.9 | -62.8 | dB | M, MT |
+| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.09 | 0.14 | 0.07 | 0.14 | LSB | M, MT |
+| INL with the model's mismatch draw, largest magnitude | 0.21 | 0.36 | 0.63 | 0.21 | 0.63 | LSB | M, MT |
 | Model codes against transistor codes at the 8 DC levels, largest difference | 1 | 1 | 1 | 1 | 1 | LSB | M and X, CI |
 | SNDR of 48 conversions on transistors, -1 dBFS | | stopped | | not run | 57.73 | dB | X, S48ff and S48tt |
 | ENOB of 48 conversions on transistors | | stopped | | not run | 9.30 | bit | X, S48ff and S48tt |
@@ -151,7 +151,7 @@ Runs:
 | Run | What was run |
 |---|---|
 | CI | `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026, the run of the results in the project's README (section Results) |
-| MT | `signoff sim signoff/rodwakesar.toml model --corner C -j 1` at each corner on commit 803a27a, 26 December 2026, after the model gained the rise of the comparator's threshold with the share of the array on REF; it gives the M rows |
+| MT | `signoff sim signoff/rodwakesar.toml model --corner C` at each corner on commit b5dd239, 26 December 2026 (the sampler reworked for the fast corner, and the model bench's operating points mended), three runs at a time; it gives the M rows |
 | A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
 | L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
 | W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
@@ -197,22 +197,25 @@ at 58 dB at the worst corner.
 
 | Model bench, run MT | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C |
 |---|---|---|---|
-| sampled error, endpoint-fitted spread over the eight levels | 0.125 LSB | 0.100 LSB | 0.337 LSB |
-| lag of the sampled input, mean and spread over the levels | 48.6 ns, 1.20 ns | 54.1 ns, 0.93 ns | 44.8 ns, 1.61 ns |
-| change of X - Y from a strobe with X - Y at 0.45 V, against 0 V | -55 uV | -11 uV | -305 uV |
-| comparator threshold at X, no plate on REF | 0.110 mV | 0.066 mV | 0.136 mV |
-| comparator threshold, the MSB alone on REF | 0.249 mV | 0.182 mV | 0.355 mV |
-| comparator threshold, every bit but the MSB on REF | 0.245 mV | 0.196 mV | 0.346 mV |
-| comparator threshold, every bit on REF | 0.760 mV | 0.517 mV | 0.975 mV |
-| widest bracket of the four thresholds | 62 uV | 85 uV | 86 uV |
-| SNDR of the 4096 samples | 59.43 dB | 59.92 dB | 57.93 dB |
+| sampled error, endpoint-fitted spread over the eight levels | 0.040 LSB | 0.061 LSB | 0.123 LSB |
+| lag of the sampled input, mean and spread over the levels | 47.6 ns, 1.49 ns | 55.5 ns, 1.53 ns | 43.4 ns, 1.78 ns |
+| change of X - Y from a strobe with X - Y at 0.45 V, against 0 V | -55 uV | -11 uV | -307 uV |
+| comparator threshold at X, no plate on REF | 0.121 mV | 0.105 mV | 0.150 mV |
+| comparator threshold, the MSB alone on REF | 0.295 mV | 0.191 mV | 0.348 mV |
+| comparator threshold, every bit but the MSB on REF | 0.244 mV | 0.208 mV | 0.342 mV |
+| comparator threshold, every bit on REF | 0.772 mV | 0.556 mV | 0.978 mV |
+| widest bracket of the four thresholds | 57 uV | 55 uV | 70 uV |
+| SNDR of the 4096 samples | 59.21 dB | 59.45 dB | 58.24 dB |
 
 The sampled error and the strobe loss put a bow into the codes below mid-scale. The threshold rises by 0.45 to
-0.84 mV from no plate on REF to every plate, most of it in the upper half of the share, because at the speed of the
-comparator's kick REF is not ground. It bends the transfer curve further, and at ff_1p32V_70C the SNDR of 57.93 dB
-misses the specification's 58 dB (failure note on SNDR with the threshold's rise). The lag's spread adds distortion
-that grows with the input's frequency. At ss_1p08V_0C the sample bench, with the input held still, reads a spread of
-0.152 LSB where the mean of the rising and falling events reads 0.100 LSB. The difference is the part of the sampled
+0.83 mV from no plate on REF to every plate, most of it in the upper half of the share, because at the speed of the
+comparator's kick REF is not ground. It bends the transfer curve further. On the circuit before the sampler's rework
+(model bench of commit 803a27a) the SNDR at ff_1p32V_70C read 57.93 dB, below the specification's 58 dB, with a
+sampled error of 0.337 LSB there (failure note on SNDR with the threshold's rise); the reworked sampler's smaller bow
+brings it to 58.24 dB, 0.24 dB above the limit. The lag's spread adds distortion
+that grows with the input's frequency. On the circuit before the sampler's rework, at ss_1p08V_0C the sample bench,
+with the input held still, read a spread of 0.152 LSB (run CI) where the mean of the rising and falling events read
+0.100 LSB (model bench of commit 803a27a). The difference is the part of the sampled
 error that grows with the square of the input's slope, which a rising and a falling event share. It is 0.09 LSB at
 code 580 and 0.03 LSB at code 443 at 2e5 V/s, and it moves the model's SNDR at ss by about 0.1 dB (failure note on
 the model's sampled error and strobe loss). The adc bench runs the model at its eight levels with parameters read
