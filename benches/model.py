@@ -47,7 +47,10 @@ TRACKING_NODESET = [
 EVENT_NODES = re.compile(r"vin|vdda|vddd|xadc\.b\d+|d\d|xbuf_d\d\..*|.*_source")
 EVERY_NODE = re.compile(r".*")
 DAC_NODES = re.compile(r"ref|vx|x|y|xadc\.xdac\..*")
-THRESHOLD_CODES = (0, 512, 511, 1023)  # no plate on REF, the MSB alone, every other bit, every bit
+# no plate on REF, a quarter, the MSB alone, every other bit, three quarters, seven eighths, every bit: the rise is
+# not linear in the share, and with the four states of 0, 512, 511 and 1023 alone the model read the 48-conversion
+# sine at ff 1.33 dB above the transistors (failure note on SNDR with the threshold's rise)
+THRESHOLD_CODES = (0, 256, 512, 511, 768, 896, 1023)
 THRESHOLD_STEPS = (0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3)  # moves of X between strobes, V
 THRESHOLD_FIRST_STEP = 0.8e-3  # the first state starts with no estimate
 THRESHOLD_LEAD = 20e-9  # from the tracking operating point to the sampling edge
@@ -242,9 +245,9 @@ def threshold_levels(codes, plates, reference, sampled):
     return volts
 
 
-def threshold_strobes():
+def threshold_strobes(states=len(THRESHOLD_CODES)):
     """Strobes of each state of the threshold deck."""
-    return [len(THRESHOLD_STEPS) + 2] + [len(THRESHOLD_STEPS) + 1] * (len(THRESHOLD_CODES) - 1)
+    return [len(THRESHOLD_STEPS) + 2] + [len(THRESHOLD_STEPS) + 1] * (states - 1)
 
 
 def threshold_deck(codes, volts, x_capacitance, unit, vddd, guesses=TRACKING_NODESET):

@@ -256,8 +256,8 @@ def test_the_threshold_deck_waits_at_each_code_and_echoes_every_strobe(bench):
         assert len(drivers) == 10
         assert sum(1 << int(bit) for bit, volts in drivers.items() if float(volts) == pytest.approx(VDDD)) == code
     echoed = re.findall(r'^echo "strobe (\d+) (\d+) ', text, re.M)
-    assert echoed == [(str(state), str(index)) for state, count in enumerate(bench.threshold_strobes())
-                      for index in range(count)]
+    counts = bench.threshold_strobes(len(THRESHOLD_CODES))
+    assert echoed == [(str(state), str(index)) for state, count in enumerate(counts) for index in range(count)]
 
 
 def test_the_threshold_deck_moves_x_up_after_a_kept_bit_by_halving_steps(bench):

@@ -31,6 +31,23 @@ does not follow.
 None yet. The circuit is not changed here: the kick of the comparator's input pair at the start of evaluation, or
 REF's impedance at the kick's speed as X sees it, sets the rise. sndr at ff stands in the list of open items.
 
+## Since: the sampler's rework, and seven states
+On the reworked sampler (half-size reset switches, model bench of commit b5dd239) the SNDR reads 59.21, 59.45 and
+58.24 dB at tt, ss and ff, so the row is met, 0.24 dB above the limit at ff. The model's 48 codes of the transistor
+sine then read 61.54 dB at ff against the transistors' 60.21 dB (`make sine48`), 1.33 dB apart: 5 of the 48 codes
+differed by one, four of them model-high in the upper half (674 to 965). The model bench's run folder replayed in
+Python, with the model's table given three more states measured by hand on the old circuit at ff (codes 256, 768
+and 896), left 2 codes apart and 61.04 dB, so the linear interpolation between the MSB alone and every bit on REF
+was the larger part of the difference. A REF 0.2 mV higher in the model left 3 codes apart, and an offset 0.15 mV
+lower 4; neither has a cause in the circuit, since the transistor run's REF at the strobes equals the model's to
+1 uV.
+
+The threshold deck now measures seven states, codes 0, 256, 512, 511, 768, 896 and 1023. At ff it reads 0.150,
+0.178, 0.350, 0.342, 0.584, 0.755 and 0.987 mV. The model's 48 codes then differ from the transistors' in 2 codes at
+ff (61.04 dB against 60.21 dB) and 5 at tt (62.22 dB against 61.67 dB), and the SNDR of the long record reads 59.21,
+59.46 and 58.21 dB at tt, ss and ff (model bench of the commit that took the seven states). The threshold deck takes
+about 190 s at ff with other runs on the machine, against about 100 s for four states.
+
 ## Runs
 `signoff sim signoff/rodwakesar.toml model --corner C -j 1` at the three corners on commit 803a27a (circuit of commit
 b4edd3d, buffer extracted, other blocks schematic), 26 December 2026, for the thresholds and the SNDR; the figures
