@@ -103,17 +103,17 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | DNL at the major carries (32 to 768), in steps of 0.25 LSB | -0.25 | -0.25 to 0.00 | +0.25 | -0.25 to +0.25 | not swept | LSB | X, A and B |
 | Offset, untrimmed | -2.90 | -1.10 | -0.27 | -0.27 | -2.90 | LSB | X, CI |
 | Gain error | -0.31 | +0.31 | +0.83 | +0.83 | -0.31 | % FS | X, CI |
-| SNDR, -1 dBFS, coherent sine of 4096 samples | 58.24 | 59.21 | 59.45 | 59.45 | 58.24 | dB | M, MT |
-| ENOB | 9.38 | 9.54 | 9.58 | 9.58 | 9.38 | bit | M, MT |
-| SFDR | 63.3 | 65.9 | 66.8 | 66.8 | 63.3 | dB | M, MT |
-| THD, harmonics 2 to 9 | -65.9 | -65.4 | -62.8 | -65.9 | -62.8 | dB | M, MT |
-| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.09 | 0.14 | 0.07 | 0.14 | LSB | M, MT |
-| INL with the model's mismatch draw, largest magnitude | 0.21 | 0.36 | 0.63 | 0.21 | 0.63 | LSB | M, MT |
+| SNDR, -1 dBFS, coherent sine of 4096 samples | 58.21 | 59.21 | 59.46 | 59.46 | 58.21 | dB | M, MT |
+| ENOB | 9.38 | 9.54 | 9.59 | 9.59 | 9.38 | bit | M, MT |
+| SFDR | 63.3 | 65.7 | 66.8 | 66.8 | 63.3 | dB | M, MT |
+| THD, harmonics 2 to 9 | -66.1 | -65.4 | -62.7 | -66.1 | -62.7 | dB | M, MT |
+| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.09 | 0.16 | 0.07 | 0.16 | LSB | M, MT |
+| INL with the model's mismatch draw, largest magnitude | 0.21 | 0.36 | 0.65 | 0.21 | 0.65 | LSB | M, MT |
 | Model codes against transistor codes at the 8 DC levels, largest difference | 1 | 1 | 1 | 1 | 1 | LSB | M and X, CI |
-| SNDR of 48 conversions on transistors, -1 dBFS | | stopped | | not run | 57.73 | dB | X, S48ff and S48tt |
-| ENOB of 48 conversions on transistors | | stopped | | not run | 9.30 | bit | X, S48ff and S48tt |
-| SFDR of 48 conversions on transistors | | stopped | | not run | 61.81 | dB | X, S48ff and S48tt |
-| THD of 48 conversions on transistors, harmonics 2 to 5 | | stopped | | not run | -60.85 | dB | X, S48ff and S48tt |
+| SNDR of 48 conversions on transistors, -1 dBFS | 60.21 | 61.67 | 61.67 | stopped | 60.21 | dB | X, S48c |
+| ENOB of 48 conversions on transistors | 9.71 | 9.95 | 9.95 | stopped | 9.71 | bit | X, S48c |
+| SFDR of 48 conversions on transistors | 65.4 | 69.7 | 69.7 | stopped | 65.4 | dB | X, S48c |
+| THD of 48 conversions on transistors, harmonics 2 to 5 | -69.7 | -69.7 | -64.0 | stopped | -64.0 | dB | X, S48c |
 | Input-referred noise, estimate | 110.9 | 120.9 | 134.2 | 110.9 | 134.2 | uV rms | X, CI |
 | Comparator input noise, estimate | 53.7 | 63.8 | 77.0 | 53.7 | 77.0 | uV rms | S, CI |
 | Active power, analog and controller, 250 kS/s | 193.8 | 272.4 | 388.9 | 193.8 | 388.9 | uW | X, CI at tt, P2 at ss, P at ff |
@@ -151,7 +151,7 @@ Runs:
 | Run | What was run |
 |---|---|
 | CI | `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026, the run of the results in the project's README (section Results) |
-| MT | `signoff sim signoff/rodwakesar.toml model --corner C` at each corner on commit b5dd239, 26 December 2026 (the sampler reworked for the fast corner, and the model bench's operating points mended), three runs at a time; it gives the M rows |
+| MT | `signoff sim signoff/rodwakesar.toml model --corner C` at each corner on commit 741b2f1, 26 December 2026 (the sampler reworked for the fast corner, the model bench's operating points mended, the threshold at seven DAC states), three runs at a time beside other runs; it gives the M rows |
 | A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
 | L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
 | W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
@@ -162,6 +162,7 @@ Runs:
 | S48ss | `signoff sim sweeps/sine.toml sine48 --corner ss_1p08V_0C` on commit 30cd28f, 26 December 2026, 41 minutes of CPU |
 | S48ff | `signoff sim build/sine_ff.toml sine48 --corner ff_1p32V_70C -j 1` on commit b4edd3d, 26 December 2026, with build/sine_ff.toml the sine configuration with the fast corner added (the fast corner is in sweeps/sine.toml since), about 45 minutes on a shared machine |
 | S48tt | `signoff sim sweeps/sine.toml sine48 --corner tt_1p20V_27C -j 1` on the circuit of commit b4edd3d: stopped by ngspice at 28.883 us (failure note on the 48-conversion sine at tt) |
+| S48c | `signoff sim sweeps/sine.toml sine48 --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C -j 3` (the runs of `make sine48`) on commit b5dd239 (the circuit of the sampler's rework), 26 December 2026, about 35 minutes a corner beside other runs |
 
 The noise figures are estimates, because ngspice's devices make no noise in a transient. They add the .noise
 output of the buffer and of the comparator to the kT/C noise of the array and of Y. The 0.9 V input range is the
@@ -182,8 +183,8 @@ rising and then falling, as trk falls, and X - Y is read once the DAC has settle
 alone, its inputs floating on the capacitances of X and Y, gives the change of X - Y that one strobe leaves at eight
 values of X - Y, which comes from the input pair's gate current while it evaluates.
 
-The comparator's threshold is measured on the analog top level, where X keeps its real impedance. For each of four
-DAC states (codes 0, 512, 511 and 1023) the bench samples an input that leaves X near Y once the DAC has moved,
+The comparator's threshold is measured on the analog top level, where X keeps its real impedance. For each of seven
+DAC states (codes 0, 256, 512, 511, 768, 896 and 1023) the bench samples an input that leaves X near Y once the DAC has moved,
 then strobes the comparator through cmp_clk at the bit period, five or six times. Between strobes a source moves X
 through one unit capacitor, up after a kept bit and down after a dropped one, by steps that halve down to 50 uV. The
 threshold is the midpoint between the highest X - Y that kept its bit and the lowest that dropped it, read 2 ns
@@ -200,19 +201,22 @@ at 58 dB at the worst corner.
 | sampled error, endpoint-fitted spread over the eight levels | 0.040 LSB | 0.061 LSB | 0.123 LSB |
 | lag of the sampled input, mean and spread over the levels | 47.6 ns, 1.49 ns | 55.5 ns, 1.53 ns | 43.4 ns, 1.78 ns |
 | change of X - Y from a strobe with X - Y at 0.45 V, against 0 V | -55 uV | -11 uV | -307 uV |
-| comparator threshold at X, no plate on REF | 0.121 mV | 0.105 mV | 0.150 mV |
-| comparator threshold, the MSB alone on REF | 0.295 mV | 0.191 mV | 0.348 mV |
-| comparator threshold, every bit but the MSB on REF | 0.244 mV | 0.208 mV | 0.342 mV |
-| comparator threshold, every bit on REF | 0.772 mV | 0.556 mV | 0.978 mV |
-| widest bracket of the four thresholds | 57 uV | 55 uV | 70 uV |
-| SNDR of the 4096 samples | 59.21 dB | 59.45 dB | 58.24 dB |
+| comparator threshold at X, no plate on REF (code 0) | 0.121 mV | 0.105 mV | 0.150 mV |
+| comparator threshold, code 256 | 0.170 mV | 0.121 mV | 0.178 mV |
+| comparator threshold, the MSB alone on REF (code 512) | 0.291 mV | 0.208 mV | 0.350 mV |
+| comparator threshold, every bit but the MSB on REF (code 511) | 0.244 mV | 0.208 mV | 0.342 mV |
+| comparator threshold, code 768 | 0.474 mV | 0.347 mV | 0.584 mV |
+| comparator threshold, code 896 | 0.622 mV | 0.423 mV | 0.755 mV |
+| comparator threshold, every bit on REF (code 1023) | 0.795 mV | 0.549 mV | 0.987 mV |
+| widest bracket of the seven thresholds | 60 uV | 90 uV | 71 uV |
+| SNDR of the 4096 samples | 59.21 dB | 59.46 dB | 58.21 dB |
 
-The sampled error and the strobe loss put a bow into the codes below mid-scale. The threshold rises by 0.45 to
-0.83 mV from no plate on REF to every plate, most of it in the upper half of the share, because at the speed of the
+The sampled error and the strobe loss put a bow into the codes below mid-scale. The threshold rises by 0.44 to
+0.84 mV from no plate on REF to every plate, most of it in the upper half of the share, because at the speed of the
 comparator's kick REF is not ground. It bends the transfer curve further. On the circuit before the sampler's rework
 (model bench of commit 803a27a) the SNDR at ff_1p32V_70C read 57.93 dB, below the specification's 58 dB, with a
 sampled error of 0.337 LSB there (failure note on SNDR with the threshold's rise); the reworked sampler's smaller bow
-brings it to 58.24 dB, 0.24 dB above the limit. The lag's spread adds distortion
+brings it to 58.21 dB, 0.21 dB above the limit. The lag's spread adds distortion
 that grows with the input's frequency. On the circuit before the sampler's rework, at ss_1p08V_0C the sample bench,
 with the input held still, read a spread of 0.152 LSB (run CI) where the mean of the rising and falling events read
 0.100 LSB (model bench of commit 803a27a). The difference is the part of the sampled
@@ -245,18 +249,19 @@ model's SNDR on the same samples, the model bench's sine48_sndr_db at the same c
 
 | 48 conversions, 11 cycles | SNDR | ENOB | SFDR | THD | Run | Model, same samples | Run |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_27C | stopped | | | | S48tt | 60.46 dB | MT |
-| ss_1p08V_0C | not run | | | | | 61.36 dB | MT |
-| ff_1p32V_70C | 57.73 dB | 9.30 bit | 61.81 dB | -60.85 dB | S48ff | 58.28 dB | MT |
+| tt_1p20V_27C | 61.67 dB | 9.95 bit | 69.68 dB | -69.66 dB | S48c | 62.22 dB | MT |
+| ss_1p08V_0C | stopped at 84.64 us | | | | S48c | 60.48 dB | MT |
+| ff_1p32V_70C | 60.21 dB | 9.71 bit | 65.37 dB | -64.03 dB | S48c | 61.04 dB | MT |
 
 The model's column converts the same sine, sampled where trk falls in each conversion of the sine bench (1.4 ns after
 the clock edge), with the parameters of the model bench at that corner, the plates as measured and no noise, because
-the transistor run has no mismatch and ngspice's devices make no noise in a transient. At ff_1p32V_70C the model
-reads 0.55 dB above the transistors, and 10 of the 48 codes differ, each by 1. Most of them follow a difference of
-X - Y between the model and the transistors at the same trial that grows with the input, from +0.12 mV near 0.05 V
-to -0.145 mV near 0.85 V. One comes from a strobe that stayed balanced in the transistor run, which runs at trtol 3
-(failure note on the comparator left balanced in a transient). At tt_1p20V_27C the record stopped in ngspice
-(failure note on the 48-conversion sine at tt).
+the transistor run has no mismatch and ngspice's devices make no noise in a transient. The model reads 0.55 dB above
+the transistors at tt and 0.83 dB at ff; 5 of the 48 codes differ at tt and 2 at ff, each by one. With the
+threshold at four DAC states in place of seven the model read 61.54 dB at ff, 1.33 dB above, with 5 codes apart
+(failure note on SNDR with the threshold's rise). At ss_1p08V_0C the record stopped in ngspice with "Timestep too
+small" at 84.64 us, 12.3 ns after the seventh strobe of the 21st conversion: the stop of the failure note on the
+retried step that starts from a rejected solution, which no change of the circuit was found to remove. The 48
+conversions at ss on an earlier circuit (run S48ss) read 61.42 dB.
 
 A short record resolves SNDR only roughly, because its quantisation error depends on where the samples fall on the
 sine. An ideal 10-bit quantiser on the 48-conversion record gives 60.61 to 61.94 dB over 720 phases of the sine, as
@@ -270,13 +275,15 @@ Earlier records were made on earlier circuits at trtol 1, before the adc bench m
 | 32 conversions, 7 cycles, tt_1p20V_27C | 60.34 dB | 9.73 bit | 66.59 dB | -65.37 dB | 59.32 to 64.29 dB | S | 60.60 dB |
 | 48 conversions, 11 cycles, tt_1p20V_27C | 59.45 dB | 9.58 bit | 65.48 dB | -64.62 dB | 60.61 to 61.94 dB | S48 | 60.55 dB |
 | 48 conversions, 11 cycles, ss_1p08V_0C | 61.42 dB | 9.91 bit | 70.02 dB | -67.85 dB | 60.61 to 61.94 dB | S48ss | 60.10 dB |
+| 48 conversions, 11 cycles, ff_1p32V_70C, before the sampler's rework, at trtol 3 | 57.73 dB | 9.30 bit | 61.81 dB | -60.85 dB | 60.61 to 61.94 dB | S48ff | 58.28 dB (model bench of commit f5bf5df) |
+| 48 conversions, 11 cycles, tt_1p20V_27C, before the sampler's rework, at trtol 3 | stopped at 28.883 us | | | | | S48tt | |
 
 In run CI the model converted these records with its noise and mismatch draw, at the clock edge and without the
 sampled error or the strobe loss.
 
 ![Output spectrum of 48 conversions on transistors](plots/sine48_spectrum.png)
 
-*Spectrum of the 48 transistor codes of run S48 at tt_1p20V_27C. Drawn by doc/plots/spectrum.py (`make plots`),
+*Spectrum of the 48 transistor codes of run S48c at tt_1p20V_27C. Drawn by doc/plots/spectrum.py (`make plots`),
 which also draws the 32 codes of run S into doc/plots/sine_spectrum.png.*
 
 ## Reference buffer

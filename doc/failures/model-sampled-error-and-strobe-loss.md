@@ -89,6 +89,10 @@ hand (0.571 and 0.715 mV), and code 836 also comes from a strobe that stayed bal
 that follows the input is not explained, and the SNDR at ff now misses 58 dB (failure note on SNDR with the
 threshold's rise).
 
+On the reworked sampler the threshold deck measures seven states, codes 256, 768 and 896 among them, so the table
+follows the rise between the MSB and every bit; the model's 48 codes at ff then differ from the transistors' in two
+codes, 61.04 dB against 60.21 dB (failure note on SNDR with the threshold's rise).
+
 At ss_1p08V_0C the still input's dip at code 580 is the even part of the sampled error's dependence on the input's
 slope. The mean of a rising and a falling event at code 580 moves from -3.809 mV of X - Y at 2e5 V/s to -3.740,
 -3.734 and -3.733 mV at 6e4, 2e4 and 2e3 V/s, and the still input reads -3.733 mV, so it falls with the square of the

@@ -45,7 +45,7 @@ lower 4; neither has a cause in the circuit, since the transistor run's REF at t
 The threshold deck now measures seven states, codes 0, 256, 512, 511, 768, 896 and 1023. At ff it reads 0.150,
 0.178, 0.350, 0.342, 0.584, 0.755 and 0.987 mV. The model's 48 codes then differ from the transistors' in 2 codes at
 ff (61.04 dB against 60.21 dB) and 5 at tt (62.22 dB against 61.67 dB), and the SNDR of the long record reads 59.21,
-59.46 and 58.21 dB at tt, ss and ff (model bench of the commit that took the seven states). The threshold deck takes
+59.46 and 58.21 dB at tt, ss and ff (model bench of commit 741b2f1). The threshold deck takes
 about 190 s at ff with other runs on the machine, against about 100 s for four states.
 
 ## Runs
