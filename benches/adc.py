@@ -24,8 +24,10 @@ FIRST_START = 2.5e-6  # edge 9 after pd falls: ready rises at edge 8, start is s
 CONVERSION = 16 * PERIOD
 SAVED = ["ref", "x", "y", "trk", "cmp_clk", "done", *(f"code{i}" for i in range(10))]
 BIT_UNITS = {**{bit: 2**bit for bit in range(10)}, 10: 1}
-# comparator strobes of the offset deck: steps of X - Y around the static offset, each decided for 35 ns
-STROBE_STEPS = [(index - 3.5) * 0.3e-3 for index in range(8)]
+# comparator strobes of the offset deck: steps of X - Y around the static offset, each decided for 35 ns. They
+# reach 2.25 mV either side: in one of 50 mismatch samples the strobed threshold lay more than 1.05 mV, the reach of
+# eight steps, from the static balance.
+STROBE_STEPS = [(index - 7.5) * 0.3e-3 for index in range(16)]
 STROBE_PERIOD = 45e-9
 STROBE_DELAY = 9e-9
 STROBE_HIGH = 35e-9

@@ -75,3 +75,10 @@ def test_plate_capacitance_lines_cover_every_unit_once():
 def test_the_bench_refuses_garbled_level_arguments(arguments, capsys):
     assert adc.main(arguments) == 2
     assert "level" in capsys.readouterr().err
+
+
+def test_the_offset_strobes_reach_two_mv_either_side_on_the_grid_of_eight():
+    steps = np.array(adc.STROBE_STEPS)
+    assert steps.min() < -2e-3 and steps.max() > 2e-3
+    assert np.allclose(np.diff(steps), 0.3e-3)
+    assert np.any(np.isclose(steps, 0.15e-3)) and np.any(np.isclose(steps, -1.05e-3))
