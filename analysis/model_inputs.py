@@ -178,7 +178,8 @@ def threshold_rise(codes, thresholds, plates):
         raise ValueError(f"{thresholds.size} thresholds for {codes.size} codes")
     if not np.any(codes == 0):
         raise ValueError(f"the codes {codes} hold no state with every plate off REF")
-    shares = ((codes[:, None] >> np.arange(10)) & 1) @ plates[:10] / plates.sum()
+    # rounding can put every bit's share a few parts in 1e16 above 1 where the termination plate reads near zero
+    shares = np.clip(((codes[:, None] >> np.arange(10)) & 1) @ plates[:10] / plates.sum(), 0.0, 1.0)
     order = np.argsort(shares)
     offset = float(thresholds[codes == 0][0])
     return offset, model.ThresholdRise(shares[order], thresholds[order] - offset)

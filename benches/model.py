@@ -47,11 +47,12 @@ TRACKING_NODESET = [
 EVENT_NODES = re.compile(r"vin|vdda|vddd|xadc\.b\d+|d\d|xbuf_d\d\..*|.*_source")
 EVERY_NODE = re.compile(r".*")
 DAC_NODES = re.compile(r"ref|vx|x|y|xadc\.xdac\..*")
-# no plate on REF, a quarter, the MSB alone, every other bit, three quarters, seven eighths, every bit: the rise is
-# not linear in the share, and with the four states of 0, 512, 511 and 1023 alone the model read the 48-conversion
-# sine at ff 1.33 dB above the transistors (failure note on SNDR with the threshold's rise)
-THRESHOLD_CODES = (0, 256, 512, 511, 768, 896, 1023)
-THRESHOLD_STEPS = (0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3)  # moves of X between strobes, V
+# no plate on REF, the MSB alone, three quarters, seven eighths, every bit. The rise is not linear in the share, and
+# with the four states of 0, 512, 511 and 1023 the model read the 48-conversion sine at ff 1.33 dB above the
+# transistors (failure note on SNDR with the threshold's rise). A quarter (256) and every bit but the MSB (511), once
+# measured too, left the model's codes of that sine unchanged at tt and ff.
+THRESHOLD_CODES = (0, 512, 768, 896, 1023)
+THRESHOLD_STEPS = (0.4e-3, 0.2e-3, 0.1e-3, 0.05e-3, 0.025e-3)  # moves of X between strobes, V
 THRESHOLD_FIRST_STEP = 0.8e-3  # the first state starts with no estimate
 THRESHOLD_LEAD = 20e-9  # from the tracking operating point to the sampling edge
 # trk falls this long after the clock edge in the sine bench (the controller's co-simulation, its bridges and output
@@ -349,6 +350,46 @@ def threshold_deck(codes, volts, x_capacitance, unit, vddd, guesses=TRACKING_NOD
     return "\n".join(lines) + "\n"
 
 
+def held_comparator():
+    """The comparator at the start of evaluation, its outputs held at vdda, the branch currents read through the
+    holds."""
+    return [
+        "* comparator at the start of evaluation, outputs held at vdda, the branch currents read through the holds",
+        "vcmp_inp cmp_inp 0 dc {2 * vref / 3} ac 1",
+        "vcmp_inn cmp_inn 0 {2 * vref / 3}",
+        "xcmp cmp_vdda 0 low high cmp_inp cmp_inn cmp_dec comparator",
+        "vcmp_supply cmp_vdda 0 {vdd}",
+        "vhold_p xcmp.out_p 0 {vdd}",
+        "vhold_n xcmp.out_n 0 {vdd}",
+        "hsense_p sense_p 0 vhold_p 100k",
+        "hsense_n sense_n 0 vhold_n 100k",
+    ]
+
+
+def offset_deck(vref):
+    """The comparator's static offset, the input difference at which its two branch currents are equal, from a DC
+    sweep of the held comparator alone. In the blocks deck the sweep's first point had to find the operating point
+    of every copy again, and with the planted DAC fault at ss it found none."""
+    return "\n".join([
+        "* model bench: the comparator's static offset",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "",
+        "vlow low 0 0",
+        "vhigh high 0 {vddd}",
+        *held_comparator(),
+        "",
+        ".control",
+        f"dc vcmp_inp {2 * vref / 3 - 5e-3:.6f} {2 * vref / 3 + 5e-3:.6f} 0.25e-3",
+        "let split = i(vhold_p) - i(vhold_n)",
+        "let difference = v(cmp_inp) - v(cmp_inn)",
+        "meas dc offset find difference when split=0",
+        'echo "measured offset $&offset"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def blocks_deck(vref):
     """The noise on REF from the analog top level, the comparator's offset and noise, and the plates' and the held
     node's capacitance, each from a copy of its block. ngspice's devices are silent in transient, so both noise
@@ -392,15 +433,7 @@ def blocks_deck(vref):
         "rhold_xsc xsc vxc 10Meg",
         *holds,
         "",
-        "* comparator at the start of evaluation, outputs held at vdda, the branch currents read through the holds",
-        "vcmp_inp cmp_inp 0 dc {2 * vref / 3} ac 1",
-        "vcmp_inn cmp_inn 0 {2 * vref / 3}",
-        "xcmp cmp_vdda 0 low high cmp_inp cmp_inn cmp_dec comparator",
-        "vcmp_supply cmp_vdda 0 {vdd}",
-        "vhold_p xcmp.out_p 0 {vdd}",
-        "vhold_n xcmp.out_n 0 {vdd}",
-        "hsense_p sense_p 0 vhold_p 100k",
-        "hsense_n sense_n 0 vhold_n 100k",
+        *held_comparator(),
         "",
         "* integration time from one evaluation at 1 mV",
         "vclk_step clk_step 0 pulse(0 {vdd} 5n 0.2n 0.2n 100n 200n)",
@@ -416,13 +449,6 @@ def blocks_deck(vref):
         'echo "measured kelvin $&kelvin"',
         "let branch = -i(vhold_p)",
         'echo "measured branch $&branch"',
-        "",
-        "* offset: the input difference at which the two branch currents are equal",
-        f"dc vcmp_inp {2 * vref / 3 - 5e-3:.6f} {2 * vref / 3 + 5e-3:.6f} 0.25e-3",
-        "let split = i(vhold_p) - i(vhold_n)",
-        "let difference = v(cmp_inp) - v(cmp_inn)",
-        "meas dc offset find difference when split=0",
-        'echo "measured offset $&offset"',
         "",
         "tran 0.01n 40n",
         "let half = v(cmp_vdda)[0] / 2",
@@ -483,7 +509,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref, vddd = float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VDDD"])
     try:
-        blocks = model_inputs.measured(simulate(folder, "model_blocks", blocks_deck(vref)),
+        blocks = model_inputs.measured(simulate(folder, "model_blocks", blocks_deck(vref))
+                                       + simulate(folder, "model_offset", offset_deck(vref)),
                           ["kelvin", "branch", "offset", "tint", "held", "noise", "reference_noise",
                            *(f"plate{bit}" for bit in range(11))])
         if not blocks["branch"] > 1e-7:

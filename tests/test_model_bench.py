@@ -352,3 +352,14 @@ def test_the_threshold_deck_guesses_only_the_dac_and_the_four_nodes(bench, monke
     values = dict(re.findall(r"v\(([\w.#]+)\)=(\S+)", " ".join(guesses)))
     assert values == {"x": "0.596798", "ref": "0.892338", "xadc.xdac.ngate3": "1.2", "vx": "0.6"}
     assert "xadc.xdac.ngate3" in bench.threshold_deck(THRESHOLD_CODES, THRESHOLD_VOLTS, 7.5e-12, 7.5e-15, VDDD, guesses)
+
+
+def test_the_offset_sweep_runs_on_the_comparator_alone(bench):
+    offset = bench.offset_deck(0.9)
+    assert re.search(r"^dc vcmp_inp 0\.595000 0\.605000 0\.25e-3$", offset, re.M)
+    assert re.search(r'^echo "measured offset \$&offset"$', offset, re.M)
+    instances = [line.split()[-1] for line in offset.splitlines() if line.startswith("x")]
+    assert instances == ["comparator"]
+    blocks = bench.blocks_deck(0.9)
+    assert "dc vcmp_inp" not in blocks and "measured offset" not in blocks
+    assert "xcmp cmp_vdda 0 low high cmp_inp cmp_inn cmp_dec comparator" in blocks

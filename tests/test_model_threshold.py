@@ -145,3 +145,13 @@ def test_the_rise_follows_the_share_of_the_array_on_ref():
 def test_thresholds_without_no_plate_or_their_codes_fail(codes, thresholds):
     with pytest.raises(ValueError):
         model_inputs.threshold_rise(codes, thresholds, PLATES)
+
+
+def test_every_bit_on_ref_stays_at_a_share_of_one_with_no_termination_plate():
+    # plates whose every-bit share rounds to 1 + 2e-16 when the termination plate reads zero
+    plates = np.array([7.339624454465923e-15, 1.4976400185716216e-14, 2.964058320422042e-14, 6.067215821420821e-14,
+                       1.2152391209678548e-13, 2.35317538126749e-13, 4.806956005937562e-13, 9.58786906347199e-13,
+                       1.8999030599024475e-12, 3.860415480677722e-12, 0.0])
+    assert ((np.array([1023])[:, None] >> np.arange(10)) & 1) @ plates[:10] / plates.sum() > 1
+    offset, rise = model_inputs.threshold_rise([0, 512, 1023], [0.1e-3, 0.35e-3, 0.95e-3], plates)
+    assert rise.shares[-1] == 1.0 and rise.rise[-1] == pytest.approx(0.85e-3)
