@@ -115,10 +115,12 @@ with its final nodeset; see below). Every row is met at all five crossings.
      - 0
      - 0
 
-The tightest figures are pole_q at ff with the low supply (0.692 against 0.707) and the comparator's decision at ss,
-hot (18.1 ns against 20 ns). Why pole_q peaks at that crossing was not run down. The cases mended here are kept as
-rows of ``sweeps/crossings.toml`` (pole_q and loop_operating_point at ss_1p08V_0C_bcs among them), not of the
-sign-off configuration, whose three corners they would otherwise extend to every bench.
+The tightest figures are pole_q at ff with the low supply (0.692 against 0.707; 0.682 on the sampler reworked for
+the fast corner, from ``signoff sim signoff/rodwakesar.toml cc --corner ff_1p32V_70C --at vdd=1.08``, failure note
+on the cc bench at ss) and the comparator's decision at ss, hot (18.1 ns against 20 ns). Why pole_q peaks at that
+crossing was not run down. The cases mended here are kept as rows of ``sweeps/crossings.toml`` (pole_q and
+loop_operating_point at ss_1p08V_0C_bcs among them), not of the sign-off configuration, whose three corners they
+would otherwise extend to every bench.
 
 Failures met at the crossings
 -----------------------------
@@ -240,8 +242,8 @@ A second set of levels
 with the same rows as the adc bench. It checks that the converter converts levels other than the bench's eight, and
 that the transient does not stop on them (failure note on the retried step that starts from a rejected solution).
 
-Run of ``signoff run sweeps/levels.toml -j 2`` on commit b5dd239 (buffer extracted, sampler, DAC and comparator
-schematic), 26 December 2026, 767 s for the three corners. No run stopped.
+Run of ``signoff run sweeps/levels.toml -j 2`` on the adc bench and circuit of commit b5dd239 (buffer extracted,
+sampler, DAC and comparator schematic), 26 December 2026, 767 s for the three corners. No run stopped.
 
 .. list-table:: The second set of levels
    :header-rows: 1
@@ -276,3 +278,61 @@ schematic), 26 December 2026, 767 s for the three corners. No run stopped.
      - 1
      - 1
      - at most 1
+
+Fifty mismatch samples
+----------------------
+
+``make mismatch`` (``signoff run sweeps/mismatch.toml``) runs the adc bench in 50 mismatch samples at tt_1p20V_27C,
+each with its own draw of the kit's mismatch on every transistor and capacitor, and gives the worst case, mean and
+sigma of the endpoint-fitted error, the offset and the gain error.
+
+Run of ``signoff run sweeps/mismatch.toml -j 5`` on commit b5dd239 (buffer extracted, sampler, DAC and comparator
+schematic; the adc bench and the circuit stayed as they were until commit ca7f8f1), 26 December 2026, 58 minutes
+with other runs on the machine. It ended ``SIGNOFF FAIL``, because 10 of the 50 samples gave no figure. The figures
+below are of the 40 that finished, read from their run folders.
+
+.. list-table:: Fifty mismatch samples at tt_1p20V_27C, the 40 that finished
+   :header-rows: 1
+
+   * - Figure (adc bench)
+     - Worst case
+     - Mean
+     - Sigma
+     - Limit
+   * - error_lsb, endpoint-fitted
+     - 1.14 (samples 31 and 41)
+     - 0.53
+     - 0.32
+     - at most 1.5
+   * - offset_lsb (not bound)
+     - -2.97 to +2.37
+     - -0.05
+     - 1.19
+     - none
+   * - gain_error_pct (not bound)
+     - -1.15 to +1.56
+     - +0.24
+     - 0.60
+     - none
+   * - model_diff_lsb, the model's codes against the transistors'
+     - 1 (32 samples; 0 in 8)
+     -
+     -
+     - at most 1
+
+The ten samples without a figure:
+
+- Samples 2, 5, 18, 26, 27, 35, 44 and 47 stopped in the conversion with "Timestep too small" (cause unrecorded), at
+  17.133, 4.384, 13.385, 13.635, 13.382, 8.888, 12.635 and 28.381 us, in the comparator's regeneration: the stop of
+  the failure note on the retried step that starts from a rejected solution. Samples 2 and 5 are the two of the
+  sign-off's five samples that stop in the same way.
+- Sample 15 converted (codes 33, 171, 308, 445, 583, 720, 858 and 995, which give 0.57 LSB), and its offset deck,
+  which strobes the comparator alone for the model's threshold, stopped 8 ns after its second strobe at 62.2 ns
+  ("trouble with node dec"), in the same regeneration.
+- Sample 14 converted (codes 30, 167, 304, 441, 579, 716, 854 and 991, which give 0.86 LSB), and its offset deck
+  found every strobe high: the strobed threshold lay 1.2 mV below the static balance, beyond the 1.05 mV that its
+  eight steps reached. The deck now strobes 2.25 mV either side (commit ca7f8f1), and sample 14's offset deck, run
+  again by hand from its run folder with the new steps, turns once, between -2.02 and -1.72 mV.
+
+With samples 14 and 15 counted, 42 samples meet dc_error_mismatch's 1.5 LSB and 8 stop. The population was not run
+again on the offset deck's new steps.

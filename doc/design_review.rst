@@ -260,8 +260,10 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        step that starts from a rejected solution). Minimum antenna diodes on the latch's outputs, whose built-in
        model limits its junction voltage, were tried as a circuit mend. A kilovolt iterate imposed on the same
        retry still ran to NaN with them, and a dantenna stopped the simulation on its own (failure note on the
-       dantenna's current step), so none was taken.
-     - dc_error_mismatch, offset_mismatch
+       dantenna's current step), so none was taken. On the reworked sampler the second set of levels converts at
+       every corner, and 8 of 50 mismatch samples stop in the conversion (Crossings of the ranges and the sweep
+       around the carries); dc_error_mismatch stays open.
+     - dc_error_mismatch, offset_mismatch; ``make levels`` and ``make mismatch``
    * - 27
      - At ff the loop, noise and cc benches reached their operating point only by ngspice's transient fallback,
        which left the MSB driver in a rejected bit's state. The 1 GOhm that holds X and Y was weaker than the

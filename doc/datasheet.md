@@ -103,12 +103,12 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | DNL at the major carries (32 to 768), in steps of 0.25 LSB | -0.25 | -0.25 to 0.00 | +0.25 | -0.25 to +0.25 | not swept | LSB | X, A and B |
 | Offset, untrimmed | -2.90 | -1.10 | -0.27 | -0.27 | -2.90 | LSB | X, CI |
 | Gain error | -0.31 | +0.31 | +0.83 | +0.83 | -0.31 | % FS | X, CI |
-| SNDR, -1 dBFS, coherent sine of 4096 samples | 58.21 | 59.21 | 59.46 | 59.46 | 58.21 | dB | M, MT |
-| ENOB | 9.38 | 9.54 | 9.59 | 9.59 | 9.38 | bit | M, MT |
-| SFDR | 63.3 | 65.7 | 66.8 | 66.8 | 63.3 | dB | M, MT |
-| THD, harmonics 2 to 9 | -66.1 | -65.4 | -62.7 | -66.1 | -62.7 | dB | M, MT |
-| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.09 | 0.16 | 0.07 | 0.16 | LSB | M, MT |
-| INL with the model's mismatch draw, largest magnitude | 0.21 | 0.36 | 0.65 | 0.21 | 0.65 | LSB | M, MT |
+| SNDR, -1 dBFS, coherent sine of 4096 samples | 58.43 | 59.30 | 59.46 | 59.46 | 58.43 | dB | M, MT |
+| ENOB | 9.41 | 9.56 | 9.59 | 9.59 | 9.41 | bit | M, MT |
+| SFDR | 63.8 | 66.1 | 66.9 | 66.9 | 63.8 | dB | M, MT |
+| THD, harmonics 2 to 9 | -66.1 | -65.8 | -63.4 | -66.1 | -63.4 | dB | M, MT |
+| DNL with the model's mismatch draw, largest magnitude | 0.07 | 0.09 | 0.14 | 0.07 | 0.14 | LSB | M, MT |
+| INL with the model's mismatch draw, largest magnitude | 0.20 | 0.30 | 0.60 | 0.20 | 0.60 | LSB | M, MT |
 | Model codes against transistor codes at the 8 DC levels, largest difference | 1 | 1 | 1 | 1 | 1 | LSB | M and X, CI |
 | SNDR of 48 conversions on transistors, -1 dBFS | 60.21 | 61.67 | 61.67 | stopped | 60.21 | dB | X, S48c |
 | ENOB of 48 conversions on transistors | 9.71 | 9.95 | 9.95 | stopped | 9.71 | bit | X, S48c |
@@ -151,7 +151,7 @@ Runs:
 | Run | What was run |
 |---|---|
 | CI | `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026, the run of the results in the project's README (section Results) |
-| MT | `signoff sim signoff/rodwakesar.toml model --corner C` at each corner on commit 741b2f1, 26 December 2026 (the sampler reworked for the fast corner, the model bench's operating points mended, the threshold at seven DAC states), three runs at a time beside other runs; it gives the M rows |
+| MT | `signoff sim signoff/rodwakesar.toml model --corner C` at each corner on commit c348b58, 26 December 2026 (the sampler reworked for the fast corner, the model bench's operating points mended, the threshold at five DAC states to 25 uV), three runs at a time; it gives the M rows |
 | A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
 | L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
 | W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
@@ -183,10 +183,10 @@ rising and then falling, as trk falls, and X - Y is read once the DAC has settle
 alone, its inputs floating on the capacitances of X and Y, gives the change of X - Y that one strobe leaves at eight
 values of X - Y, which comes from the input pair's gate current while it evaluates.
 
-The comparator's threshold is measured on the analog top level, where X keeps its real impedance. For each of seven
-DAC states (codes 0, 256, 512, 511, 768, 896 and 1023) the bench samples an input that leaves X near Y once the DAC has moved,
-then strobes the comparator through cmp_clk at the bit period, five or six times. Between strobes a source moves X
-through one unit capacitor, up after a kept bit and down after a dropped one, by steps that halve down to 50 uV. The
+The comparator's threshold is measured on the analog top level, where X keeps its real impedance. For each of five
+DAC states (codes 0, 512, 768, 896 and 1023) the bench samples an input that leaves X near Y once the DAC has moved,
+then strobes the comparator through cmp_clk at the bit period, six or seven times. Between strobes a source moves X
+through one unit capacitor, up after a kept bit and down after a dropped one, by steps that halve down to 25 uV. The
 threshold is the midpoint between the highest X - Y that kept its bit and the lowest that dropped it, read 2 ns
 before each strobe. The model takes the threshold with no plate on REF as the comparator's offset, and the rise above
 it as a table over the share of the array's capacitance on REF, interpolated linearly between the measured states.
@@ -201,22 +201,20 @@ at 58 dB at the worst corner.
 | sampled error, endpoint-fitted spread over the eight levels | 0.040 LSB | 0.061 LSB | 0.123 LSB |
 | lag of the sampled input, mean and spread over the levels | 47.6 ns, 1.49 ns | 55.5 ns, 1.53 ns | 43.4 ns, 1.78 ns |
 | change of X - Y from a strobe with X - Y at 0.45 V, against 0 V | -55 uV | -11 uV | -307 uV |
-| comparator threshold at X, no plate on REF (code 0) | 0.121 mV | 0.105 mV | 0.150 mV |
-| comparator threshold, code 256 | 0.170 mV | 0.121 mV | 0.178 mV |
-| comparator threshold, the MSB alone on REF (code 512) | 0.291 mV | 0.208 mV | 0.350 mV |
-| comparator threshold, every bit but the MSB on REF (code 511) | 0.244 mV | 0.208 mV | 0.342 mV |
-| comparator threshold, code 768 | 0.474 mV | 0.347 mV | 0.584 mV |
-| comparator threshold, code 896 | 0.622 mV | 0.423 mV | 0.755 mV |
-| comparator threshold, every bit on REF (code 1023) | 0.795 mV | 0.549 mV | 0.987 mV |
-| widest bracket of the seven thresholds | 60 uV | 90 uV | 71 uV |
-| SNDR of the 4096 samples | 59.21 dB | 59.46 dB | 58.21 dB |
+| comparator threshold at X, no plate on REF (code 0) | 0.110 mV | 0.088 mV | 0.145 mV |
+| comparator threshold, the MSB alone on REF (code 512) | 0.285 mV | 0.199 mV | 0.368 mV |
+| comparator threshold, code 768 | 0.477 mV | 0.343 mV | 0.590 mV |
+| comparator threshold, code 896 | 0.609 mV | 0.442 mV | 0.747 mV |
+| comparator threshold, every bit on REF (code 1023) | 0.781 mV | 0.541 mV | 0.985 mV |
+| widest bracket of the five thresholds | 29 uV | 30 uV | 35 uV |
+| SNDR of the 4096 samples | 59.30 dB | 59.46 dB | 58.43 dB |
 
-The sampled error and the strobe loss put a bow into the codes below mid-scale. The threshold rises by 0.44 to
+The sampled error and the strobe loss put a bow into the codes below mid-scale. The threshold rises by 0.45 to
 0.84 mV from no plate on REF to every plate, most of it in the upper half of the share, because at the speed of the
 comparator's kick REF is not ground. It bends the transfer curve further. On the circuit before the sampler's rework
 (model bench of commit 803a27a) the SNDR at ff_1p32V_70C read 57.93 dB, below the specification's 58 dB, with a
 sampled error of 0.337 LSB there (failure note on SNDR with the threshold's rise); the reworked sampler's smaller bow
-brings it to 58.21 dB, 0.21 dB above the limit. The lag's spread adds distortion
+brings it to 58.43 dB, 0.43 dB above the limit. The lag's spread adds distortion
 that grows with the input's frequency. On the circuit before the sampler's rework, at ss_1p08V_0C the sample bench,
 with the input held still, read a spread of 0.152 LSB (run CI) where the mean of the rising and falling events read
 0.100 LSB (model bench of commit 803a27a). The difference is the part of the sampled
@@ -250,7 +248,7 @@ model's SNDR on the same samples, the model bench's sine48_sndr_db at the same c
 | 48 conversions, 11 cycles | SNDR | ENOB | SFDR | THD | Run | Model, same samples | Run |
 |---|---|---|---|---|---|---|---|
 | tt_1p20V_27C | 61.67 dB | 9.95 bit | 69.68 dB | -69.66 dB | S48c | 62.22 dB | MT |
-| ss_1p08V_0C | stopped at 84.64 us | | | | S48c | 60.48 dB | MT |
+| ss_1p08V_0C | stopped at 84.64 us | | | | S48c | 60.92 dB | MT |
 | ff_1p32V_70C | 60.21 dB | 9.71 bit | 65.37 dB | -64.03 dB | S48c | 61.04 dB | MT |
 
 The model's column converts the same sine, sampled where trk falls in each conversion of the sine bench (1.4 ns after

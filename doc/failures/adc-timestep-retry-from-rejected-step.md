@@ -80,6 +80,21 @@ retry's start, where every clamp is off, and from a kilovolt iterate the transis
 one. The second set of eight levels (`make levels`, seed 1) converts without a stop on the present circuit at
 ss_1p08V_0C and ff_1p32V_70C.
 
+## The populations on the reworked sampler
+The make targets that this stop asked for were run on the circuit of commit b5dd239 (the sampler reworked for the
+fast corner, buffer extracted, other blocks schematic); their figures are in Crossings of the ranges and the sweep
+around the carries (sections A second set of levels and Fifty mismatch samples).
+
+| Run | Transients | Stopped |
+|---|---|---|
+| `make levels`: seed 1's eight levels at tt, ss and ff | 3 | none |
+| `make mismatch`: the adc bench in 50 samples at tt | 50 conversions, 49 offset decks | 8 conversions (samples 2, 5, 18, 26, 27, 35, 44, 47) and 1 offset deck (sample 15) |
+| `make sine48`: 48 conversions of a sine at tt, ss and ff | 3 | ss, at 84.64 us, 12.3 ns after the seventh strobe of the 21st conversion |
+
+Each stop lies 5 to 13 ns after a strobe, in the regeneration. About one conversion transient in six stops (9 of 56),
+so the population of 50 is recorded with its stops, and dc_error_mismatch stays on the list of open items with
+samples 2 and 5 of the sign-off's five.
+
 ## Attempts
 1. Antenna diodes as limiting devices, not taken. The kit's dantenna and dpantenna are ngspice's built-in diode
    model, which limits its junction voltage from one Newton iteration to the next (pnjlim), while the compiled

@@ -42,11 +42,20 @@ was the larger part of the difference. A REF 0.2 mV higher in the model left 3 c
 lower 4; neither has a cause in the circuit, since the transistor run's REF at the strobes equals the model's to
 1 uV.
 
-The threshold deck now measures seven states, codes 0, 256, 512, 511, 768, 896 and 1023. At ff it reads 0.150,
-0.178, 0.350, 0.342, 0.584, 0.755 and 0.987 mV. The model's 48 codes then differ from the transistors' in 2 codes at
-ff (61.04 dB against 60.21 dB) and 5 at tt (62.22 dB against 61.67 dB), and the SNDR of the long record reads 59.21,
-59.46 and 58.21 dB at tt, ss and ff (model bench of commit 741b2f1). The threshold deck takes
-about 190 s at ff with other runs on the machine, against about 100 s for four states.
+The threshold deck then measured seven states, codes 0, 256, 512, 511, 768, 896 and 1023. At ff it read 0.150,
+0.178, 0.350, 0.342, 0.584, 0.755 and 0.987 mV. The model's 48 codes then differed from the transistors' in 2 codes at
+ff (61.04 dB against 60.21 dB) and 5 at tt (62.22 dB against 61.67 dB), and the SNDR of the long record read 59.21,
+59.46 and 58.21 dB at tt, ss and ff (model bench of commit 741b2f1). The threshold deck took about 190 s a corner,
+against about 100 s for four states, and the clean-clone CI run of that code took 28 minutes. The same run folders
+replayed with the table cut to five states (0, 512, 768, 896 and 1023) gave the same 48 codes at tt and ff, and
+without 896 as well 4 codes apart at ff (60.97 dB). A run of the bench with those five states and its last step of
+50 uV read 61.37 dB at ff, 1.16 dB above the transistors: the thresholds at 768 and 896 moved by 23 and 29 uV
+between runs, inside the 50 uV brackets, and that alone moves codes of the short record. The deck now measures the
+five states with a last step of 25 uV, one more strobe a state, and reads 0.145, 0.368, 0.590, 0.747 and 0.985 mV at
+ff. The model's 48 codes then differ from the transistors' in 2 codes at ff (61.04 dB against 60.21 dB) and 5 at tt
+(62.22 dB against 61.67 dB), and the long record reads 59.30, 59.46 and 58.43 dB at tt, ss and ff (model bench of
+commit c348b58). With the planted DAC fault, the termination unit on the LSB's plate, the model reads 54.73, 54.92 and
+54.39 dB, so the sndr row still catches it.
 
 ## Runs
 `signoff sim signoff/rodwakesar.toml model --corner C -j 1` at the three corners on commit 803a27a (circuit of commit
