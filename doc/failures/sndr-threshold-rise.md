@@ -54,8 +54,8 @@ between runs, inside the 50 uV brackets, and that alone moves codes of the short
 five states with a last step of 25 uV, one more strobe a state, and reads 0.145, 0.368, 0.590, 0.747 and 0.985 mV at
 ff. The model's 48 codes then differ from the transistors' in 2 codes at ff (61.04 dB against 60.21 dB) and 5 at tt
 (62.22 dB against 61.67 dB), and the long record reads 59.30, 59.46 and 58.43 dB at tt, ss and ff (model bench of
-commit c348b58). With the planted DAC fault, the termination unit on the LSB's plate, the model reads 54.73, 54.92 and
-54.39 dB, so the sndr row still catches it.
+commit c348b58). With the planted DAC fault, the termination unit on the LSB's plate, the bench with five states and
+50 uV steps read 54.73, 54.92 and 54.39 dB, so the sndr row catches it.
 
 ## Runs
 `signoff sim signoff/rodwakesar.toml model --corner C -j 1` at the three corners on commit 803a27a (circuit of commit
