@@ -35,52 +35,47 @@ own.
 
 ## Results
 
-All figures come from one run: `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026 (the **CI run**),
-which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`. Clean-clone runs of commits 007c182 and fc88fd9, the same
-code but for a comment, gave the same figures in every row. The last, of commit e1036f5, in which one spectral
-measurement serves the model and the sine bench, read the same figures but the model's SNDR, 60.48, 60.63 and
-60.16 dB (failure note on the Nyquist bin), and printed `ci: 18 minutes`. In every bench the reference buffer is the one
-extracted from its drawn layout (Magic, capacitance only); the sampler, DAC and comparator are schematics with
-estimated wire loads. The model's rows come from the behavioural model with parameters measured on those
-transistors at the same corner. Rows marked (project) are the project's own budgets, the others the
-specification's; rows marked (not bound) are printed beside the specification's rows. Open rows are listed in
-`signoff/pending`.
-
-Since the CI run the model takes the comparator's threshold as the model bench measures it on the analog top level
-at four DAC states. The bench of commit 803a27a reads the model's SNDR as 59.43, 59.92 and 57.93 dB at tt, ss and ff,
-so the sndr row is missed at ff and stands in `signoff/pending` (failure note on SNDR with the threshold's rise).
+All figures come from one run: `.ci/run` on a clean clone of commit fd8eff6, 26 December 2026 (the **CI run**),
+which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`, caught all three planted faults of the macro and the
+one of the buffer, passed 700 tests and printed `ci: 28 minutes`. Later commits change only the documents. In every
+bench the reference buffer is the one extracted from its drawn layout (Magic, capacitance only); the sampler, DAC
+and comparator are schematics with estimated wire loads. The model's rows come from the behavioural model with
+parameters measured on those transistors at the same corner. Rows marked (project) are the project's own budgets,
+the others the specification's; rows marked (not bound) are printed beside the specification's rows. Open rows are
+listed in `signoff/pending`: dc_error_mismatch alone, because two of its five mismatch samples stop in ngspice
+(failure note on the retried step that starts from a rejected solution).
 
 | Row | tt_1p20V_27C | ss_1p08V_0C | ff_1p32V_70C | Limit |
 |---|---|---|---|---|
-| dc_error: endpoint-fitted code error at 8 DC levels (dc_error_tt at tt) | 0.43 LSB | 0.57 LSB | 0.71 LSB | at most 1.5 LSB |
-| offset, untrimmed (not bound) | -1.10 LSB | -0.27 LSB | -2.90 LSB | none |
-| gain_error_pct, printed by the adc bench (not bound) | +0.31 % | +0.83 % | -0.31 % | none |
+| dc_error: endpoint-fitted code error at 8 DC levels (dc_error_tt at tt) | 0.71 LSB | 0.43 LSB | 1.14 LSB | at most 1.5 LSB |
+| offset, untrimmed (not bound) | -0.14 LSB | -0.31 LSB | +1.10 LSB | none |
+| gain_error_pct, printed by the adc bench (not bound) | +0.42 % | +0.94 % | -0.31 % | none |
 | model_agreement: model codes against transistor codes at the 8 levels | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB |
-| resettle: REF error at each decision | 0.0021 mV | 0.0514 mV | 0.0021 mV | at most 0.44 mV |
-| active_power at 250 kS/s, analog and controller | 272.4 uW | | | at most 320 uW at tt |
-| phase_margin of the buffer in the macro, worse of MSB trial and tracking | 73.2 deg | 74.9 deg | 70.9 deg | at least 60 deg |
+| resettle: REF error at each decision | 0.0020 mV | 0.0520 mV | 0.0009 mV | at most 0.44 mV |
+| active_power at 250 kS/s, analog and controller | 271.4 uW | | | at most 320 uW at tt |
+| phase_margin of the buffer in the macro, worse of MSB trial and tracking | 73.3 deg | 75.0 deg | 71.0 deg | at least 60 deg |
 | phase_margin of the buffer alone under the macro's load (refbuf configuration) | 74.0 deg | 75.6 deg | 71.7 deg | at least 60 deg |
-| pole_q, closed form with the right-half-plane zero | 0.624 | 0.561 | 0.674 | 0.5 to 0.707 |
-| bias_startup from PD falling | 156 ns | 174 ns | 161 ns | at most 500 ns |
-| noise, input-referred estimate | 120.9 uV | 110.9 uV | 134.2 uV | at most 160 uV |
+| pole_q, closed form with the right-half-plane zero | 0.621 | 0.556 | 0.672 | 0.5 to 0.707 |
+| bias_startup from PD falling | 156 ns | 173 ns | 162 ns | at most 500 ns |
+| noise, input-referred estimate | 120.9 uV | 110.9 uV | 134.3 uV | at most 160 uV |
 | comparator_noise (not bound) | 63.8 uV | 53.7 uV | 77.0 uV | none |
 | ready_clocks, conversion_clocks, track_clocks | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 |
-| ref_at_ready | 0.0009 mV | 0.0009 mV | 0.0015 mV | at most 0.44 mV |
+| ref_at_ready | 0.0004 mV | 0.0006 mV | 0.0062 mV | at most 0.44 mV |
 | first_code against a later code | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
-| ref_settle_stretch (stretch) | 0.37 us | 0.45 us | 0.36 us | at most 1 us |
-| VREF pin at wake-up, printed by the wake bench (not bound) | 1.09 mV | 0.85 mV | 1.51 mV | the plan's 10 mV |
-| VREF pin at power-down entry, printed by the wake bench (not bound) | 4.78 mV | 3.36 mV | 7.15 mV | the plan's 10 mV |
-| pd_current: analog supply in power-down, worst of VIN at 0 V, mid-scale and 0.9 V | 6.3 nA | 0.7 nA | 195.7 nA | at most 200 nA at ff |
+| ref_settle_stretch (stretch) | 0.37 us | 0.46 us | 0.36 us | at most 1 us |
+| VREF pin at wake-up, printed by the wake bench (not bound) | 1.10 mV | 0.94 mV | 1.28 mV | the plan's 10 mV |
+| VREF pin at power-down entry, printed by the wake bench (not bound) | 4.59 mV | 3.18 mV | 6.64 mV | the plan's 10 mV |
+| pd_current: analog supply in power-down, worst of VIN at 0 V, mid-scale and 0.9 V | 5.4 nA | 0.7 nA | 148.1 nA | at most 200 nA at ff (design aim 170 nA) |
 | pd_floating: nets left floating in power-down, from both rails | 0 | 0 | 0 | 0 |
 | logic_leakage (not bound) | 29.8 nA | 3.4 nA | 897 nA | none |
-| sndr: model, -1 dBFS coherent sine of 4096 samples (sndr_stretch alike) | 60.47 dB | 60.63 dB | 60.16 dB | at least 58 dB (stretch 59 dB) |
+| sndr: model, -1 dBFS coherent sine of 4096 samples (sndr_stretch alike) | 59.30 dB | 59.46 dB | 58.43 dB | at least 58 dB (stretch 59 dB) |
 | buffer_q: Q fitted to REF's recovery, as the model takes it (stretch) | 1.22 | 1.25 | 1.23 | none |
-| comparator_decision at 90 uV, worse sign (project) | 10.9 ns | 16.8 ns | 8.0 ns | at most 20 ns |
+| comparator_decision at 90 uV, worse sign (project) | 10.6 ns | 16.4 ns | 7.8 ns | at most 20 ns |
 | comparator_sign: wrong decisions (project) | 0 | 0 | 0 | 0 |
-| tracking_rise, tracking_fall after a full-scale step (project) | 0.0085, 0.0076 LSB | 0.033, 0.033 LSB | 0.0020, 0.0017 LSB | at most 0.1 LSB |
-| sampling_bow: spread of the sampled input over the 8 levels (project) | 0.130 LSB | 0.152 LSB | 0.334 LSB, open | at most 0.3 LSB |
-| loop_operating_point: held state of the loop bench (project) | 0.051 mV | 0.005 mV | 0.70 mV | at most 10 mV |
-| noise_operating_point: held state of the noise bench (project) | 0.48 mV | 0.050 mV | 6.11 mV | at most 10 mV |
+| tracking_rise, tracking_fall after a full-scale step (project) | 0.0078, 0.0066 LSB | 0.038, 0.039 LSB | 0.0017, 0.0014 LSB | at most 0.1 LSB |
+| sampling_bow: spread of the sampled input over the 8 levels (project) | 0.037 LSB | 0.052 LSB | 0.125 LSB | at most 0.3 LSB |
+| loop_operating_point: held state of the loop bench (project) | 0.031 mV | 0.005 mV | 0.40 mV | at most 10 mV |
+| noise_operating_point: held state of the noise bench (project) | 0.30 mV | 0.050 mV | 3.53 mV | at most 10 mV |
 
 The controller's rows have no corner of their own (same run):
 
@@ -99,15 +94,24 @@ Mismatch, five samples at tt_1p20V_27C (the same run):
 
 | Row | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | Limit |
 |---|---|---|---|---|---|---|
-| dc_error_mismatch | 1.00 LSB | 0.00 LSB | 1.00 LSB | 0.57 LSB | 0.86 LSB | at most 1.5 LSB |
-| offset (not bound) | -2.00 LSB | -2.00 LSB | -2.76 LSB | -1.20 LSB | -1.10 LSB | none |
-| gain_error_pct (not bound) | 0.00 % | 0.00 % | -0.73 % | +0.63 % | +0.31 % | none |
-| model_diff_lsb, printed (the model_agreement row judges the corners) | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB at the corners |
+| dc_error_mismatch | 0.00 LSB | stopped | 0.86 LSB | 0.43 LSB | stopped | at most 1.5 LSB |
+| offset (not bound) | -1.00 LSB | stopped | -1.80 LSB | -0.20 LSB | stopped | none |
+| gain_error_pct (not bound) | 0.00 % | stopped | -0.63 % | +0.63 % | stopped | none |
+| model_diff_lsb, printed (the model_agreement row judges the corners) | 0 LSB | stopped | 1 LSB | 1 LSB | stopped | 1 LSB at the corners |
 
-offset_mismatch, a stretch row, spans -3.85 to +0.23 LSB (mean and 3 sigma of the five samples). The adc and wake
-benches run at trtol 3 in place of the 1 that ngspice sets for a circuit with XSPICE devices; it gives the same codes
-at every corner and sample, and sample 4, which stopped with "Timestep too small" at trtol 1, finishes (failure
-notes on trtol in the adc bench and on the stopped mismatch sample).
+Samples 2 and 5 stop with "Timestep too small" 7 to 8 ns after a strobe, in the comparator's regeneration, at
+17.13 and 4.38 us. The cause lies in ngspice: a rejected time step is retried from the rejected solution, from which
+the compiled transistors, which limit no voltage, run to NaN (failure notes on the retried step that starts from a
+rejected solution and on the stopped mismatch sample). `make mismatch` runs the same bench in 50 samples: 40 finish
+with 0.53 LSB of mean error and 1.14 LSB at worst, 8 stop in the conversion, one in its offset deck, and one needed
+the wider offset deck that the bench now has (Crossings of the ranges and the sweep around the carries). The adc and
+wake benches run at trtol 3 in place of the 1 that ngspice sets for a circuit with XSPICE devices; it gives the same
+codes at every corner and sample (failure note on trtol in the adc bench).
+
+The power-down current at ff is 148.1 nA against the specification's 200 nA and the design aim of 170 nA. The pd
+bench names its largest leakers at VIN = 0 V: the buffer's extracted devices x44, x41, x19, x48 and x36 (21.1, 10.9,
+9.7, 9.7 and 7.5 nA) and the sampler's xmyp (6.5 nA); the DAC's devices that are off in power-down were resized for
+it (failure note on the power-down current at ff).
 
 The drawn buffer alone (refbuf configuration, same run): DRC clean, LVS match, area 14121 um², LU.b reach 5.34 um
 against 20 um, and wide-line spacing margins of 20, 1.56, 10.2 and 20 um on Metal1, Metal2 to 5 (wide), Metal2
@@ -203,36 +207,33 @@ in `doc/datasheet.md` and those of the others in `doc/crossings.rst`:
 
 ## CPU time
 
-Minutes of one run of each bench in the CI run above (clean clone of commit 669a2fd on this machine's 8 cores, one
-ngspice thread a run, eight runs at a time, nothing else running). The sign-off runs at reltol 1e-4, the power
-bench at 1e-3, and the adc and wake benches at trtol 3.
+Minutes of one run of each bench in the CI run above (clean clone of commit fd8eff6 on this machine's 8 cores, one
+ngspice thread a run, eight runs at a time, nothing else running), read from the times of the files in each run
+folder. The sign-off runs at reltol 1e-4, the power bench at 1e-3, and the adc and wake benches at trtol 3.
 
 | Bench | Runs in a whole sign-off | Minutes a run | Where the time goes |
 |---|---|---|---|
-| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 5.7 to 5.9 | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim, then about 15 s for the model's parameters (a second deck that strobes the comparator). Most of the time is in the PSP model of the 451 transistors; the 1024 unit capacitors add 1025 nodes. |
-| power | 1, at tt | 4.7 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
-| pd | 3 | 3.8 to 4.4 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
-| wake | 3 | 2.3 to 2.4 | Wake-up, two conversions and power-down entry with the controller's RTL. |
-| model | 3, and 3 more for the planted DAC fault | 1.7 to 2.1 | The blocks' .noise, AC and a conversion on the analog top level, then the model on 4096 samples and a ramp. Since the CI run, 16 sampling events on the analog top level, one strobe of the comparator alone and 21 strobes of the analog top level at four DAC states as well. |
-| track | 3 | 1.5 to 1.7 | Five transients of the analog top level with the buffer and comparator. |
-| startup | 3, and 3 more for the planted circuit fault | 1.3 to 1.4 | 14 us of two copies of the analog top level. |
-| noise | 3 | 0.9 to 1.2 | .noise of the buffer and the comparator, and one short transient. |
-| sample | 3 | 1.0 | One sampling event at each of the eight levels. |
+| adc | 8: tt, 5 mismatch samples at tt, ss, ff | 6.6 to 7.0 (0.6 and 3.1 for the samples that stop) | 34.5 us of transient: the wake-up and eight conversions of 16 clocks each, with the controller's RTL in Icarus through d_cosim, then about 25 s for the model's parameters (a second deck that strobes the comparator at 16 steps). Most of the time is in the PSP model of the 451 transistors; the 1024 unit capacitors add 1025 nodes. |
+| model | 3, and 3 more for the planted DAC fault | 5.7 to 6.5 | The blocks' .noise, AC and a conversion on the analog top level (about 2 minutes), 16 sampling events on the analog top level from the tracking state's operating point (about 1), the comparator alone, the threshold at five DAC states strobed on the analog top level (about 3), then the model on 4096 samples and a ramp. |
+| power | 1, at tt | 5.2 | The synthesised controller as 167 kit cells of transistors, over the wake-up and one conversion. |
+| pd | 3 | 4.6 to 4.7 | Five transients: two from opposite rails for the floating check (30 us) and three from the rest state at VIN of 0 V, mid-scale and 0.9 V for the currents, with the synthesised controller on its cells. |
+| wake | 3 | 2.6 | Wake-up, two conversions and power-down entry with the controller's RTL. |
+| track | 3 | 1.7 to 1.8 | Five transients of the analog top level with the buffer and comparator. |
+| startup | 3, and 3 more for the planted circuit fault | 1.5 to 1.6 | 14 us of two copies of the analog top level. |
+| sample | 3 | 1.1 to 1.3 | One sampling event at each of the eight levels. |
+| noise | 3 | 1.0 to 1.3 | .noise of the buffer and the comparator, and one short transient. |
 | flow | 1 | 1.0 | The stock OpenROAD flow on sar_ctrl with two threads, and OpenSTA at the slow and fast corners. |
-| loop, cc | 3 each | 0.1 to 0.7 | AC analyses of the analog top level in two load states. |
-| comparator, logic | 3 and 1 (and 1 more for the planted controller fault) | 0.1 | |
+| loop, cc, comparator, logic | 3, 3, 3 and 1 (and 1 more for the planted controller fault) | 0.3 or less | AC analyses of the analog top level in two load states; the comparator alone; the controller's RTL. |
 | refbuf configuration | 1 | about 1 | DRC, LVS and extraction, the loop bench at three corners, the rule measurements and the layout fault. |
 
-The sampling events and the strobe that the model bench gained after the CI run took 56 s and 2.4 s of CPU at tt
-when their decks were run by hand (commit f5bf5df, on a machine shared with other simulations, load about 4).
-Whole runs of the bench on that commit took 2.4 to 3.7 minutes on the same machine, and one run of the bench before
-them took 2.0 minutes at tt, so a quiet CI run should see about one minute more a run.
-The threshold deck that followed on commit 803a27a took 85 to 102 s at the three corners, and whole runs of the bench
-4.2 to 4.5 minutes, two at a time on a machine with a load of about 3, so a CI run should see about 1.5 minutes more
-a run again.
+signoff starts the eight adc runs first, so they fill every slot for about 7 minutes, and the model runs end the spec
+group about 7.5 minutes later. The CI run took 28 minutes in all: the build and the buffer's configuration about 1,
+the macro's spec group 15.0, its faults group 11.6 and the tests 1. In the faults group the model bench with the
+planted DAC fault ran at tt first and then at ss and ff, about 6 minutes each round. The clean-clone run of commit
+b43221b, with the threshold at seven DAC states, also took 28 minutes, with its faults group cut short by two model
+runs that failed; the run of commit cf00cf4 took 24, with the model bench stopping at ss. `.ci/run` prints its own
+time in minutes as its last line.
 
-signoff starts the eight adc runs first, so they fill every slot for about 6 minutes, and the other runs follow in
-the next 6. The CI run took 16 minutes in all: the build and the buffer's configuration about 1, the macro's spec
-group 12.2, its faults group 3.5 (the model bench and the startup bench at three corners each, and the logic bench)
-and the tests about 1. The run of commit 007c182 took 18 minutes (spec group 13.2, faults group 3.9).
-`.ci/run` prints its own time in minutes as its last line.
+Outside CI, `make levels` took 767 s for its three corners (two at a time), `make mismatch` 58 minutes for its 50
+samples (five at a time, beside other runs), and `make sine48` about 35 minutes a corner (three at a time, beside
+other runs).

@@ -99,10 +99,10 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | Resolution | | 10 | | 10 | 10 | bit | D |
 | Conversion rate, 16 clocks of 4 MHz | | 250 | | 250 | 250 | kS/s | D; 16 clocks measured, X, CI |
 | Input range, 0 to VREF | 0 | | 0.9 | | | V | D |
-| Endpoint error, 8 DC levels | 0.43 | 0.43 | 0.71 | 0.57 | 0.71 | LSB | X, CI |
+| Endpoint error, 8 DC levels | 0.43 | 0.71 | 1.14 | 0.43 | 1.14 | LSB | X, CI |
 | DNL at the major carries (32 to 768), in steps of 0.25 LSB | -0.25 | -0.25 to 0.00 | +0.25 | -0.25 to +0.25 | not swept | LSB | X, A and B |
-| Offset, untrimmed | -2.90 | -1.10 | -0.27 | -0.27 | -2.90 | LSB | X, CI |
-| Gain error | -0.31 | +0.31 | +0.83 | +0.83 | -0.31 | % FS | X, CI |
+| Offset, untrimmed | -0.31 | -0.14 | +1.10 | -0.31 | +1.10 | LSB | X, CI |
+| Gain error | -0.31 | +0.42 | +0.94 | +0.94 | -0.31 | % FS | X, CI |
 | SNDR, -1 dBFS, coherent sine of 4096 samples | 58.43 | 59.30 | 59.46 | 59.46 | 58.43 | dB | M, MT |
 | ENOB | 9.41 | 9.56 | 9.59 | 9.59 | 9.41 | bit | M, MT |
 | SFDR | 63.8 | 66.1 | 66.9 | 66.9 | 63.8 | dB | M, MT |
@@ -114,28 +114,28 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | ENOB of 48 conversions on transistors | 9.71 | 9.95 | 9.95 | stopped | 9.71 | bit | X, S48c |
 | SFDR of 48 conversions on transistors | 65.4 | 69.7 | 69.7 | stopped | 65.4 | dB | X, S48c |
 | THD of 48 conversions on transistors, harmonics 2 to 5 | -69.7 | -69.7 | -64.0 | stopped | -64.0 | dB | X, S48c |
-| Input-referred noise, estimate | 110.9 | 120.9 | 134.2 | 110.9 | 134.2 | uV rms | X, CI |
+| Input-referred noise, estimate | 110.9 | 120.9 | 134.3 | 110.9 | 134.3 | uV rms | X, CI |
 | Comparator input noise, estimate | 53.7 | 63.8 | 77.0 | 53.7 | 77.0 | uV rms | S, CI |
-| Active power, analog and controller, 250 kS/s | 193.8 | 272.4 | 388.9 | 193.8 | 388.9 | uW | X, CI at tt, P2 at ss, P at ff |
+| Active power, analog and controller, 250 kS/s | 193.8 | 271.4 | 388.9 | 193.8 | 388.9 | uW | X, CI at tt, P2 at ss, P at ff |
 | Active power of the analog supply alone | 190.4 | 267.3 | 379.0 | 190.4 | 379.0 | uW | X, P, P2 |
 | Energy per conversion | 0.78 | 1.09 | 1.56 | 0.78 | 1.56 | nJ | from active power |
-| Walden figure of merit, P / (2^ENOB fs), with the model's ENOB | 0.96 | 1.42 | 2.42 | 0.96 | 2.42 | pJ/step | from active power (X) and the ENOB above (M) |
-| Walden figure of merit with the ENOB of 48 conversions on transistors | | stopped | | not run | 2.47 | pJ/step | from active power (run P) and the ENOB of run S48ff |
-| Analog supply current in power-down, worst of VIN = 0, 0.45 and 0.9 V | 0.7 | 6.3 | 195.7 | 0.7 | 195.7 | nA | X, CI |
+| Walden figure of merit, P / (2^ENOB fs), with the model's ENOB | 1.01 | 1.44 | 2.28 | 1.01 | 2.28 | pJ/step | from active power (X) and the ENOB above (M) |
+| Walden figure of merit with the ENOB of 48 conversions on transistors | 1.10 | 1.10 | 1.86 | stopped | 1.86 | pJ/step | from active power (CI at tt, P at ff) and the ENOB of run S48c |
+| Analog supply current in power-down, worst of VIN = 0, 0.45 and 0.9 V | 0.7 | 5.4 | 148.1 | 0.7 | 148.1 | nA | X, CI |
 | Logic supply leakage in power-down | 3.4 | 29.8 | 897 | 3.4 | 897 | nA | X, CI |
 | Wake-up time, PD falling to READY | 1.75 | | 2.0 | | | us | D; 8 clocks measured, X, CI |
-| Bias start-up, PD falling | 156 | 156 | 174 | 174 | 161 | ns | X, CI |
-| REF settled within 0.44 mV, from PD falling | 0.36 | 0.37 | 0.45 | 0.45 | 0.36 | us | X, CI |
-| REF error when READY rises | 0.0009 | 0.0009 | 0.0015 | 0.0009 | 0.0015 | mV | X, CI |
-| REF error at each comparator decision | 0.0021 | 0.0021 | 0.0514 | 0.0514 | 0.0021 | mV | X, CI |
-| VREF pin excursion at wake-up | 0.85 | 1.09 | 1.51 | 0.85 | 1.51 | mV | X, CI |
-| VREF pin excursion at power-down entry | 3.36 | 4.78 | 7.15 | 3.36 | 7.15 | mV | X, CI |
-| Tracking error 750 ns after a full-scale step, worse of rising and falling | 0.0020 | 0.0085 | 0.033 | 0.033 | 0.0020 | LSB | X, CI |
-| Reference buffer phase margin in the macro, worse of MSB trial and tracking | 70.9 | 73.2 | 74.9 | 74.9 | 70.9 | deg | X, CI |
+| Bias start-up, PD falling | 156 | 156 | 173 | 173 | 162 | ns | X, CI |
+| REF settled within 0.44 mV, from PD falling | 0.36 | 0.37 | 0.46 | 0.46 | 0.36 | us | X, CI |
+| REF error when READY rises | 0.0004 | 0.0004 | 0.0062 | 0.0006 | 0.0062 | mV | X, CI |
+| REF error at each comparator decision | 0.0009 | 0.0020 | 0.0520 | 0.0520 | 0.0009 | mV | X, CI |
+| VREF pin excursion at wake-up | 0.94 | 1.10 | 1.28 | 0.94 | 1.28 | mV | X, CI |
+| VREF pin excursion at power-down entry | 3.18 | 4.59 | 6.64 | 3.18 | 6.64 | mV | X, CI |
+| Tracking error 750 ns after a full-scale step, worse of rising and falling | 0.0017 | 0.0078 | 0.039 | 0.039 | 0.0017 | LSB | X, CI |
+| Reference buffer phase margin in the macro, worse of MSB trial and tracking | 71.0 | 73.3 | 75.0 | 75.0 | 71.0 | deg | X, CI |
 | Reference buffer unity-gain frequency, MSB trial | 6.03 | 8.03 | 11.22 | 6.03 | 11.22 | MHz | X, L |
-| Reference buffer pole Q, closed form with the right-half-plane zero | 0.561 | 0.624 | 0.674 | 0.561 | 0.674 | | X, CI |
+| Reference buffer pole Q, closed form with the right-half-plane zero | 0.556 | 0.621 | 0.672 | 0.556 | 0.672 | | X, CI |
 | Reference buffer Q fitted to REF's recovery after a DAC switch, as the model takes it | 1.22 | 1.22 | 1.25 | 1.25 | 1.23 | | X, CI (model bench) |
-| Comparator decision time at 90 uV, worse sign | 8.0 | 10.9 | 16.8 | 16.8 | 8.0 | ns | S, CI |
+| Comparator decision time at 90 uV, worse sign | 7.8 | 10.6 | 16.4 | 16.4 | 7.8 | ns | S, CI |
 
 Sources:
 
@@ -150,12 +150,12 @@ Runs:
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit 669a2fd, 26 December 2026, the run of the results in the project's README (section Results) |
+| CI | `.ci/run` on a clean clone of commit fd8eff6, 26 December 2026, the run of the results in the project's README (section Results) |
 | MT | `signoff sim signoff/rodwakesar.toml model --corner C` at each corner on commit c348b58, 26 December 2026 (the sampler reworked for the fast corner, the model bench's operating points mended, the threshold at five DAC states to 25 uV), three runs at a time; it gives the M rows |
 | A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
-| L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026; its phase margins equal those of run CI |
-| W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equal those of run CI |
-| P | `signoff sim signoff/rodwakesar.toml power --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on the same clone; its total at tt equals that of run CI, and at ss it stopped (see below) |
+| L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026, an earlier circuit; its phase margins equalled those of the CI run of commit 669a2fd |
+| W | `signoff sim signoff/rodwakesar.toml wake --corner tt_1p20V_27C` on the same clone; its figures equalled those of the CI run of commit 669a2fd |
+| P | `signoff sim signoff/rodwakesar.toml power --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on the same clone; its total at tt equalled that of the CI run of commit 669a2fd, and at ss it stopped (see below) |
 | P2 | the ss deck of run P, run by hand in ngspice without the deck's reltol of 1e-3, so at the sign-off's 1e-4 |
 | S | `make sine` (`signoff sim sweeps/sine.toml sine`) on commit 3c88ead, 26 December 2026, 30 minutes of CPU |
 | S48 | `signoff sim sweeps/sine.toml sine48` on commit 88210dd, 26 December 2026, at tt_1p20V_27C, 41 minutes of CPU |
@@ -209,20 +209,20 @@ at 58 dB at the worst corner.
 | widest bracket of the five thresholds | 29 uV | 30 uV | 35 uV |
 | SNDR of the 4096 samples | 59.30 dB | 59.46 dB | 58.43 dB |
 
-The sampled error and the strobe loss put a bow into the codes below mid-scale. The threshold rises by 0.45 to
-0.84 mV from no plate on REF to every plate, most of it in the upper half of the share, because at the speed of the
+The sampled error and the strobe loss put a bow into the codes below mid-scale. The threshold rises by 0.45 to 0.84
+mV from no plate on REF to every plate, most of it in the upper half of the share, because at the speed of the
 comparator's kick REF is not ground. It bends the transfer curve further. On the circuit before the sampler's rework
 (model bench of commit 803a27a) the SNDR at ff_1p32V_70C read 57.93 dB, below the specification's 58 dB, with a
-sampled error of 0.337 LSB there (failure note on SNDR with the threshold's rise); the reworked sampler's smaller bow
-brings it to 58.43 dB, 0.43 dB above the limit. The lag's spread adds distortion
-that grows with the input's frequency. On the circuit before the sampler's rework, at ss_1p08V_0C the sample bench,
-with the input held still, read a spread of 0.152 LSB (run CI) where the mean of the rising and falling events read
-0.100 LSB (model bench of commit 803a27a). The difference is the part of the sampled
-error that grows with the square of the input's slope, which a rising and a falling event share. It is 0.09 LSB at
-code 580 and 0.03 LSB at code 443 at 2e5 V/s, and it moves the model's SNDR at ss by about 0.1 dB (failure note on
-the model's sampled error and strobe loss). The adc bench runs the model at its eight levels with parameters read
-from the same run and mismatch sample, and one sampled offset for every level, and the largest difference of codes
-is 1 LSB at every corner and in every sample (run CI).
+sampled error of 0.337 LSB there (failure note on SNDR with the threshold's rise); the reworked sampler's smaller
+bow brings it to 58.43 dB, 0.43 dB above the limit. The lag's spread adds distortion that grows with the input's
+frequency. On the circuit before the sampler's rework, at ss_1p08V_0C the sample bench, with the input held still,
+read a spread of 0.152 LSB (CI run of commit 669a2fd) where the mean of the rising and falling events read 0.100 LSB
+(model bench of commit 803a27a). The difference is the part of the sampled error that grows with the square of the
+input's slope, which a rising and a falling event share. It is 0.09 LSB at code 580 and 0.03 LSB at code 443 at 2e5
+V/s, and it moves the model's SNDR at ss by about 0.1 dB (failure note on the model's sampled error and strobe
+loss). The adc bench runs the model at its eight levels with parameters read from the same run and mismatch sample,
+and one sampled offset for every level, and the largest difference of codes is 1 LSB at every corner and at most 1
+LSB in the three mismatch samples that finish (run CI).
 
 ### The model's spectrum and linearity
 
@@ -255,8 +255,8 @@ The model's column converts the same sine, sampled where trk falls in each conve
 the clock edge), with the parameters of the model bench at that corner, the plates as measured and no noise, because
 the transistor run has no mismatch and ngspice's devices make no noise in a transient. The model reads 0.55 dB above
 the transistors at tt and 0.83 dB at ff; 5 of the 48 codes differ at tt and 2 at ff, each by one. With the
-threshold at four DAC states in place of seven the model read 61.54 dB at ff, 1.33 dB above, with 5 codes apart
-(failure note on SNDR with the threshold's rise). At ss_1p08V_0C the record stopped in ngspice with "Timestep too
+threshold at four DAC states (0, 512, 511 and 1023) in place of five the model read 61.54 dB at ff, 1.33 dB above,
+with 5 codes apart (failure note on SNDR with the threshold's rise). At ss_1p08V_0C the record stopped in ngspice with "Timestep too
 small" at 84.64 us, 12.3 ns after the seventh strobe of the 21st conversion: the stop of the failure note on the
 retried step that starts from a rejected solution, which no change of the circuit was found to remove. The 48
 conversions at ss on an earlier circuit (run S48ss) read 61.42 dB.
@@ -268,7 +268,7 @@ against 60.96 dB for a long record at -1 dBFS.
 
 Earlier records were made on earlier circuits at trtol 1, before the adc bench moved to trtol 3.
 
-| Record | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run | Model, same samples (run CI) |
+| Record | SNDR | ENOB | SFDR | THD | Ideal 10-bit quantiser, over the sine's phase | Run | Model, same samples (CI run of commit 669a2fd) |
 |---|---|---|---|---|---|---|---|
 | 32 conversions, 7 cycles, tt_1p20V_27C | 60.34 dB | 9.73 bit | 66.59 dB | -65.37 dB | 59.32 to 64.29 dB | S | 60.60 dB |
 | 48 conversions, 11 cycles, tt_1p20V_27C | 59.45 dB | 9.58 bit | 65.48 dB | -64.62 dB | 60.61 to 61.94 dB | S48 | 60.55 dB |
@@ -276,7 +276,7 @@ Earlier records were made on earlier circuits at trtol 1, before the adc bench m
 | 48 conversions, 11 cycles, ff_1p32V_70C, before the sampler's rework, at trtol 3 | 57.73 dB | 9.30 bit | 61.81 dB | -60.85 dB | 60.61 to 61.94 dB | S48ff | 58.28 dB (model bench of commit f5bf5df) |
 | 48 conversions, 11 cycles, tt_1p20V_27C, before the sampler's rework, at trtol 3 | stopped at 28.883 us | | | | | S48tt | |
 
-In run CI the model converted these records with its noise and mismatch draw, at the clock edge and without the
+In the CI run of commit 669a2fd the model converted these records with its noise and mismatch draw, at the clock edge and without the
 sampled error or the strobe loss.
 
 ![Output spectrum of 48 conversions on transistors](plots/sine48_spectrum.png)
