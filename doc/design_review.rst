@@ -387,9 +387,12 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        plates sit on REF (model bench of commit 803a27a on the circuit of b4edd3d).
      - bows the transfer curve at ff
      - The model takes the threshold as a table over the share of the array on REF, measured on the analog top
-       level at four DAC states. With it the model's SNDR at ff read 57.93 dB on the circuit of b4edd3d, and reads
-       59.21, 59.45 and 58.24 dB at tt, ss and ff on the reworked sampler (model bench of commit b5dd239; failure
-       note on SNDR with the threshold's rise). The rise itself is left in the circuit with row 38.
+       level. With four DAC states the model's SNDR at ff read 57.93 dB on the circuit of b4edd3d. The rise is not
+       linear in the share, and with four states the model's 48 codes of the transistor sine at ff read 1.33 dB
+       above the transistors', so the bench measures five states (codes 0, 512, 768, 896 and 1023) to 25 uV: 0.83
+       dB above at ff and 0.55 dB at tt, and SNDR 59.30, 59.46 and 58.43 dB at tt, ss and ff on the reworked
+       sampler (CI run of fd8eff6; failure note on SNDR with the threshold's rise). The rise itself is left in the
+       circuit with row 38.
      - sndr (model)
    * - 41
      - The sine bench handed its deck to the adc bench by reassigning the adc bench's deck builder for one call, so
@@ -405,8 +408,9 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - a sign-off bench that cannot run
      - Every sampling event starts from the node voltages of the tracking state's operating point, and every
        threshold state from those of REF, VX, X, Y and the DAC (failure note on the sampling events' operating
-       point).
-     - sndr (model) at the three corners
+       point). With the planted DAC fault the blocks deck's offset sweep found no operating point at ss, so the
+       comparator's static offset is swept on the comparator alone.
+     - sndr (model) at the three corners, and the planted DAC fault that it catches
    * - 43
      - sampling_bow read 0.334 LSB at ff against the project's 0.3. The plan's 2 pF decap on VX met it at
        0.296 LSB but raised pole_q at ff to 0.695, against the plan's band of 0.58 to 0.66.
