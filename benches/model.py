@@ -126,7 +126,8 @@ def tracking_guesses(folder, name, deck, guessed=EVERY_NODE):
     netlist = deck[:deck.index("\n.control\n")]
     voltages = model_inputs.operating_point(
         simulate(folder, name, f"{netlist}\n.control\nop\nset width=400\nprint all\n.endc\n.end\n"))
-    kept = [f"v({node})={value:.6g}" for node, value in voltages.items() if guessed.fullmatch(node) and not EVENT_NODES.fullmatch(node)]
+    kept = [f"v({node})={value:.6g}" for node, value in voltages.items()
+            if guessed.fullmatch(node) and not EVENT_NODES.fullmatch(node)]
     if not kept:
         raise ValueError(f"the operating point of {name} holds no node to guess")
     return ["* the tracking state's operating point, see tracking_guesses"] + [
