@@ -373,7 +373,8 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - The model took one sampling offset for every level (row 33). It left out the sampled input's bow and lag,
        which change with the input, and the comparator's draw on X while it evaluates, so at ff its SNDR on the 48
        samples of the transistor sine read 60.34 dB against the transistors' 57.73 dB, and 60.16 dB on its long
-       record against the specification's 58 dB.
+       record against the specification's 58 dB (the runs of the failure note on the model's sampled error and
+       strobe loss, on the circuit of b4edd3d, buffer extracted, other blocks schematic).
      - the sndr row judged on an optimistic model
      - The model takes the sampled error and lag as functions of the input, from sixteen sampling events of the
        analog top level at its corner (eight levels, rising and falling), and the comparator's draw on X as a
@@ -415,11 +416,12 @@ Each was shown by the shortest run before it was mended, and each has a failure 
      - sampling_bow read 0.334 LSB at ff against the project's 0.3. The plan's 2 pF decap on VX met it at
        0.296 LSB but raised pole_q at ff to 0.695, against the plan's band of 0.58 to 0.66.
      - thin margin on dc_error and SNDR at ff
-     - The bow cut at its sources in the sampler (rows 23 and 36): 0.125 LSB at ff on the sample bench. The decap
+     - The bow cut at its sources in the sampler (rows 23 and 36): 0.125 LSB at ff on the sample bench (CI run of
+       fd8eff6, buffer extracted, other blocks schematic). The decap
        was not taken, since with the half-size reset switches it moved the bow only from 0.215 to 0.208 LSB and
        raised the offset of X against Y to 1.2 mV, so Cc and the drawn buffer stay as they were. pole_q reads 0.621,
-       0.556 and 0.672 at tt, ss and ff and 0.682 at ff with VDD at 1.08 V (cc bench; failure note on the cc bench at
-       ss), inside the specification's 0.5 to 0.707 and outside the plan's band at ss and ff. Cc alone cannot put
+       0.556 and 0.672 at tt, ss and ff (CI run of fd8eff6) and 0.682 at ff with VDD at 1.08 V (the cc bench with
+       ``--at vdd=1.08`` in the failure note on the cc bench at ss), buffer extracted, other blocks schematic, inside the specification's 0.5 to 0.707 and outside the plan's band at ss and ff. Cc alone cannot put
        every corner in the band: ss sits below it and ff above it, and a change of Cc moves Q the same way at
        every corner.
      - sampling_bow (sample), pole_q and q_c1 (cc), phase_margin (loop)

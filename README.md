@@ -102,7 +102,8 @@ Mismatch, five samples at tt_1p20V_27C (the same run):
 Samples 2 and 5 stop with "Timestep too small" 7 to 8 ns after a strobe, in the comparator's regeneration, at
 17.13 and 4.38 us. The cause lies in ngspice: a rejected time step is retried from the rejected solution, from which
 the compiled transistors, which limit no voltage, run to NaN (failure notes on the retried step that starts from a
-rejected solution and on the stopped mismatch sample). `make mismatch` runs the same bench in 50 samples: 40 finish
+rejected solution and on the stopped mismatch sample). `make mismatch` runs the same bench in 50 samples; its run
+on the circuit of commit b5dd239 (buffer extracted, other blocks schematic): 40 finish
 with 0.53 LSB of mean error and 1.14 LSB at worst, 8 stop in the conversion, one in its offset deck, and one needed
 the wider offset deck that the bench now has (Crossings of the ranges and the sweep around the carries). The adc and
 wake benches run at trtol 3 in place of the 1 that ngspice sets for a circuit with XSPICE devices; it gives the same

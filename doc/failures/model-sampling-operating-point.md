@@ -35,6 +35,18 @@ each strobe within 0.2 uV of one another. Which guesses let ngspice through is a
 of the circuit, so a later change of the circuit may need another set; the bench then fails with the state named,
 and does not skip it.
 
+## With the planted DAC fault
+The first clean-clone CI run with the fix (commit b43221b) failed the planted fault termination_on_lsb, because the
+model bench with the fault gave no SNDR at two corners. At ss the blocks deck's DC sweep of the comparator's offset
+found no operating point: the sweep's first point solves every copy in that deck again, the analog top level and
+the DAC with the fault among them, and the same op had converged for the deck's first `op`. At ff the share of the
+array with every bit on REF read 1 + 2e-16, because the fault's termination plate reads near zero, and the
+threshold table refused a share above 1.
+
+The offset sweep now runs in a deck of its own with the comparator alone, whose operating point does not depend on
+the other copies, and the shares are held to 0 to 1 where they are computed. With both, the bench with the fault
+read 54.73, 54.92 and 54.39 dB at tt, ss and ff, and the CI run of fd8eff6 caught the fault.
+
 ## Runs
 Run by hand in build/ at ss_1p08V_0C on the sampling deck of the model bench of commit cf00cf4 (buffer extracted,
 other blocks schematic): event 0 alone with `op` and no guesses (NaN, 4 min 37 s), with the input at 0 V and at
@@ -43,3 +55,6 @@ failed), and the sixteen events from the tracking state's node voltages (all con
 third state alone at ss, copied from the model bench's run folder, with the four guesses (no operating point), every
 node guessed (stopped at 82.5 ns), and the subsets above. Then the model bench at the three corners with the fix
 (`signoff sim signoff/rodwakesar.toml model --corner C`).
+The fault: the model bench at the three corners in a copy of the tree with tests/faults/termination_on_lsb.patch
+applied and `python3 scripts/gen_dac.py` run, on the code of commit c348b58 but with the threshold's last step at
+50 uV, buffer extracted, other blocks schematic.

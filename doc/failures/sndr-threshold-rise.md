@@ -62,3 +62,10 @@ commit c348b58). With the planted DAC fault, the termination unit on the LSB's p
 b4edd3d, buffer extracted, other blocks schematic), 26 December 2026, for the thresholds and the SNDR; the figures
 before are the model bench of commit f5bf5df on the same circuit. The states 256, 768 and 896 and the run with
 1 uF on REF were copies of the threshold deck at ff with seven strobes a state, run by hand in build/.
+
+The runs of the section on the sampler's rework: `signoff sim signoff/rodwakesar.toml model --corner C` at the
+three corners on commits b5dd239, 741b2f1 and c348b58, and on the code of c348b58 with a last step of 50 uV, three
+at a time; `signoff sim sweeps/sine.toml sine48 --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C -j 3` on the circuit
+of b5dd239 for the transistors' 48 codes; the replays of the model bench's run folders in Python, by hand in build/,
+with the model's table cut or given more states. Buffer extracted, other blocks schematic, 26 December 2026.
+
