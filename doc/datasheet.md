@@ -135,7 +135,7 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | Reference buffer unity-gain frequency, MSB trial | 6.03 | 8.03 | 11.22 | 6.03 | 11.22 | MHz | X, L |
 | Reference buffer pole Q, closed form with the right-half-plane zero | 0.556 | 0.621 | 0.672 | 0.556 | 0.672 | | X, CI |
 | Reference buffer Q fitted to REF's recovery after a DAC switch, as the model takes it | 1.22 | 1.22 | 1.25 | 1.25 | 1.23 | | X, CI (model bench) |
-| Comparator decision time at 90 uV, worse sign | 7.8 | 10.6 | 16.4 | 16.4 | 7.8 | ns | S, CI |
+| Comparator decision time at 90 uV, worse sign | 8.0 | 10.9 | 16.8 | 16.8 | 8.0 | ns | S, CI |
 
 Sources:
 
@@ -150,7 +150,7 @@ Runs:
 
 | Run | What was run |
 |---|---|
-| CI | `.ci/run` on a clean clone of commit fd8eff6, 26 December 2026, the run of the results in the project's README (section Results) |
+| CI | `.ci/run` on a clean clone of commit 7a07174, 26 December 2026, the run of the results in the project's README (section Results); the run of fd8eff6 gave the same figures |
 | MT | `signoff sim signoff/rodwakesar.toml model --corner C` at each corner on commit c348b58, 26 December 2026 (the sampler reworked for the fast corner, the model bench's operating points mended, the threshold at five DAC states to 25 uV), three runs at a time; it gives the M rows |
 | A, B | runs A and B of the carry sweep on commits 409c30a and 918b2fe, given in Crossings of the ranges and the sweep around the carries (section Sweep around the carries) |
 | L | `signoff sim signoff/rodwakesar.toml loop --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C` on a clone of commit 67b93dd, 26 December 2026, an earlier circuit; its phase margins equalled those of the CI run of commit 669a2fd |
