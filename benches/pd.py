@@ -24,7 +24,7 @@ ANALOG_PORTS = ["vdda", "0", "vin", "vref", "ref", "ref", "vx", "x", "y", "pd", 
 # ports of sar_analog that are inner analog nodes, not driven by the bench or the controller
 INNER_PORTS = ["ref", "vx", "x", "y", "dec"]
 
-# REF, and VX, X and Y with it, settle through the 150 kOhm hold of REF with a time constant of about 3.5 us at ff
+# REF, and VX, X and Y with it, settle through the hold of REF with a time constant of about 3.5 us at ff
 # and 6 us at ss, so the runs started on the rails need 30 us to bring them within the tolerance. The currents
 # come from runs that start at the operating point instead.
 FLOATING_STOP = 30e-6

@@ -35,7 +35,7 @@ xcf vrefin vssa cap_cmim w=57.7u l=57.7u
 * The path is high-ohmic so that the charge that ref gives or takes at power-down entry and at ref_en reaches the
 * vref pin only slowly.
 xmpd vrefin ref_en nhold vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ pmos since both ends sit at 0.9 V
-xrhold nhold ref vssa rhigh w=0.5u l=55u b=0 $ about 150 kOhm
+xrhold nhold ref vssa rhigh w=0.5u l=55u b=0 $ about 180 kOhm at tt, 131 squares of 1360 Ohm at 0.42 um effective width
 
 * off rails in power-down, xm5 off until ref_en
 xmoff1 n1 ref_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ n1 to vdda until ref_en, so xm5 is off

@@ -188,7 +188,7 @@ come from ``signoff sim`` runs of the named bench on the schematic.
      - Entering power-down dips the VREF pin by 60 to 130 mV as VX, X and Y (about 12 pF) charge to REF through a
        low-ohmic switch to vrefin.
      - moderate, at the end of every burst
-     - REF is held on vrefin through about 150 kOhm of rhigh. The pin moves by 4.8, 3.4 and 7.2 mV at entry from an
+     - REF is held on vrefin through about 180 kOhm of rhigh. The pin moves by 4.8, 3.4 and 7.2 mV at entry from an
        active conversion at tt, ss and ff.
      - vref_entry_mv printed by the wake bench
    * - 22
@@ -425,3 +425,9 @@ Each was shown by the shortest run before it was mended, and each has a failure 
        every corner in the band: ss sits below it and ff above it, and a change of Cc moves Q the same way at
        every corner.
      - sampling_bow (sample), pole_q and q_c1 (cc), phase_margin (loop)
+   * - 44
+     - Wake-up figures of REF and the VREF pin named neither settled power-down nor clock phase; the hold read
+       150 kOhm.
+     - figures without conditions
+     - Both conditions named; hold about 180 kOhm, time constant about 5.5 us.
+     - ref_settle_stretch (wake)

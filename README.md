@@ -8,7 +8,7 @@ synthesisable SystemVerilog on sg13g2_stdcell.
 
 ```
 VREF --10k-- vref (5 pF) --+--> refbuf: constant-gm bias, two-stage Miller op amp, Cc --> REF --+-- 10 pF decap
-                           +-- 150 kOhm from vref to REF until ref_en rises                   +-- DAC drivers (d9..d0)
+                           +-- 180 kOhm from vref to REF until ref_en rises                   +-- DAC drivers (d9..d0)
                                                                                               +-- VX divider (2/3 REF, on with ref_en)
 VIN --5k-- vin --> sampler: transmission gates (trk) --> bottom plates b10..b0 --> 1024 unit caps --> X --+--> comparator inp
                    sampler: X and Y reset switches to VX, opened first; Y held on its capacitor -------------+--> comparator inn --> dec
@@ -23,10 +23,11 @@ of decoupling and resettles within the first half of each bit cycle.
 
 In power-down every bias is off and the sampler holds its state: the NMOS halves of the track and reset switches
 are open and the PMOS halves stay on, so the plates rest at VIN and X, Y and VX at REF, and no wide NMOS gate
-tunnels over its channel. REF is held on the VREF pin through 150 kOhm of rhigh. When PD falls the bias starts at
-once, while the buffer's output stage stays off (M5's gate on VDDA, M6 cut at its drain). At ref_en, two clocks later,
-the hold path opens, the output stage is released and the VX divider connects together, so the VREF pin moves by
-about 1 mV at wake-up and by under 10 mV at power-down entry.
+tunnels over its channel. REF is held on the VREF pin through about 180 kOhm of rhigh. When PD falls the bias starts
+at once, while the buffer's output stage stays off (M5's gate on VDDA, M6 cut at its drain). At ref_en, two clocks
+later, the hold path opens, the output stage is released and the VX divider connects together. From a power-down
+in which REF has reached VREF, with PD falling 1 ns before a rising CLK edge, the VREF pin moves by about 1 mV at
+wake-up; it moves by under 10 mV at power-down entry from an active conversion.
 
 The reference buffer is drawn: `layout/refbuf.py` places the kit's PCells one at a time and writes
 `build/layout/refbuf.gds` (picture and floorplan in `doc/refbuf_layout.md`). Every bench of the sign-off runs it as
@@ -64,8 +65,8 @@ listed in `signoff/pending`: dc_error_mismatch alone, because two of its five mi
 | ready_clocks, conversion_clocks, track_clocks | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 | 8, 16, 3 |
 | ref_at_ready | 0.0004 mV | 0.0006 mV | 0.0062 mV | at most 0.44 mV |
 | first_code against a later code | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
-| ref_settle_stretch (stretch) | 0.37 us | 0.46 us | 0.36 us | at most 1 us |
-| VREF pin at wake-up, printed by the wake bench (not bound) | 1.10 mV | 0.94 mV | 1.28 mV | the plan's 10 mV |
+| ref_settle_stretch (stretch), from a power-down in which REF has reached VREF, PD falling 1 ns before a rising CLK edge | 0.37 us | 0.46 us | 0.36 us | at most 1 us |
+| VREF pin at wake-up, printed by the wake bench (not bound), under the conditions of ref_settle_stretch | 1.10 mV | 0.94 mV | 1.28 mV | the plan's 10 mV |
 | VREF pin at power-down entry, printed by the wake bench (not bound) | 4.59 mV | 3.18 mV | 6.64 mV | the plan's 10 mV |
 | pd_current: analog supply in power-down, worst of VIN at 0 V, mid-scale and 0.9 V | 5.4 nA | 0.7 nA | 148.1 nA | at most 200 nA at ff (design aim 170 nA) |
 | pd_floating: nets left floating in power-down, from both rails | 0 | 0 | 0 | 0 |
@@ -143,7 +144,7 @@ spectral figures and linearity, and a sine converted on transistors beside the m
 
 | Edge after PD falls | Event |
 |---|---|
-| 0 (PD falls) | bias and input stage released; REF held on VREF through 150 kOhm, M5 off, M6 cut, VX divider off |
+| 0 (PD falls) | bias and input stage released; REF held on VREF through 180 kOhm, M5 off, M6 cut, VX divider off |
 | 2 | ref_en rises: the hold path opens, M5 and M6 are released and the VX divider connects, together |
 | 8 | READY rises |
 

@@ -17,7 +17,7 @@ runs the wake-up count, the conversion sequence and the SAR register.
 ```
 VREF --10k--> vref (5 pF) --> reference buffer --> REF (10 pF) --> bit drivers d9..d0
                     |                               |
-                    +-- 150 kOhm to REF in PD       +--> VX divider, 2/3 REF, on with ref_en
+                    +-- 180 kOhm to REF in PD       +--> VX divider, 2/3 REF, on with ref_en
 
 VIN --5k--> track switches (trk) --> bottom plates --> 1024 unit capacitors --> X --> comparator (+)
             X and Y reset switches to VX, opened first ----------------------> Y --> comparator (-) --> dec
@@ -33,7 +33,7 @@ CLK, START, PD --> sar_ctrl --> trk, d[9:0], cmp_clk, ref_en
 | VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
 | VDDD, VSSD | supply | logic supply, from the same supply voltage as VDDA within 20 mV, because the controller drives analog gates without level shifters |
 | VIN | analog input | 0 to 0.9 V from a source of 5 kOhm |
-| VREF | analog input | 0.9 V from a source of 10 kOhm. The pin sees one gate and a 5 pF filter capacitor, and in power-down also REF through 150 kOhm. |
+| VREF | analog input | 0.9 V from a source of 10 kOhm. The pin sees one gate and a 5 pF filter capacitor, and in power-down also REF through about 180 kOhm. |
 | CLK | input | 4 MHz, 50 % duty cycle |
 | START | input | synchronous to CLK. A conversion starts at a rising edge at which START and READY are high and no conversion runs. Conversions run back to back while START stays high. |
 | PD | input | asynchronous power-down, active high. It also resets the controller and must be high while the supplies ramp. |
@@ -70,13 +70,23 @@ second half. Tracking lasts 750 ns, the time in which the bottom plates must fol
 
 While PD is high every bias is off, the comparator is forced to its reset state, and the sampler holds its nodes at
 defined levels: the bottom plates rest at VIN, and X, Y and VX rest at REF, which is held on the VREF pin through
-150 kOhm. The controller stays powered, so its leakage adds to the logic supply current.
+about 180 kOhm of rhigh (131 squares of 1360 Ohm at the typical corner). The controller stays powered, so its
+leakage adds to the logic supply current.
 
 | Rising CLK edge after PD falls | Event |
 |---|---|
 | 0 (PD falls) | the bias and the buffer's input stage start, while the output stage stays off and REF stays on VREF |
 | 2 | ref_en rises, the hold of REF opens, the buffer's output stage is released and the VX divider is connected |
 | 8 | READY rises, and START is accepted from the next edge |
+
+The wake-up figures of this datasheet come from the wake bench, which starts from a power-down in which REF has
+reached VREF and lets PD fall 1 ns before a rising CLK edge. ref_en waits for the second rising CLK edge, so when
+PD falls just after an edge, REF settles up to one clock period (0.25 us) later than these figures. After the
+supplies ramp, REF charges toward VREF only through the hold, about 180 kOhm into about 30 pF (the 10 pF decap, the
+buffer's 3.7 pF Miller capacitor, and X and Y at about 8.5 and 8 pF through the reset switches' PMOS halves), a
+time constant of about 5.5 us at the typical corner, so a wake-up soon after the ramp starts from lower levels,
+takes longer to settle and kicks the VREF pin harder; X and Y lag further there, because those PMOS halves conduct
+weakly while REF is low.
 
 The figure shows a wake-up at the typical corner. PD falls 1 ns before a rising edge, so ref_en rises 0.25 us
 later and READY 1.75 us later. REF dips when ref_en rises and is back within 0.44 mV 0.37 us after PD falls, long
@@ -125,10 +135,10 @@ runs at 4 MHz in every run. One LSB is 0.879 mV.
 | Logic supply leakage in power-down | 3.4 | 29.8 | 897 | 3.4 | 897 | nA | X, CI |
 | Wake-up time, PD falling to READY | 1.75 | | 2.0 | | | us | D; 8 clocks measured, X, CI |
 | Bias start-up, PD falling | 156 | 156 | 173 | 173 | 162 | ns | X, CI |
-| REF settled within 0.44 mV, from PD falling | 0.36 | 0.37 | 0.46 | 0.46 | 0.36 | us | X, CI |
+| REF settled within 0.44 mV, from PD falling, after a power-down in which REF has reached VREF, PD falling 1 ns before a rising CLK edge | 0.36 | 0.37 | 0.46 | 0.46 | 0.36 | us | X, CI |
 | REF error when READY rises | 0.0004 | 0.0004 | 0.0062 | 0.0006 | 0.0062 | mV | X, CI |
 | REF error at each comparator decision | 0.0009 | 0.0020 | 0.0520 | 0.0520 | 0.0009 | mV | X, CI |
-| VREF pin excursion at wake-up | 0.94 | 1.10 | 1.28 | 0.94 | 1.28 | mV | X, CI |
+| VREF pin excursion at wake-up, after a power-down in which REF has reached VREF, PD falling 1 ns before a rising CLK edge | 0.94 | 1.10 | 1.28 | 0.94 | 1.28 | mV | X, CI |
 | VREF pin excursion at power-down entry | 3.18 | 4.59 | 6.64 | 3.18 | 6.64 | mV | X, CI |
 | Tracking error 750 ns after a full-scale step, worse of rising and falling | 0.0017 | 0.0078 | 0.039 | 0.039 | 0.0017 | LSB | X, CI |
 | Reference buffer phase margin in the macro, worse of MSB trial and tracking | 71.0 | 73.3 | 75.0 | 75.0 | 71.0 | deg | X, CI |

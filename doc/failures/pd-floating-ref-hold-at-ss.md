@@ -1,7 +1,7 @@
 # REF too slow for the floating check at ss
 
 ## Seen
-With REF held on vrefin through about 150 kOhm in power-down, the pd bench at ss_1p08V_0C counted 5 floating nodes:
+With REF held on vrefin through about 180 kOhm in power-down, the pd bench at ss_1p08V_0C counted 5 floating nodes:
 REF, VX, X, Y and the bottom of the VX divider ended at 0.805 V from the run started at VSSA and at 0.901 V from
 the run started at VDDA, after 14 us.
 
