@@ -40,7 +40,8 @@ All figures come from one run: `.ci/run` on a clean clone of commit 7a07174, 26 
 which ended `SIGNOFF OPEN rodwakesar` and `SIGNOFF PASS refbuf`, caught all three planted faults of the macro and the
 one of the buffer, passed 700 tests and printed `ci: 26 minutes`. The clean-clone run of commit fd8eff6, the same
 code but for a wrapped line and the list of open items, gave the same figures and printed `ci: 28 minutes`. Later
-commits change only the documents. In every
+commits change only the documents and comments; the clean-clone run of commit b4d5fac, 27 December 2026, gave the
+same figures and printed `ci: 33 minutes`. In every
 bench the reference buffer is the one extracted from its drawn layout (Magic, capacitance only); the sampler, DAC
 and comparator are schematics with estimated wire loads. The model's rows come from the behavioural model with
 parameters measured on those transistors at the same corner. Rows marked (project) are the project's own budgets,
@@ -233,7 +234,8 @@ folder. The sign-off runs at reltol 1e-4, the power bench at 1e-3, and the adc a
 signoff starts the eight adc runs first, so they fill every slot for about 7 minutes, and the model runs end the spec
 group about 7.5 minutes later. That run took 28 minutes in all: the build and the buffer's configuration about 1,
 the macro's spec group 15.0, its faults group 11.6 and the tests 1; the CI run of 7a07174 took 26 (spec group 14.4,
-faults group 10.5). In the faults group the model bench with the
+faults group 10.5), and the run of b4d5fac, the same code, 33 (spec group 17.7, faults group 13.8), over the
+specification's aim of 30 minutes. In the faults group the model bench with the
 planted DAC fault ran at tt first and then at ss and ff, about 6 minutes each round. The clean-clone run of commit
 b43221b, with the threshold at seven DAC states, also took 28 minutes, with its faults group cut short by two model
 runs that failed; the run of commit cf00cf4 took 24, with the model bench stopping at ss. `.ci/run` prints its own
