@@ -234,8 +234,9 @@ folder. The sign-off runs at reltol 1e-4, the power bench at 1e-3, and the adc a
 signoff starts the eight adc runs first, so they fill every slot for about 7 minutes, and the model runs end the spec
 group about 7.5 minutes later. That run took 28 minutes in all: the build and the buffer's configuration about 1,
 the macro's spec group 15.0, its faults group 11.6 and the tests 1; the CI run of 7a07174 took 26 (spec group 14.4,
-faults group 10.5), and the run of b4d5fac, the same code, 33 (spec group 17.7, faults group 13.8), over the
-specification's aim of 30 minutes. In the faults group the model bench with the
+faults group 10.5), and the run of b4d5fac, whose circuits and benches differ only in two comments, 33 (spec
+group 17.7, faults group 13.8), over the specification's aim of 30 minutes. In the faults group the model bench
+with the
 planted DAC fault ran at tt first and then at ss and ff, about 6 minutes each round. The clean-clone run of commit
 b43221b, with the threshold at seven DAC states, also took 28 minutes, with its faults group cut short by two model
 runs that failed; the run of commit cf00cf4 took 24, with the model bench stopping at ss. `.ci/run` prints its own

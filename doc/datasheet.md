@@ -84,7 +84,8 @@ reached VREF and lets PD fall 1 ns before a rising CLK edge. ref_en waits for th
 PD falls just after an edge, REF settles up to one clock period (0.25 us) later than these figures. After the
 supplies ramp, REF charges toward VREF only through the hold, about 180 kOhm into about 30 pF (the 10 pF decap, the
 buffer's 3.7 pF Miller capacitor, and X and Y at about 8.5 and 8 pF through the reset switches' PMOS halves), a
-time constant of about 5.5 us at the typical corner, so a wake-up soon after the ramp starts from lower levels,
+time constant of about 5.5 us at the typical corner (by hand from the drawn sizes and the kit's sheet resistance
+and capacitance per area, not from a run), so a wake-up soon after the ramp starts from lower levels,
 takes longer to settle and kicks the VREF pin harder; X and Y lag further there, because those PMOS halves conduct
 weakly while REF is low.
 
